@@ -1,0 +1,48 @@
+# sumwell: build, run and test.
+#   make          the main job: the whole channel at typical (VPW, VNW, the equation, the ring)
+#   make test     what .ci/run runs after installing: build, signoff run whole, pytest
+#   make seq      the sequencer's netlist of kit cells (build/seq/sumwell_seq.spice)
+#   make fit      the fit and its generated files (model/fitted.*, cells/sw_net_*.spice)
+#   make crossings  each block's shortest bench at the specification's crossings (runs/)
+SHELL := /bin/bash
+PYTHON ?= python3
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIG := signoff/sumwell.toml
+
+.PHONY: main build seq fit test signoff pytest clean
+main: build
+	signoff sim $(CONFIG) channel --corner tt | tee build/main.log
+	@grep -h -E "^(vpw_v|vnw_v|eqn_v|eqp_v|err_mv|ring_mhz|xn_mv|yp_mv) " $$(ls -d build/signoff/*sim.channel*/spec/channel/tt 2>/dev/null | head -1)/run.log || true
+
+build: seq
+
+seq: build/seq/sumwell_seq.spice
+
+build/seq/sumwell_seq.spice: rtl/sumwell_seq.sv flow/seq_synth.ys flow/seq_spice.py
+	@mkdir -p build/seq
+	sed "s#@KIT_LIB@#$(KIT_LIB)#g" flow/seq_synth.ys > build/seq/seq_synth.ys
+	yosys -q -l build/seq/yosys.log -s build/seq/seq_synth.ys
+	$(PYTHON) flow/seq_spice.py build/seq/sumwell_seq.json $(KIT_SPICE) $@
+
+fit:
+	$(PYTHON) model/fit.py
+
+# signoff and pytest both run even when the other fails; make test fails if either does
+test: build
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pytest || status=1; exit $$status
+
+# every configuration in signoff/ (the locked limits files are included by them, not run)
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+# pytest's exit 5 (no test collected) is a failure
+pytest:
+	$(PYTHON) -m pytest -q tests; code=$$?; \
+	if [ $$code -eq 5 ]; then echo "pytest: no tests collected" >&2; exit 1; fi; exit $$code
+
+clean:
+	rm -rf build

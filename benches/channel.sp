@@ -1,0 +1,28 @@
+* channel: the whole circuit as transistors, enabled through its sequencer, ring running on the wells
+* Figures: channel.err_mv (main_tt, main_corners): the larger of |VPW - equation| and
+* |VNW - equation| at the cluster's wells once settled, averaged over the ring's last 40 ns;
+* vpw_v, vnw_v, eqn_v, eqp_v, ring_mhz for the record.
+.include ../model/fitted.spice
+.include ring.spice
+.include ../cells/sumwell.spice
+.param t_en=100n t_ring=2.94u
+.include common/stim.spice
+.include common/top.spice
+.include common/equation.spice
+.tran 0.5n 3u
+.meas tran vpw_v avg v(PWL) from=2.96u to=3u
+.meas tran vnw_v avg v(NWL) from=2.96u to=3u
+.meas tran eqn_v find v(EQN) at=3u
+.meas tran eqp_v find v(EQP) at=3u
+.meas tran tgn find v(TGN) at=3u
+.meas tran tgp find v(TGP) at=3u
+.meas tran xn_mv find par('v(XN)*1000') at=3u
+.meas tran yp_mv find par('v(YP)*1000') at=3u
+.meas tran errpw_mv param='abs(vpw_v-tgn)*1000'
+.meas tran errnw_mv param='abs(vnw_v-tgp)*1000'
+.meas tran err_mv param='max(errpw_mv,errnw_mv)'
+.meas tran ready_v find v(READY) at=3u
+.meas tran ring_t1 when v(RING)={vddl/2} rise=2 from=2.95u
+.meas tran ring_t2 when v(RING)={vddl/2} rise=6 from=2.95u
+.meas tran ring_mhz param='4/(ring_t2-ring_t1)/1e6'
+.end

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Settling time of the wells after EN, from the wake bench's record.
+
+    python3 benches/settle.py wake.csv [--t-en 100e-9] [--tol 0.01] [--window 50e-9]
+
+The record (ngspice wrdata) holds time, VPW, time, VNW at the 50 pF nodes. Each
+well's final value is its mean over the record's last `window`; its settling time
+is the last instant at which it lay more than `tol` from that value, less the time
+of EN's rising edge. A well that leaves the band less than 0.3 us before the record
+ends has not been seen to settle: that is an error, never a figure. Prints pwell_settle_us and nwell_settle_us.
+Reads $SIGNOFF_DIR/FILE when the environment gives a run folder.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+
+class SettleError(Exception):
+    pass
+
+
+def read_record(path, columns=4):
+    """Rows of floats from a wrdata file; a missing, empty or garbled file raises SettleError."""
+    if not os.path.isfile(path):
+        raise SettleError(f"no record at {path}")
+    rows = []
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise SettleError(f"{path}:{number}: not numbers: {line.strip()[:60]}") from None
+            if len(values) != columns or not all(np.isfinite(values)):
+                raise SettleError(f"{path}:{number}: {len(values)} columns or a non-finite value, {columns} finite ones expected")
+            rows.append(values)
+    if len(rows) < 10:
+        raise SettleError(f"{path}: {len(rows)} rows, too few for a settling time")
+    return np.array(rows)
+
+
+def settle_time(time, value, t_start, tol=0.01, window=50e-9, hold=0.3e-6):
+    """Seconds from t_start to the last instant that value lay more than tol from its final mean.
+
+    The value must then stay inside the band for at least hold before the record ends,
+    or the record cannot tell a settled well from a slow drift.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if np.any(np.diff(time) < 0):
+        raise SettleError("time runs backwards")
+    if time[0] > t_start or time[-1] - window <= t_start:
+        raise SettleError(f"the record ({time[0]:.3g} s to {time[-1]:.3g} s) does not span the start {t_start:.3g} s and a final window")
+    final = value[time >= time[-1] - window].mean()
+    after = time >= t_start
+    outside = np.abs(value[after] - final) > tol
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    t_last = time[after][last]
+    if t_last >= time[-1] - max(window, hold):
+        raise SettleError(f"still {abs(value[after][last] - final) * 1e3:.1f} mV from its final value at {t_last * 1e6:.3f} us, less than {max(window, hold) * 1e6:.2f} us before the record ends")
+    # the band is crossed between this sample and the next: interpolate the crossing
+    t_next, v_last, v_next = time[after][last + 1], value[after][last], value[after][last + 1]
+    edge = final + tol * np.sign(v_last - final)
+    share = (edge - v_last) / (v_next - v_last) if v_next != v_last else 0.0
+    return float(t_last + share * (t_next - t_last) - t_start)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("record")
+    parser.add_argument("--t-en", type=float, default=100e-9)
+    parser.add_argument("--tol", type=float, default=0.01)
+    parser.add_argument("--window", type=float, default=50e-9)
+    args = parser.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.record)
+    try:
+        data = read_record(path)
+        for name, column in (("pwell", 1), ("nwell", 3)):
+            seconds = settle_time(data[:, 0], data[:, column], args.t_en, args.tol, args.window)
+            print(f"{name}_settle_us = {seconds * 1e6:.4f}")
+    except SettleError as error:
+        print(f"settle: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Ring-frequency spread over process, with the wells on sumwell and at the rails.
+
+The command bench of the rows spread and spread_stretch. At the corner that signoff
+gives (its supplies; temperature 125 C from the row), it simulates the ring at the
+processes ss, tt and ff: once with the whole circuit driving the wells (sumwell
+enabled through its sequencer, the ring running for its last stretch) and once with
+the wells at the rails (p-well at VSS, n-well at VDDL). Each process gets its own
+copy of $SIGNOFF_HEADER with the transistor corner changed; the passives stay the
+corner's. Prints
+
+    spread.ratio = ((f_ff - f_ss) / f_tt with sumwell) / ((f_ff - f_ss) / f_tt at the rails)
+
+and the six frequencies. Works in $SIGNOFF_DIR; any failed simulation or unparsed
+figure exits non-zero.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PROCESSES = ("ss", "tt", "ff")
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SpreadError(Exception):
+    pass
+
+
+def with_process(header, process):
+    """The header with its transistor corner changed to process (its fet parameters and discrete corner files)."""
+    found = re.findall(r"parameters_fet_(\w\w)\.spice", header)
+    if len(set(found)) != 1:
+        raise SpreadError(f"the header names {len(set(found))} transistor corners ({', '.join(sorted(set(found))) or 'none'}), one expected")
+    old = found[0]
+    text = header.replace(f"parameters_fet_{old}.spice", f"parameters_fet_{process}.spice")
+    text = re.sub(rf"corners/{old}(\.spice|/)", rf"corners/{process}\1", text)
+    if f"parameters_fet_{process}.spice" not in text:
+        raise SpreadError(f"could not set process {process} in the header")
+    return text
+
+
+def spread_ratio(with_sumwell, at_rails):
+    """((ff - ss)/tt with sumwell) / ((ff - ss)/tt at the rails); each argument maps process -> frequency."""
+    for name, table in (("with sumwell", with_sumwell), ("at the rails", at_rails)):
+        missing = [process for process in PROCESSES if not table.get(process, 0) > 0]
+        if missing:
+            raise SpreadError(f"no positive ring frequency {name} at {', '.join(missing)}")
+    rails = (at_rails["ff"] - at_rails["ss"]) / at_rails["tt"]
+    if rails <= 0:
+        raise SpreadError(f"at the rails ff ({at_rails['ff']:.4g}) is not faster than ss ({at_rails['ss']:.4g}): the corners are not what they claim")
+    return (with_sumwell["ff"] - with_sumwell["ss"]) / with_sumwell["tt"] / rails
+
+
+def figures(log, names):
+    """{name: value} of 'name = number' lines; a missing or failed one raises SpreadError."""
+    values = {}
+    for name in names:
+        match = re.search(rf"(?im)^{name}\s*=\s*({NUMBER})\s*$", log)
+        if not match:
+            raise SpreadError(f"{name} was not measured")
+        values[name] = float(match[1])
+    return values
+
+
+SUMWELL = """* spread: sumwell on the ring's wells, process {process}
+.include "{header}"
+.include "{netlist}"
+.include "{kit}"
+.include "{root}/model/fitted.spice"
+.include "{root}/benches/ring.spice"
+.include "{root}/cells/sumwell.spice"
+.param t_en=100n t_ring=2.94u
+.include "{root}/benches/common/stim.spice"
+.include "{root}/benches/common/top.spice"
+.tran 0.5n 3u
+.meas tran t1 when v(RING)={{vddl/2}} rise=2 from=2.95u
+.meas tran t2 when v(RING)={{vddl/2}} rise=6 from=2.95u
+.meas tran f_mhz param='4/(t2-t1)/1e6'
+.meas tran vpw_v avg v(PWL) from=2.96u to=3u
+.meas tran vnw_v avg v(NWL) from=2.96u to=3u
+.end
+"""
+
+RAILS = """* spread: the ring with its wells at the rails, process {process}
+.include "{header}"
+.include "{kit}"
+.include "{root}/benches/ring.spice"
+Vddr VDDR 0 {{vddl}}
+Vpw PWL 0 0
+Vnw NWL 0 {{vddl}}
+Vren RENS 0 PWL(0 0 2n 0 3n {{vddl}})
+Rren RENS REN 200
+Xring REN RING VDDR 0 PWL NWL ring15
+.tran 0.1n 40n
+.meas tran t1 when v(RING)={{vddl/2}} rise=2 from=4n
+.meas tran t2 when v(RING)={{vddl/2}} rise=6 from=4n
+.meas tran f_mhz param='4/(t2-t1)/1e6'
+.end
+"""
+
+
+def simulate(deck, folder, minutes=20):
+    log = deck.with_suffix(".log")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SpreadError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpreadError(f"{deck.name} had not finished after {minutes} minutes") from None
+    log.write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).split("\n") if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small", line)]
+    if done.returncode != 0 or bad:
+        raise SpreadError(f"{deck.name}: ngspice failed ({(bad or ['exit code %d' % done.returncode])[0].strip()}); see {log}")
+    return done.stdout
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        kit = Path(os.environ["PDK_ROOT"], KIT_CELLS)
+    except KeyError as error:
+        print(f"spread: error: {error.args[0]} is not set (run under signoff)", file=sys.stderr)
+        return 1
+    try:
+        if not kit.is_file():
+            raise SpreadError(f"no kit cells at {kit}")
+        with_sumwell, at_rails = {}, {}
+        for process in PROCESSES:
+            copy = folder / f"header_{process}.spice"
+            copy.write_text(with_process(header, process))
+            for kind, template, table in (("sumwell", SUMWELL, with_sumwell), ("rails", RAILS, at_rails)):
+                deck = folder / f"{kind}_{process}.sp"
+                deck.write_text(template.format(process=process, header=copy, netlist=netlist, kit=kit, root=ROOT))
+                names = ["f_mhz", "vpw_v", "vnw_v"] if kind == "sumwell" else ["f_mhz"]
+                values = figures(simulate(deck, folder), names)
+                table[process] = values["f_mhz"]
+                for name, value in values.items():
+                    print(f"{kind}_{process}_{name} = {value:.6g}")
+        print(f"ratio = {spread_ratio(with_sumwell, at_rails):.5f}")
+    except SpreadError as error:
+        print(f"spread: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+* sw_amp_pw: p-well summing amplifier of sumwell (VDDA 1.8 V to VNEG -0.8 V, g5v0d10v5 devices)
+*
+* Two-stage Miller op-amp closed through the external sw_net_pw difference network
+* (INP = SP, INM = SM, OUT = VPW, SENSE = the fed-back output). Output stage:
+*   pull-up   VDDA -> XMLIM1..4 (current-limit mirror) -> X -> XMMAIN (driven by G2) -> OUT, plus a fixed floor XMFL1,2
+*   pull-down OUT -> XMS1..12 (mirror of NDS) -> VNEG
+* Window limiter inside the loop, sensing SENSE, each edge a current bound on one side of the
+* output stage (series min / steered source), so the op-amp itself holds OUT at the edge:
+*   forward: pair XMF1/XMF2 compares SENSE with VREFF = 11/40 VDDL; its VREFF-side current, mirrored
+*            x24 by XMLIM1..4, is the most the pull-up can carry. The loop stops rising where that bound
+*            plus the floor equals the sink.
+*   reverse: pair XMR1/XMR2 compares SENSE with VREFR = 2/3 VNEG; its VREFR-side current, mirrored x12
+*            by XMS1..12, is the sink. The loop stops falling where the sink equals the floor.
+* Clamp: XMCL ties OUT to VSS while REL_N = VDDA and whenever VDDA is absent: its gate CG is pulled
+* to VDDL by RCG and pulled to VNEG only by XMCGD, whose gate REL is high only while VDDA is up
+* and REL_N = VNEG. While clamped, XMSB and XMSG2 switch the amplifier off (no current fights the clamp).
+* BIAS: 10 uA sink from sw_bias into the diode XMB0.
+* Junction areas: ad = as = 0.29*w, pd = ps = 2*(w + 0.29), single finger.
+
+.subckt sw_amp_pw INP INM OUT SENSE BIAS REL_N VDDL VDDA VSS VNEG
+
+* ---- bias: 10 uA units ----
+XMB0  BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ BIAS diode, 10 uA; L=2 for mirror matching
+XMB1  NB   BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 10 uA into the nMOS reference
+XMN0  NB   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ nMOS reference unit; W/L 20 keeps Vdsat ~0.1 V
+XMT1  TAIL NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit 1 (10 uA)
+XMT2  TAIL NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit 2 (10 uA): 20 uA tail for slew
+XMFT  FT   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ forward limiter tail, 10 uA
+XMRT  RT   BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ reverse limiter tail, 10 uA
+XMFL1 OUT  BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up floor unit 1 (10 uA): sets the reverse edge balance
+XMFL2 OUT  BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up floor unit 2 (10 uA)
+
+* ---- first stage: nMOS pair in deep n-well, body on the tail (no body effect, CM ~0.3 V) ----
+XMI1  G2   INP  TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 180 um2 (R1 >= 150); W/L 80 for low Vgs at ss -40 C
+XMI2  D2   INM  TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XMI1
+XML2  D2   D2   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ load diode; L=8 long mirror (matching, ro)
+XML1  G2   D2   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ load mirror output
+
+* ---- second stage ----
+XMMAIN OUT G2   X    VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58       $ driver, ~100 uA; wide for gm (output pole with 50 pF)
+XMLD  LD   LD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ current-limit diode (forward limiter output)
+XMLIM1 X   LD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ limit mirror x6
+XMLIM2 X   LD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ limit mirror x6
+XMLIM3 X   LD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ limit mirror x6
+XMLIM4 X   LD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ limit mirror x6: 240 uA bound, 2x the sink
+XMNDS NDS  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ sink diode (reverse limiter output); L=1 keeps the NDS pole high
+XMS1  OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ sink units, 12 x 10 uA = 120 uA:
+XMS2  OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 2.4 V/us into 50 pF
+XMS3  OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMS4  OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMS5  OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMS6  OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMS7  OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMS8  OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMS9  OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMS10 OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMS11 OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMS12 OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ---- Miller compensation and RF pole cancellation ----
+XRZ   G2   CZ   VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~1.9 kOhm nulling resistor (~1/gm of MMAIN)
+XCC   CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=59 l=59                     $ 7.0 pF: GBW ~5 MHz, 20 uA / 7 pF = 2.9 V/us
+XCF   INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=12 l=12                    $ 0.29 pF across RF: cancels the SM node pole (R1||RF with ~0.7 pF)
+
+* ---- forward limiter: SENSE vs VREFF = 11/40 VDDL ----
+XMF1  VDDA SENSE FS1 FT sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ SENSE side (2.1x, set by the DC bench: balance at the engage point, 4.2 of 10 uA on the reference side), dumped to VDDA
+XMF2  LD   VREFF FS2 FT sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ reference side, feeds the limit mirror
+XRFS1 FS1  FT   VSS sky130_fd_pr__res_high_po w=1 l=48                   $ 16 kOhm degeneration: engaged loop gm ~0.5 mS (stable into 1k + C); also spreads the throttle (slew, see notes)
+XRFS2 FS2  FT   VSS sky130_fd_pr__res_high_po w=1 l=48                   $ 16 kOhm, matched
+* VREFF: 29 units from VDDL, 11 units to VSS (~48.5 kOhm each, 0.7 uA)
+XRA1  VDDL RA1  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA2  RA1  RA2  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA3  RA2  RA3  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA4  RA3  RA4  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA5  RA4  RA5  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA6  RA5  RA6  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA7  RA6  RA7  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA8  RA7  RA8  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA9  RA8  RA9  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA10 RA9  RA10 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA11 RA10 RA11 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA12 RA11 RA12 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA13 RA12 RA13 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA14 RA13 RA14 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA15 RA14 RA15 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA16 RA15 RA16 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA17 RA16 RA17 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA18 RA17 RA18 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA19 RA18 RA19 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA20 RA19 RA20 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA21 RA20 RA21 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA22 RA21 RA22 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA23 RA22 RA23 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA24 RA23 RA24 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA25 RA24 RA25 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA26 RA25 RA26 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA27 RA26 RA27 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA28 RA27 RA28 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRA29 RA28 VREFF VSS sky130_fd_pr__res_high_po w=1 l=150
+XRB1  VREFF RB1 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRB2  RB1  RB2  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRB3  RB2  RB3  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRB4  RB3  RB4  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRB5  RB4  RB5  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRB6  RB5  RB6  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRB7  RB6  RB7  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRB8  RB7  RB8  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRB9  RB8  RB9  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRB10 RB9  RB10 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRB11 RB10 VSS  VSS sky130_fd_pr__res_high_po w=1 l=150
+
+* ---- reverse limiter: SENSE vs VREFR = 2/3 VNEG (pMOS pair, CM ~-0.53 V) ----
+XMR1  VNEG SENSE RT RT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  $ SENSE side (5x), current dumped to VNEG
+XMR2  NDS  VREFR RT RT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ reference side (1x), feeds the sink diode
+* W ratio 5:1: at SENSE = VREFR the reference side carries 1/6 of 10 uA, so the sink (x12) is 20 uA = the
+* floor: the balance point of the reverse edge sits at VREFR itself. Engaged gm ~ 120u*(1/6)(5/6)/(n*Ut) ~ 0.5 mS.
+XRC1  VSS  RC1  VSS sky130_fd_pr__res_high_po w=1 l=1000                 $ VREFR: 2 units from VSS,
+XRC2  RC1  VREFR VSS sky130_fd_pr__res_high_po w=1 l=1000                $ (~320 kOhm each, 0.8 uA)
+XRC3  VREFR VNEG VSS sky130_fd_pr__res_high_po w=1 l=1000                $ 1 unit to VNEG
+
+* ---- clamp and power-down ----
+XMREL REL  REL_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ REL = VDDA only if VDDA is up and REL_N = VNEG
+XRR   REL  VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: REL at VNEG otherwise (2.6 uA while released)
+XMCGD CG   REL  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases the clamp gate
+XRCG  VDDL CG   VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: clamp on by default (2.2 uA while released)
+XMCL  OUT  CG   VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp, ~0.2 kOhm at Vgs 1.4 V
+XMSB  BIAS REL  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: bias lines off
+XMSG2 G2   REL  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: driver off
+
+.ends sw_amp_pw

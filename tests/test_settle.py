@@ -1,0 +1,75 @@
+"""benches/settle.py: the wake bench's settling time."""
+
+import numpy as np
+import pytest
+
+import settle
+
+T_EN = 100e-9
+TAU = 0.2e-6
+
+
+def step(final, start=0.0, tau=TAU, end=3e-6, ring=0.0):
+    time = np.linspace(0, end, 30001)
+    after = np.clip(time - T_EN, 0, None)
+    value = final + (start - final) * np.exp(-after / tau) * np.cos(ring * after)
+    return time, value
+
+
+def test_rising_step_known_answer():
+    # 0.4 V * exp(-t/tau) = 10 mV  ->  t = tau * ln(40) = 0.7378 us
+    time, value = step(0.4)
+    assert settle.settle_time(time, value, T_EN) == pytest.approx(TAU * np.log(40), rel=0.005)
+
+
+def test_falling_step_same_time():
+    time, value = step(1.0, start=1.4)
+    assert settle.settle_time(time, value, T_EN) == pytest.approx(TAU * np.log(40), rel=0.005)
+
+
+def test_tolerance_is_not_doubled_or_halved():
+    time, value = step(0.4)
+    assert settle.settle_time(time, value, T_EN, tol=0.02) == pytest.approx(TAU * np.log(20), rel=0.005)
+
+
+def test_ringing_counts_the_last_excursion():
+    time, value = step(0.3, tau=0.5e-6, ring=2 * np.pi * 2e6)
+    found = settle.settle_time(time, value, T_EN)
+    # envelope 0.3 * exp(-t/0.5us) reaches 10 mV at 1.70 us; the last excursion lies just before
+    assert 1.3e-6 < found < 1.71e-6
+
+
+def test_unsettled_record_fails():
+    time, value = step(0.4, tau=2e-6)
+    with pytest.raises(settle.SettleError):
+        settle.settle_time(time, value, T_EN)
+
+
+def test_record_that_misses_the_start_fails():
+    time, value = step(0.4)
+    with pytest.raises(settle.SettleError):
+        settle.settle_time(time[time > 2e-7], value[time > 2e-7], T_EN)
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(settle.SettleError):
+        settle.read_record(str(tmp_path / "none.csv"))
+    bad = tmp_path / "bad.csv"
+    bad.write_text("0 0 0 0\n1e-9 0.1 1e-9 nan\n" * 10)
+    with pytest.raises(settle.SettleError):
+        settle.read_record(str(bad))
+    text = tmp_path / "text.csv"
+    text.write_text("time v(pwl) time v(nwl)\n" + "0 0 0 0\n" * 20)
+    with pytest.raises(settle.SettleError):
+        settle.read_record(str(text))
+
+
+def test_main_prints_both_wells_in_us(tmp_path, capsys, monkeypatch):
+    time, pwell = step(0.4)
+    _, nwell = step(1.1, start=1.4, tau=TAU / 2)
+    np.savetxt(tmp_path / "wake.csv", np.column_stack([time, pwell, time, nwell]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["wake.csv"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(out["pwell_settle_us"]) == pytest.approx(TAU * np.log(40) * 1e6, rel=0.005)
+    assert float(out["nwell_settle_us"]) == pytest.approx(TAU / 2 * np.log(30) * 1e6, rel=0.005)

@@ -1,0 +1,58 @@
+"""benches/spread.py: the spread ratio and the header's process swap."""
+
+import pytest
+
+import spread
+
+HEADER = """.include /kit/continuous/parameters_fet_ff.spice
+.include /kit/continuous/parameters_res_low.spice
+.include /kit/corners/ff.spice
+.include /kit/corners/ff/specialized_cells.spice
+.temp 125
+"""
+
+
+def test_ratio_known_answer():
+    rails = {"ss": 200.0, "tt": 250.0, "ff": 300.0}      # spread 0.4
+    sumwell = {"ss": 230.0, "tt": 250.0, "ff": 270.0}    # spread 0.16
+    assert spread.spread_ratio(sumwell, rails) == pytest.approx(0.4)
+
+
+def test_ratio_is_not_symmetric_in_its_arguments():
+    rails = {"ss": 200.0, "tt": 250.0, "ff": 300.0}
+    sumwell = {"ss": 230.0, "tt": 250.0, "ff": 270.0}
+    assert spread.spread_ratio(rails, sumwell) == pytest.approx(2.5)
+
+
+def test_swapped_corners_with_sumwell_give_a_negative_ratio():
+    rails = {"ss": 200.0, "tt": 250.0, "ff": 300.0}
+    over = {"ss": 270.0, "tt": 250.0, "ff": 230.0}
+    assert spread.spread_ratio(over, rails) == pytest.approx(-0.4)
+
+
+def test_rails_not_ordered_fail():
+    with pytest.raises(spread.SpreadError):
+        spread.spread_ratio({"ss": 1, "tt": 1, "ff": 1}, {"ss": 300.0, "tt": 250.0, "ff": 200.0})
+
+
+def test_missing_process_fails():
+    with pytest.raises(spread.SpreadError):
+        spread.spread_ratio({"ss": 1.0, "tt": 1.0}, {"ss": 1.0, "tt": 2.0, "ff": 3.0})
+
+
+def test_header_process_swap_keeps_passives():
+    text = spread.with_process(HEADER, "ss")
+    assert "parameters_fet_ss.spice" in text and "parameters_fet_ff" not in text
+    assert "/kit/corners/ss.spice" in text and "/kit/corners/ss/specialized_cells.spice" in text
+    assert "parameters_res_low.spice" in text
+
+
+def test_header_without_a_corner_fails():
+    with pytest.raises(spread.SpreadError):
+        spread.with_process(".temp 125\n", "ss")
+
+
+def test_figures_missing_fails():
+    assert spread.figures("f_mhz = 2.5e+02\n", ["f_mhz"]) == {"f_mhz": 250.0}
+    with pytest.raises(spread.SpreadError):
+        spread.figures("f_mhz = failed\n", ["f_mhz"])
