@@ -7,6 +7,7 @@
 .include ring.spice
 .include ../cells/sw_channel_pw.spice
 .include ../cells/sw_channel_nw.spice
+.param t_ring=1
 .include common/channels.spice
 .include common/equation.spice
 Vdv DVN 0 0

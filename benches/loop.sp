@@ -58,17 +58,29 @@ Vinj INJ 0 dc 0 ac 1
 Xmid VDDA VNEG VDDL INJ OUTP1 OUTN1 loop_ch xt=0.05
 Xfwd VDDA VNEG VDDL INJ OUTP2 OUTN2 loop_ch xt=0.40
 Xrev VDDA VNEG VDDL INJ OUTP3 OUTN3 loop_ch xt=-0.40
-.ac dec 40 100 1g
-.meas ac gbw_pw_mid_hz when vdb(OUTP1)=0
-.meas ac gbw_nw_mid_hz when vdb(OUTN1)=0
-.meas ac pm_pw_mid find par('vp(OUTP1)*180/3.14159265') when vdb(OUTP1)=0
-.meas ac pm_pw_fwd find par('vp(OUTP2)*180/3.14159265') when vdb(OUTP2)=0
-.meas ac pm_pw_rev find par('vp(OUTP3)*180/3.14159265') when vdb(OUTP3)=0
-.meas ac pm_nw_mid find par('vp(OUTN1)*180/3.14159265') when vdb(OUTN1)=0
-.meas ac pm_nw_fwd find par('vp(OUTN2)*180/3.14159265') when vdb(OUTN2)=0
-.meas ac pm_nw_rev find par('vp(OUTN3)*180/3.14159265') when vdb(OUTN3)=0
-.meas ac dc_gain_pw_db find vdb(OUTP1) at=100
-.meas ac dc_gain_nw_db find vdb(OUTN1) at=100
-.meas ac pwell_pm_deg param='min(min(pm_pw_mid,pm_pw_fwd),pm_pw_rev)'
-.meas ac nwell_pm_deg param='min(min(pm_nw_mid,pm_nw_fwd),pm_nw_rev)'
+* The measures run in .control: batch .ac with these .meas lines does not run here (ngspice
+* reports an operating point that its own op finds; see doc/notes/loop-bench-batch-ac.md).
+.control
+ac dec 40 100 1g
+meas ac gbw_pw_mid_hz when vdb(outp1)=0
+meas ac gbw_nw_mid_hz when vdb(outn1)=0
+meas ac ph_pw_mid find vp(outp1) when vdb(outp1)=0
+meas ac ph_pw_fwd find vp(outp2) when vdb(outp2)=0
+meas ac ph_pw_rev find vp(outp3) when vdb(outp3)=0
+meas ac ph_nw_mid find vp(outn1) when vdb(outn1)=0
+meas ac ph_nw_fwd find vp(outn2) when vdb(outn2)=0
+meas ac ph_nw_rev find vp(outn3) when vdb(outn3)=0
+meas ac dc_gain_pw_db find vdb(outp1) at=100
+meas ac dc_gain_nw_db find vdb(outn1) at=100
+let pm_pw_mid = ph_pw_mid*180/pi
+let pm_pw_fwd = ph_pw_fwd*180/pi
+let pm_pw_rev = ph_pw_rev*180/pi
+let pm_nw_mid = ph_nw_mid*180/pi
+let pm_nw_fwd = ph_nw_fwd*180/pi
+let pm_nw_rev = ph_nw_rev*180/pi
+let pwell_pm_deg = min(min(pm_pw_mid, pm_pw_fwd), pm_pw_rev)
+let nwell_pm_deg = min(min(pm_nw_mid, pm_nw_fwd), pm_nw_rev)
+print pm_pw_mid pm_pw_fwd pm_pw_rev pm_nw_mid pm_nw_fwd pm_nw_rev
+print pwell_pm_deg nwell_pm_deg
+.endc
 .end

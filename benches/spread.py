@@ -60,29 +60,31 @@ def figures(log, names):
     """{name: value} of 'name = number' lines; a missing or failed one raises SpreadError."""
     values = {}
     for name in names:
-        match = re.search(rf"(?im)^{name}\s*=\s*({NUMBER})\s*$", log)
+        match = re.search(rf"(?im)^{name}\s*=\s*({NUMBER})(?:\s|$)", log)
         if not match:
             raise SpreadError(f"{name} was not measured")
         values[name] = float(match[1])
     return values
 
 
-SUMWELL = """* spread: sumwell on the ring's wells, process {process}
+SUMWELL = """* spread: sumwell's two channels on the ring's wells, process {process}
 .include "{header}"
 .include "{netlist}"
 .include "{kit}"
 .include "{root}/model/fitted.spice"
 .include "{root}/benches/ring.spice"
-.include "{root}/cells/sumwell.spice"
-.param t_en=100n t_ring=2.94u
-.include "{root}/benches/common/stim.spice"
-.include "{root}/benches/common/top.spice"
-.tran 0.5n 3u
-.meas tran t1 when v(RING)={{vddl/2}} rise=2 from=2.95u
-.meas tran t2 when v(RING)={{vddl/2}} rise=6 from=2.95u
+.include "{root}/cells/sw_channel_pw.spice"
+.include "{root}/cells/sw_channel_nw.spice"
+.param t_ring=2n
+.include "{root}/benches/common/channels.spice"
+Vdv DVN 0 0
+Edvp DVP 0 DVN 0 1
+.tran 0.1n 40n
+.meas tran t1 when v(RING)={{vddl/2}} rise=2 from=4n
+.meas tran t2 when v(RING)={{vddl/2}} rise=6 from=4n
 .meas tran f_mhz param='4/(t2-t1)/1e6'
-.meas tran vpw_v avg v(PWL) from=2.96u to=3u
-.meas tran vnw_v avg v(NWL) from=2.96u to=3u
+.meas tran vpw_v avg v(PWL) from=4n to=40n
+.meas tran vnw_v avg v(NWL) from=4n to=40n
 .end
 """
 

@@ -6,14 +6,17 @@
 *   pull-down OUT -> XMS1..12 (mirror of NDS) -> VNEG
 * Window limiter inside the loop, sensing SENSE, each edge a current bound on one side of the
 * output stage (series min / steered source), so the op-amp itself holds OUT at the edge:
-*   forward: pair XMF1/XMF2 compares SENSE with VREFF = 11/40 VDDL; its VREFF-side current, mirrored
-*            x24 by XMLIM1..4, is the most the pull-up can carry. The loop stops rising where that bound
-*            plus the floor equals the sink.
-*   reverse: pair XMR1/XMR2 compares SENSE with VREFR = 2/3 VNEG; its VREFR-side current, mirrored x12
-*            by XMS1..12, is the sink. The loop stops falling where the sink equals the floor.
+*   forward: balanced pair XMF1/XMF2 compares SENSE with VREFF = 11/40 VDDL; its VREFF-side current,
+*            mirrored x20 by XMLIM1..4, is the most the pull-up can carry. At balance that bound (100 uA)
+*            plus the floor (20 uA) equals the sink (120 uA), so the loop stops rising at SENSE = VREFF.
+*   reverse: pair XMR1/XMR2 compares DS = SENSE + 7/25 (VDDL - SENSE) with VSS, i.e. SENSE with
+*            -7/18 VDDL = -0.544 V (the pair's own balance puts the edge near -0.515 V, independent of
+*            VNEG); its VSS-side current, mirrored x12 by XMS1..12, is the sink. The loop stops falling
+*            where the sink equals the floor.
 * Clamp: XMCL ties OUT to VSS while REL_N = VDDA and whenever VDDA is absent: its gate CG is pulled
-* to VDDL by RCG and pulled to VNEG only by XMCGD, whose gate REL is high only while VDDA is up
-* and REL_N = VNEG. While clamped, XMSB and XMSG2 switch the amplifier off (no current fights the clamp).
+* to VDDL by RCG and pulled to VNEG only by XMCGD, whose gate REL is high only while REL_N = VNEG
+* and VDDA is good: the release path XMOK opens only once the detector XMDP (a g5v0 pMOS, gate at
+* 2/7 VDDL) conducts, i.e. VDDA above about 0.4 V + |Vgs|, the headroom the limiters need. While clamped, XMSB and XMSG2 switch the amplifier off (no current fights the clamp).
 * BIAS: 10 uA sink from sw_bias into the diode XMB0.
 * Junction areas: ad = as = 0.29*w, pd = ps = 2*(w + 0.29), single finger.
 
@@ -38,11 +41,11 @@ XML1  G2   D2   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 
 
 * ---- second stage ----
 XMMAIN OUT G2   X    VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58       $ driver, ~100 uA; wide for gm (output pole with 50 pF)
-XMLD  LD   LD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ current-limit diode (forward limiter output)
+XMLD  LD   LD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58       $ current-limit diode (forward limiter output); 480/24 = x20
 XMLIM1 X   LD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ limit mirror x6
 XMLIM2 X   LD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ limit mirror x6
 XMLIM3 X   LD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ limit mirror x6
-XMLIM4 X   LD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ limit mirror x6: 240 uA bound, 2x the sink
+XMLIM4 X   LD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ limit mirror: 200 uA bound far below the edge, 100 uA at balance
 XMNDS NDS  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ sink diode (reverse limiter output); L=1 keeps the NDS pole high
 XMS1  OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ sink units, 12 x 10 uA = 120 uA:
 XMS2  OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 2.4 V/us into 50 pF
@@ -59,14 +62,14 @@ XMS12 OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd
 
 * ---- Miller compensation and RF pole cancellation ----
 XRZ   G2   CZ   VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~1.9 kOhm nulling resistor (~1/gm of MMAIN)
-XCC   CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=59 l=59                     $ 7.0 pF: GBW ~5 MHz, 20 uA / 7 pF = 2.9 V/us
+XCC   CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=43 l=43                     $ 3.7 pF: GBW ~7 MHz for the noise gain 6.6 (1.2 MHz loop crossover), 20 uA / 3.7 pF = 5 V/us
 XCF   INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=12 l=12                    $ 0.29 pF across RF: cancels the SM node pole (R1||RF with ~0.7 pF)
 
 * ---- forward limiter: SENSE vs VREFF = 11/40 VDDL ----
-XMF1  VDDA SENSE FS1 FT sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ SENSE side (2.1x, set by the DC bench: balance at the engage point, 4.2 of 10 uA on the reference side), dumped to VDDA
-XMF2  LD   VREFF FS2 FT sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ reference side, feeds the limit mirror
-XRFS1 FS1  FT   VSS sky130_fd_pr__res_high_po w=1 l=48                   $ 16 kOhm degeneration: engaged loop gm ~0.5 mS (stable into 1k + C); also spreads the throttle (slew, see notes)
-XRFS2 FS2  FT   VSS sky130_fd_pr__res_high_po w=1 l=48                   $ 16 kOhm, matched
+XMF1  VDDA SENSE FS1 FT sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ SENSE side, equal to XMF2: balance at SENSE = VREFF, no built-in offset that moves with T; dumped to VDDA
+XMF2  LD   VREFF FS2 FT sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference side, feeds the limit mirror
+XRFS1 FS1  FT   VSS sky130_fd_pr__res_high_po w=1 l=24                   $ 8 kOhm degeneration: halves the engaged gm (stable into 1k + C) and leaves the tail 0.17 V at ss -40 C
+XRFS2 FS2  FT   VSS sky130_fd_pr__res_high_po w=1 l=24                   $ 8 kOhm, matched
 * VREFF: 29 units from VDDL, 11 units to VSS (~48.5 kOhm each, 0.7 uA)
 XRA1  VDDL RA1  VSS sky130_fd_pr__res_high_po w=1 l=150
 XRA2  RA1  RA2  VSS sky130_fd_pr__res_high_po w=1 l=150
@@ -109,18 +112,54 @@ XRB9  RB8  RB9  VSS sky130_fd_pr__res_high_po w=1 l=150
 XRB10 RB9  RB10 VSS sky130_fd_pr__res_high_po w=1 l=150
 XRB11 RB10 VSS  VSS sky130_fd_pr__res_high_po w=1 l=150
 
-* ---- reverse limiter: SENSE vs VREFR = 2/3 VNEG (pMOS pair, CM ~-0.53 V) ----
-XMR1  VNEG SENSE RT RT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  $ SENSE side (5x), current dumped to VNEG
-XMR2  NDS  VREFR RT RT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ reference side (1x), feeds the sink diode
-* W ratio 5:1: at SENSE = VREFR the reference side carries 1/6 of 10 uA, so the sink (x12) is 20 uA = the
-* floor: the balance point of the reverse edge sits at VREFR itself. Engaged gm ~ 120u*(1/6)(5/6)/(n*Ut) ~ 0.5 mS.
-XRC1  VSS  RC1  VSS sky130_fd_pr__res_high_po w=1 l=1000                 $ VREFR: 2 units from VSS,
-XRC2  RC1  VREFR VSS sky130_fd_pr__res_high_po w=1 l=1000                $ (~320 kOhm each, 0.8 uA)
-XRC3  VREFR VNEG VSS sky130_fd_pr__res_high_po w=1 l=1000                $ 1 unit to VNEG
+* ---- reverse limiter: DS (SENSE divided towards VDDL) vs VSS (pMOS pair, CM ~0 V) ----
+XMR1  VNEG DS   RT RT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  $ DS side (5x), current dumped to VNEG
+XMR2  NDS  VSS  RT RT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ reference side (1x, gate at VSS), feeds the sink diode
+* W ratio 5:1 at equal current density: the VSS side carries 1/6 of 10 uA at DS = 0, the sink (x12) is 20 uA = the floor.
+* DS divider: 7 units SENSE-DS, 18 units DS-VDDL (~97 kOhm each, 0.8 uA), ratio set from the DC bench (edge -0.515 V at tt).
+XRD1  SENSE RD1 VSS sky130_fd_pr__res_high_po w=1 l=300
+XRD2  RD1  RD2  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRD3  RD2  RD3  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRD4  RD3  RD4  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRD5  RD4  RD5  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRD6  RD5  RD6  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRD7  RD6  DS   VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE1  DS   RE1  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE2  RE1  RE2  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE3  RE2  RE3  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE4  RE3  RE4  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE5  RE4  RE5  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE6  RE5  RE6  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE7  RE6  RE7  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE8  RE7  RE8  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE9  RE8  RE9  VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE10 RE9  RE10 VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE11 RE10 RE11 VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE12 RE11 RE12 VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE13 RE12 RE13 VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE14 RE13 RE14 VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE15 RE14 RE15 VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE16 RE15 RE16 VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE17 RE16 RE17 VSS sky130_fd_pr__res_high_po w=1 l=300
+XRE19 RE17 VDDL VSS sky130_fd_pr__res_high_po w=1 l=300
+XCDA  SENSE DS  sky130_fd_pr__cap_mim_m3_1 w=44 l=44                    $ 3.9 pF: with XCDB and the pair's gate, a compensated divider (no pole at DS)
+XCDB  DS   VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                    $ 1.0 pF (+ ~0.4 pF of gate): C ratio ~ 18/7
 
 * ---- clamp and power-down ----
-XMREL REL  REL_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ REL = VDDA only if VDDA is up and REL_N = VNEG
+XMREL REL  REL_N OKS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ REL = VDDA only if VDDA is good and REL_N = VNEG
 XRR   REL  VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: REL at VNEG otherwise (2.6 uA while released)
+XMOK  OKS  DET  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ release path only while VDDA is good
+XMDP  DOK  GDP  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VDDA-good detector: conducts only once VDDA > GDP + |Vgs| of a g5v0 pMOS, the headroom that the reverse limiter's tail needs
+XRDK  DOK  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: DOK at VSS while VDDA is short
+XRG1  VDDL RG1  VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ GDP = 2/7 VDDL = 0.4 V (5 units above, 2 below, ~1 MOhm each):
+XRG2  RG1  RG2  VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ margin above the limiter's need
+XRG3  RG2  RG3  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRG4  RG3  RG4  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRG5  RG4  GDP  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRG6  GDP  RG6  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRG7  RG6  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XMDET DET  DOK  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DET low only while VDDA is good
+XRDT  VDDL DET  VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: DET at VDDL (release path open) otherwise
 XMCGD CG   REL  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases the clamp gate
 XRCG  VDDL CG   VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: clamp on by default (2.2 uA while released)
 XMCL  OUT  CG   VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp, ~0.2 kOhm at Vgs 1.4 V

@@ -56,3 +56,10 @@ def test_figures_missing_fails():
     assert spread.figures("f_mhz = 2.5e+02\n", ["f_mhz"]) == {"f_mhz": 250.0}
     with pytest.raises(spread.SpreadError):
         spread.figures("f_mhz = failed\n", ["f_mhz"])
+
+
+def test_figures_with_a_window_after_the_number():
+    log = "vpw_v               =  1.853018e-01 from=  4.000000e-09 to=  4.000000e-08\n"
+    assert spread.figures(log, ["vpw_v"]) == {"vpw_v": pytest.approx(0.1853018)}
+    with pytest.raises(spread.SpreadError):
+        spread.figures("vpw_v_other = 1.0\n", ["vpw_v"])

@@ -1,7 +1,8 @@
 * The common fixture of the DC benches: sw_bias, sw_lvl_neg and both channels,
 * enabled from bench sources (no sequencer in DC), the references through 1 kOhm,
 * VTN0 shifted up by the voltage of node DVN (x down by it) and VTP0 up by that of DVP
-* (y up by it), the wells' load, and the sensor-unit replicas for the equation.
+* (y up by it), the wells' load and the ring, and the sensor-unit replicas for the equation.
+* Needs .param t_ring (the ring runs from then on; DC benches give a time never reached).
 * VDDA = {vdd}, VNEG = {vneg}, VDDL = {vddl}: the corner's supplies.
 Vdda VDDA 0 {vdd}
 Vneg VNEG 0 {vneg}
@@ -27,8 +28,9 @@ Rpw VPW PWL 1k
 Cpw PWL 0 50p
 Rnw VNW NWL 1k
 Cnw NWL 0 50p
-* the wells' DC load: the ring's wells, stopped
-Vren REN 0 0
+* the ring on the wells: stopped in DC; running from t_ring in a transient (spread)
+Vren RENS 0 PWL(0 0 {t_ring} 0 {t_ring+1n} {vddl})
+Rren RENS REN 200
 Xring REN RING VDDL 0 PWL NWL ring15
 Irepn VDDA REPN {iun}
 Xrepn REPN REPN 0 0 sky130_fd_pr__nfet_01v8 w={wun} l={lun} ad={wun*0.29} as={wun*0.29} pd={2*(wun+0.29)} ps={2*(wun+0.29)}

@@ -1,0 +1,14 @@
+# n-well amplifier: input pair starved at ss -40 C (SP near 0.55 V)
+
+**Failure.** Scratch loop deck (h5/run_loop_ss_cold, y = +0.05 V, 1 kOhm + 50 pF): main loop
+crossover 87 kHz and loop gain 58 dB at ss -40 C, against 0.83 MHz and 68 to 70 dB at tt.
+
+**Cause.** INP = SP follows the sensor: VSP = VDDL - |Vtp| is near 0.5 V at ss -40 C, so SP
+is about 0.55 V, under the nfet_01v8 pair's Vgs there: the tail sits at 4 mV and carries a
+fraction of its 20 uA. A pfet_01v8 pair (tried: W = 75, L = 2, body on its source) does not
+fit either: pfet_01v8 |Vt| is about 1.0 V at tt for L from 0.35 to 4 um (scratch deck
+h5/vt/vt.sp), so the tail had 0.05 V at tt.
+
+**Fix.** Open. At ss -40 C the n-well rides its forward edge, held by the edge amplifier
+(loop gain 87 dB there), and the eq row is met (19.7 mV); the mid-range loop gain of 70 dB
+is not. Candidates: a level-shifted input (the network sets SP), or a low-Vt input pair.
