@@ -3,11 +3,13 @@
 
     python3 benches/settle.py wake.csv [--t-en 100e-9] [--tol 0.01] [--window 50e-9]
 
-The record (ngspice wrdata) holds time, VPW, time, VNW at the 50 pF nodes. Each
-well's final value is its mean over the record's last `window`; its settling time
-is the last instant at which it lay more than `tol` from that value, less the time
-of EN's rising edge. A well that leaves the band less than 0.3 us before the record
-ends has not been seen to settle: that is an error, never a figure. Prints pwell_settle_us and nwell_settle_us.
+The record (ngspice wrdata) holds time and value pairs: VPW, VNW at the 50 pF nodes, then
+the same wells of an identical channel pair held enabled from the start (the steady
+state). Each well's final value is its steady twin's mean over the record (which must
+stay within 1 mV of itself: a steady state that moves is an error); its settling time is
+the last instant at which it lay more than `tol` from that value, less the time of EN's
+rising edge. A well that leaves the band less than 0.3 us before the record ends has
+not been seen to settle: that is an error, never a figure. Prints pwell_settle_us and nwell_settle_us.
 Reads $SIGNOFF_DIR/FILE when the environment gives a run folder.
 """
 
@@ -44,8 +46,17 @@ def read_record(path, columns=4):
     return np.array(rows)
 
 
-def settle_time(time, value, t_start, tol=0.01, window=50e-9, hold=0.3e-6):
-    """Seconds from t_start to the last instant that value lay more than tol from its final mean.
+def steady_value(value, drift=1e-3):
+    """The mean of a steady-state trace; one that moves by more than drift raises SettleError."""
+    value = np.asarray(value, float)
+    if np.ptp(value) > drift:
+        raise SettleError(f"the steady state moves by {np.ptp(value) * 1e3:.2f} mV over the record (at most {drift * 1e3:g} mV)")
+    return float(value.mean())
+
+
+def settle_time(time, value, t_start, final=None, tol=0.01, window=50e-9, hold=0.3e-6):
+    """Seconds from t_start to the last instant that value lay more than tol from final
+    (by default its own mean over the last window).
 
     The value must then stay inside the band for at least hold before the record ends,
     or the record cannot tell a settled well from a slow drift.
@@ -55,7 +66,8 @@ def settle_time(time, value, t_start, tol=0.01, window=50e-9, hold=0.3e-6):
         raise SettleError("time runs backwards")
     if time[0] > t_start or time[-1] - window <= t_start:
         raise SettleError(f"the record ({time[0]:.3g} s to {time[-1]:.3g} s) does not span the start {t_start:.3g} s and a final window")
-    final = value[time >= time[-1] - window].mean()
+    if final is None:
+        final = value[time >= time[-1] - window].mean()
     after = time >= t_start
     outside = np.abs(value[after] - final) > tol
     if not outside.any():
@@ -80,9 +92,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.record)
     try:
-        data = read_record(path)
-        for name, column in (("pwell", 1), ("nwell", 3)):
-            seconds = settle_time(data[:, 0], data[:, column], args.t_en, args.tol, args.window)
+        data = read_record(path, columns=8)
+        for name, column, twin in (("pwell", 1, 5), ("nwell", 3, 7)):
+            final = steady_value(data[:, twin])
+            seconds = settle_time(data[:, 0], data[:, column], args.t_en, final, args.tol, args.window)
             print(f"{name}_settle_us = {seconds * 1e6:.4f}")
     except SettleError as error:
         print(f"settle: error: {error}", file=sys.stderr)

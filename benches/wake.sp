@@ -1,5 +1,8 @@
 * wake: the whole circuit from EN rising to both wells settled within 10 mV, at the 50 pF nodes
-* Figures: wake.pwell_settle_us, wake.nwell_settle_us (benches/settle.py, from wake.csv);
+* Figures: wake.pwell_settle_us, wake.nwell_settle_us (benches/settle.py, from wake.csv): from
+* EN rising to the last instant that each well lies more than 10 mV from its final value, the
+* enabled steady state of an identical channel pair held enabled from the start beside it
+* (common/steady.spice), so that a slow tail is not taken for a final value;
 * the low and high levels of each level-shifted signal (R8): ben_lo_v/ben_hi_v (BIAS_EN),
 * rel_lo_v/rel_hi_v (REL), reln_lo_v/reln_hi_v (REL_N, VNEG..VDDA).
 .include ../model/fitted.spice
@@ -8,6 +11,7 @@
 .param t_en=100n t_ring=10u
 .include common/stim.spice
 .include common/top.spice
+.include common/steady.spice
 .tran 0.5n 3u
 .meas tran ben_lo_v find v(xdut.bias_en) at=90n
 .meas tran ben_hi_v find v(xdut.bias_en) at=3u
@@ -15,8 +19,10 @@
 .meas tran rel_hi_v find v(xdut.rel) at=3u
 .meas tran reln_lo_v find v(xdut.rel_n) at=3u
 .meas tran reln_hi_v find v(xdut.rel_n) at=90n
+.meas tran pwell_final_v find v(PWL_SS) at=3u
+.meas tran nwell_final_v find v(NWL_SS) at=3u
 .control
 run
-wrdata wake.csv v(PWL) v(NWL)
+wrdata wake.csv v(PWL) v(NWL) v(PWL_SS) v(NWL_SS)
 .endc
 .end

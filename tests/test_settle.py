@@ -32,6 +32,23 @@ def test_tolerance_is_not_doubled_or_halved():
     assert settle.settle_time(time, value, T_EN, tol=0.02) == pytest.approx(TAU * np.log(20), rel=0.005)
 
 
+def test_slow_tail_is_caught_by_the_final_value():
+    # a fast step to 0.37 V then a slow tail to 0.40 V: against its own end the record looks
+    # settled early; against the true final value it is not settled within the record
+    time = np.linspace(0, 3e-6, 30001)
+    after = np.clip(time - T_EN, 0, None)
+    value = 0.37 * (1 - np.exp(-after / 0.1e-6)) + 0.03 * (1 - np.exp(-after / 5e-6))
+    assert settle.settle_time(time, value, T_EN) < 2.9e-6
+    with pytest.raises(settle.SettleError):
+        settle.settle_time(time, value, T_EN, final=0.40)
+
+
+def test_steady_value_must_not_move():
+    assert settle.steady_value([0.3, 0.3002, 0.2999]) == pytest.approx(0.30003, abs=1e-5)
+    with pytest.raises(settle.SettleError):
+        settle.steady_value([0.3, 0.302])
+
+
 def test_ringing_counts_the_last_excursion():
     time, value = step(0.3, tau=0.5e-6, ring=2 * np.pi * 2e6)
     found = settle.settle_time(time, value, T_EN)
@@ -62,12 +79,17 @@ def test_missing_and_garbled_records_fail(tmp_path):
     text.write_text("time v(pwl) time v(nwl)\n" + "0 0 0 0\n" * 20)
     with pytest.raises(settle.SettleError):
         settle.read_record(str(text))
+    short = tmp_path / "short.csv"
+    short.write_text("0 0 0 0\n" * 20)
+    with pytest.raises(settle.SettleError):
+        settle.read_record(str(short), columns=8)
 
 
 def test_main_prints_both_wells_in_us(tmp_path, capsys, monkeypatch):
     time, pwell = step(0.4)
     _, nwell = step(1.1, start=1.4, tau=TAU / 2)
-    np.savetxt(tmp_path / "wake.csv", np.column_stack([time, pwell, time, nwell]))
+    steady_p, steady_n = np.full_like(time, 0.4), np.full_like(time, 1.1)
+    np.savetxt(tmp_path / "wake.csv", np.column_stack([time, pwell, time, nwell, time, steady_p, time, steady_n]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main(["wake.csv"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
