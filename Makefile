@@ -1,5 +1,5 @@
 # sumwell: build, run and test.
-#   make          the main job: the whole channel at typical (VPW, VNW, the equation, the ring)
+#   make          the main job: both channels at typical on the ring (VPW, VNW, the equation, the ring)
 #   make test     what .ci/run runs after installing: build, signoff run whole, pytest
 #   make seq      the sequencer's netlist of kit cells (build/seq/sumwell_seq.spice)
 #   make fit      the fit and its generated files (model/fitted.*, cells/sw_net_*.spice)
@@ -11,9 +11,9 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG := signoff/sumwell.toml
 
 .PHONY: main build seq fit test signoff pytest clean
-main: build
-	signoff sim $(CONFIG) channel --corner tt | tee build/main.log
-	@grep -h -E "^(vpw_v|vnw_v|eqn_v|eqp_v|err_mv|ring_mhz|xn_mv|yp_mv) " $$(ls -d build/signoff/*sim.channel*/spec/channel/tt 2>/dev/null | head -1)/run.log || true
+main: seq
+	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
+	@grep -h -E "^(vpw_v|vnw_v|eqn_v|eqp_v|xn_mv|yp_mv|err_mv|ring_mhz) " build/main/spec/main/tt/run.log
 
 build: seq
 

@@ -12,17 +12,17 @@
 .include common/stim.spice
 .include common/top.spice
 .include common/steady.spice
-.tran 0.5n 3u
-.meas tran ben_lo_v find v(xdut.bias_en) at=90n
-.meas tran ben_hi_v find v(xdut.bias_en) at=3u
-.meas tran rel_lo_v find v(xdut.rel) at=90n
-.meas tran rel_hi_v find v(xdut.rel) at=3u
-.meas tran reln_lo_v find v(xdut.rel_n) at=3u
-.meas tran reln_hi_v find v(xdut.rel_n) at=90n
-.meas tran pwell_final_v find v(PWL_SS) at=3u
-.meas tran nwell_final_v find v(NWL_SS) at=3u
+* one transient, run from .control (a .tran line beside it would run the whole transient twice)
 .control
-run
+tran 0.5n 3u
+meas tran ben_lo_v find v(xdut.bias_en) at=90n
+meas tran ben_hi_v find v(xdut.bias_en) at=3u
+meas tran rel_lo_v find v(xdut.rel) at=90n
+meas tran rel_hi_v find v(xdut.rel) at=3u
+meas tran reln_lo_v find v(xdut.rel_n) at=3u
+meas tran reln_hi_v find v(xdut.rel_n) at=90n
+meas tran pwell_final_v find v(PWL_SS) at=3u
+meas tran nwell_final_v find v(NWL_SS) at=3u
 wrdata wake.csv v(PWL) v(NWL) v(PWL_SS) v(NWL_SS)
 .endc
 .end
