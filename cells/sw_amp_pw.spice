@@ -13,10 +13,12 @@
 *            -7/18 VDDL = -0.544 V (the pair's own balance puts the edge near -0.515 V, independent of
 *            VNEG); its VSS-side current, mirrored x12 by XMS1..12, is the sink. The loop stops falling
 *            where the sink equals the floor.
-* Clamp: XMCL ties OUT to VSS while REL_N = VDDA and whenever VDDA is absent: its gate CG is pulled
-* to VDDL by RCG and pulled to VNEG only by XMCGD, whose gate REL is high only while REL_N = VNEG
-* and VDDA is good: the release path XMOK opens only once the detector XMDP (a g5v0 pMOS, gate at
-* 2/7 VDDL) conducts, i.e. VDDA above about 0.4 V + |Vgs|, the headroom the limiters need. While clamped, XMSB and XMSG2 switch the amplifier off (no current fights the clamp).
+* Clamp: XMCL ties OUT to VSS while REL_N = VDDA and whenever VDDA is not good. Its gate CG is driven
+* actively (XMCGP to VDDL, XMCGN to VNEG; RCG pulls it to VDDL by default) as the complement of RG,
+* which is high only while REL_N = VNEG (XMREL) and VDDA is good (XMOK). VDDA good is decided by a
+* comparator that runs from VDDL alone (VA = 4/7 VDDA against 26/40 VDDL: 1.59 V), so the clamp acts
+* within a few tens of ns on a rising or a falling VDDA. While clamped, XMSB and XMSG2 switch the
+* amplifier off (no current fights the clamp).
 * BIAS: 10 uA sink from sw_bias into the diode XMB0.
 * Junction areas: ad = as = 0.29*w, pd = ps = 2*(w + 0.29), single finger.
 
@@ -70,47 +72,48 @@ XMF1  VDDA SENSE FS1 FT sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd
 XMF2  LD   VREFF FS2 FT sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference side, feeds the limit mirror
 XRFS1 FS1  FT   VSS sky130_fd_pr__res_high_po w=1 l=24                   $ 8 kOhm degeneration: halves the engaged gm (stable into 1k + C) and leaves the tail 0.17 V at ss -40 C
 XRFS2 FS2  FT   VSS sky130_fd_pr__res_high_po w=1 l=24                   $ 8 kOhm, matched
-* VREFF: 29 units from VDDL, 11 units to VSS (~48.5 kOhm each, 0.7 uA)
-XRA1  VDDL RA1  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA2  RA1  RA2  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA3  RA2  RA3  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA4  RA3  RA4  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA5  RA4  RA5  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA6  RA5  RA6  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA7  RA6  RA7  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA8  RA7  RA8  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA9  RA8  RA9  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA10 RA9  RA10 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA11 RA10 RA11 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA12 RA11 RA12 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA13 RA12 RA13 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA14 RA13 RA14 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA15 RA14 RA15 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA16 RA15 RA16 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA17 RA16 RA17 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA18 RA17 RA18 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA19 RA18 RA19 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA20 RA19 RA20 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA21 RA20 RA21 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA22 RA21 RA22 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA23 RA22 RA23 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA24 RA23 RA24 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA25 RA24 RA25 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA26 RA25 RA26 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA27 RA26 RA27 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA28 RA27 RA28 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA29 RA28 VREFF VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB1  VREFF RB1 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB2  RB1  RB2  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB3  RB2  RB3  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB4  RB3  RB4  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB5  RB4  RB5  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB6  RB5  RB6  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB7  RB6  RB7  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB8  RB7  RB8  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB9  RB8  RB9  VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB10 RB9  RB10 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB11 RB10 VSS  VSS sky130_fd_pr__res_high_po w=1 l=150
+* VREFF: 29 units from VDDL, 11 units to VSS (~9.7 kOhm each, 3.6 uA): 77 kOhm source impedance, so that
+* the pairs' gate kicks at a wake die out in well under 1 us
+XRA1  VDDL RA1  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA2  RA1  RA2  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA3  RA2  RA3  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA4  RA3  RA4  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA5  RA4  RA5  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA6  RA5  RA6  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA7  RA6  RA7  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA8  RA7  RA8  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA9  RA8  RA9  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA10 RA9  RA10 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA11 RA10 RA11 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA12 RA11 RA12 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA13 RA12 RA13 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA14 RA13 RA14 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA15 RA14 RA15 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA16 RA15 RA16 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA17 RA16 RA17 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA18 RA17 RA18 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA19 RA18 RA19 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA20 RA19 RA20 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA21 RA20 RA21 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA22 RA21 RA22 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA23 RA22 RA23 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA24 RA23 RA24 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA25 RA24 RA25 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA26 RA25 RA26 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA27 RA26 RA27 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA28 RA27 RA28 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRA29 RA28 VREFF VSS sky130_fd_pr__res_high_po w=1 l=30
+XRB1  VREFF RB1 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRB2  RB1  RB2  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRB3  RB2  RB3  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRB4  RB3  RB4  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRB5  RB4  RB5  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRB6  RB5  RB6  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRB7  RB6  RB7  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRB8  RB7  RB8  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRB9  RB8  RB9  VSS sky130_fd_pr__res_high_po w=1 l=30
+XRB10 RB9  RB10 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRB11 RB10 VSS  VSS sky130_fd_pr__res_high_po w=1 l=30
 
 * ---- reverse limiter: DS (SENSE divided towards VDDL) vs VSS (pMOS pair, CM ~0 V) ----
 XMR1  VNEG DS   RT RT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  $ DS side (5x), current dumped to VNEG
@@ -145,25 +148,42 @@ XRE19 RE17 VDDL VSS sky130_fd_pr__res_high_po w=1 l=300
 XCDA  SENSE DS  sky130_fd_pr__cap_mim_m3_1 w=44 l=44                    $ 3.9 pF: with XCDB and the pair's gate, a compensated divider (no pole at DS)
 XCDB  DS   VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                    $ 1.0 pF (+ ~0.4 pF of gate): C ratio ~ 18/7
 
+* ---- VDDA-good detector: VDDL domain, own bias, no MOhm node in the decision ----
+* VA = 4/7 VDDA against VB = 26/40 VDDL (tap RA14 of the VREFF divider): good above 1.59 V at VDDL 1.4,
+* 0.12 V under VDDA at ss_cold. The pair and its loads run from VDDL (up first), so the answer does not
+* wait on VDDA or sw_bias: VDDA absent gives VA = 0 and NG = VDDL at once.
+XRV1  VDDA RV1  VSS sky130_fd_pr__res_high_po w=1 l=150             $ VA divider, 7 units of ~48.5 kOhm (340 kOhm, 5 uA):
+XRV2  RV1  RV2  VSS sky130_fd_pr__res_high_po w=1 l=150             $ VA node ~83 kOhm, a few ns with the pair's gate
+XRV3  RV2  VA   VSS sky130_fd_pr__res_high_po w=1 l=150
+XRV4  VA   RV4  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRV5  RV4  RV5  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRV6  RV5  RV6  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRV7  RV6  VSS  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRQ   VDDL NQ   VSS sky130_fd_pr__res_high_po w=0.35 l=400          $ ~400 kOhm: detector reference ~2 uA from VDDL alone
+XMQ   NQ   NQ   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ reference diode
+XMQT  DT   NQ   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ pair tail ~6 uA: DO moves ~0.5 V in ~10 ns once decided
+XMQS  OKR  NQ   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ second stage sink ~2 uA
+XMD1  DO   VA   DT  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ VDDA side; small gate (34 fF) keeps VA fast
+XMD2  DG   RA14 DT  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ VDDL side, matched (offset ~3 mV: ~6 mV of VDDA)
+XMDL2 DG   DG   VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load diode; lvt: Vsg 0.72 V at ss -40 C out of VDDL 1.4 (pfet_01v8 needs 1.17 V)
+XMDL1 DO   DG   VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load mirror: DO high while VDDA is not good
+XMD3  OKR  DO   VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second stage: OKR rail to rail, high while VDDA is good
+XMNGP NG   OKR  VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NG = not OKR, 0..VDDL
+XMNGN NG   OKR  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * ---- clamp and power-down ----
-XMREL REL  REL_N OKS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ REL = VDDA only if VDDA is good and REL_N = VNEG
-XRR   REL  VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: REL at VNEG otherwise (2.6 uA while released)
-XMOK  OKS  DET  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ release path only while VDDA is good
-XMDP  DOK  GDP  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VDDA-good detector: conducts only once VDDA > GDP + |Vgs| of a g5v0 pMOS, the headroom that the reverse limiter's tail needs
-XRDK  DOK  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: DOK at VSS while VDDA is short
-XRG1  VDDL RG1  VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ GDP = 2/7 VDDL = 0.4 V (5 units above, 2 below, ~1 MOhm each):
-XRG2  RG1  RG2  VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ margin above the limiter's need
-XRG3  RG2  RG3  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRG4  RG3  RG4  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRG5  RG4  GDP  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRG6  GDP  RG6  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRG7  RG6  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XMDET DET  DOK  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DET low only while VDDA is good
-XRDT  VDDL DET  VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: DET at VDDL (release path open) otherwise
-XMCGD CG   REL  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases the clamp gate
+* RG (VNEG..VDDA) is high only while REL_N = VNEG and NG = 0; it is pulled to VNEG actively by NG or by
+* REL_N, and by RR otherwise. CG = not RG, driven actively between VDDL (clamp on) and VNEG (released).
+XMREL RG   REL_N OKS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release asked (REL_N = VNEG) ...
+XMOK  OKS  NG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ... and VDDA good (NG = 0); off with NG = VDDL (Vsg <= 0.2 V below 1.6 V)
+XMRGN RG   NG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ VDDA not good: RG to VNEG in ns; W/L 0.1: < 1 uA against the release path at Vgs 0.8 V
+XMRGR RG   REL_N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ REL_N = VDDA: RG to VNEG
+XRR   RG   VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: RG at VNEG (clamped) by default
+XMCGP CG   RG   VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamp gate to VDDL: ~0.1 pF in a few ns
+XMCGN CG   RG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamp gate to VNEG: released
 XRCG  VDDL CG   VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: clamp on by default (2.2 uA while released)
 XMCL  OUT  CG   VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp, ~0.2 kOhm at Vgs 1.4 V
-XMSB  BIAS REL  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: bias lines off
-XMSG2 G2   REL  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: driver off
+XMSB  BIAS RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: bias lines off
+XMSG2 G2   RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: driver off
 
 .ends sw_amp_pw
