@@ -10,7 +10,7 @@ KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG := signoff/sumwell.toml
 
-.PHONY: main build seq fit test signoff pytest clean
+.PHONY: main build seq fit plots test signoff pytest clean
 main: seq
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
 	@grep -h -E "^(vpw_v|vnw_v|eqn_v|eqp_v|xn_mv|yp_mv|err_mv|ring_mhz) " build/main/spec/main/tt/run.log
@@ -24,6 +24,13 @@ build/seq/sumwell_seq.spice: rtl/sumwell_seq.sv flow/seq_synth.ys flow/seq_spice
 	sed "s#@KIT_LIB@#$(KIT_LIB)#g" flow/seq_synth.ys > build/seq/seq_synth.ys
 	yosys -q -l build/seq/yosys.log -s build/seq/seq_synth.ys
 	$(PYTHON) flow/seq_spice.py build/seq/sumwell_seq.json $(KIT_SPICE) $@
+
+# the datasheet's transfer curves at each corner (doc/img/transfer_CORNER.png)
+plots: seq
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) curves --corner $$corner --out build/curves_$$corner -j 1 >/dev/null && \
+	  $(PYTHON) doc/plot_curves.py build/curves_$$corner/spec/curves/$$corner $$corner doc/img/transfer_$$corner.png || exit 1; \
+	done
 
 fit:
 	$(PYTHON) model/fit.py

@@ -1,7 +1,11 @@
 * range: the wells when the sensed shift asks for more than the output range, whole circuit
-* Figures: range.pwell_max_v and range.nwell_min_v (the most forward bias at either end of the
-* 1 kOhm, over the whole run), range.pwell_min_v and range.nwell_max_v (the most reverse bias
-* reached while the references ask beyond the reverse edges).
+* Figures: range.pwell_max_v (the highest VPW at either end of the 1 kOhm, over the whole run)
+* and range.nwell_min_v (the most forward n-well bias over the whole run, VNW - VDDL at either
+* end of the 1 kOhm, written as the VNW it would be at VDDL = {vddl}: while VDDL itself ramps,
+* the forward bias is what the row bounds); range.pwell_min_v and range.nwell_max_v (the most
+* reverse bias reached while the references ask beyond the reverse edges: in the sequenced
+* circuit's reverse window, or at the steady state of an identical channel pair enabled from
+* the start with the same reverse ask, common/steady.spice, whichever goes further).
 * One transient at the corner's supplies, the references asking forward beyond both ranges:
 *   0 to 0.3 us      VDDL rises; VDDA and VNEG are absent (VDDL before VDDA, R6)
 *   0.35 us, 0.4 us  RST_N released, EN rises: the sequencer runs while VDDA is absent
@@ -14,6 +18,7 @@
 .include ../cells/sumwell.spice
 .param t_ring=10u
 .param dfwd=0.35 drev=0.45
+.param ss_dn={drev} ss_dp={-drev}
 Vdda VDDA 0 PWL(0 0 0.5u 0 2.0u {vdd})
 Vneg VNEG 0 PWL(0 0 0.5u 0 2.0u {vneg})
 Vddl VDDL 0 PWL(0 0 0.3u {vddl})
@@ -31,15 +36,20 @@ Rrst RSTS RST_N 200
 Ven ENS 0 PWL(0 0 0.4u 0 0.401u {vddl} 3.0u {vddl} 3.001u 0 3.2u 0 3.201u {vddl})
 Ren ENS EN 200
 .include common/top.spice
+.include common/steady.spice
 .tran 0.5n 5.2u
 .meas tran pw_max_well max v(PWL)
 .meas tran pw_max_pin max v(VPW)
-.meas tran nw_min_well min v(NWL)
-.meas tran nw_min_pin min v(VNW)
+.meas tran nw_min_well min par('v(NWL) - v(VDDL) + {vddl}')
+.meas tran nw_min_pin min par('v(VNW) - v(VDDL) + {vddl}')
 .meas tran pwell_max_v param='max(pw_max_well,pw_max_pin)'
 .meas tran nwell_min_v param='min(nw_min_well,nw_min_pin)'
-.meas tran pwell_min_v min v(PWL) from=4.5u to=5.2u
-.meas tran nwell_max_v max v(NWL) from=4.5u to=5.2u
+.meas tran pw_min_seq min v(PWL) from=4.5u to=5.2u
+.meas tran nw_max_seq max v(NWL) from=4.5u to=5.2u
+.meas tran pw_min_steady find v(PWL_SS) at=5.2u
+.meas tran nw_max_steady find v(NWL_SS) at=5.2u
+.meas tran pwell_min_v param='min(pw_min_seq,pw_min_steady)'
+.meas tran nwell_max_v param='max(nw_max_seq,nw_max_steady)'
 .meas tran pw_fwd_held find v(PWL) at=2.9u
 .meas tran nw_fwd_held find v(NWL) at=2.9u
 .end

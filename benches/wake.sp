@@ -8,7 +8,7 @@
 .include ../model/fitted.spice
 .include ring.spice
 .include ../cells/sumwell.spice
-.param t_en=100n t_ring=10u
+.param t_en=100n t_ring=10u ss_dn=0 ss_dp=0
 .include common/stim.spice
 .include common/top.spice
 .include common/steady.spice

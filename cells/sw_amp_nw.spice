@@ -15,12 +15,13 @@
 *   G2C at VSS (XMRD off) until SENSE reaches it.
 * Devices whose drain is on VNW (XMS1..11, XMNDS, XMCL, XMNP) sit in the n-well NWX = max(VDDA, VDDL).
 * Clamp: XMCL ties OUT to VDDL unless CGN is high. CGN is pulled to VSS by RCG and pulled up only
-*   through XMCGU (REL = 1) in series with XMOK (VDDA good): the comparator XMG1/XMG2 compares
-*   VDDA * 26/41 with VREFF, so the clamp releases only above VDDA = 41/26 * 29/40 VDDL = 1.60 V,
-*   whatever REL says; OKB is pulled to VDDA by RGK, so without bias the answer is "not good".
-*   XMCR (REL = 0) and XMCK (VDDA not good) pull CGN low actively. While clamped (CGN low) PDH pulls
-*   G2A, G2B and G2C to VSS, and XMPUO turns the pull-up off;
-*   while REL = 0 XMSB also turns the bias off. Without VDDA, XMNP ties NDS to NWX.
+*   through XMCGU (REL = 1) in series with XMOK (VDDA good). VDDA good is decided by a comparator that
+*   runs from VDDL alone (VA = 7/11 VDDA against VREFF: 1.595 V at VDDL 1.4), so it answers within tens
+*   of ns on a rising or a falling VDDA and says "not good" (NG = VDDL) whenever VDDA is absent.
+*   XMCR (REL = 0) and XMCK (NG) pull CGN low actively. While clamped (CGN low) PDH ties G2A and G2B to
+*   NB (a preset near their operating points, so that the pull-down meets the pull-up at release) and
+*   G2C to VSS, and XMPUO turns the pull-up off; the bias stays on from BIAS_EN, so that NB is settled
+*   when the clamp lets go. Without VDDA, XMNP ties NDS to NWX.
 * BIAS: 10 uA sink from sw_bias into the diode XMB0.
 * Junction areas: ad = as = 0.29*w, pd = ps = 2*(w + 0.29), single finger.
 
@@ -34,7 +35,6 @@ XMT1   TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 p
 XMT2   TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ main tail unit 2 (10 uA): 20 uA, slew 20 uA / 7 pF = 2.9 V/us
 XMFT   FT NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ forward edge tail, 5 uA
 XMRT   RT NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ reverse edge tail, 5 uA
-XMGT   GT NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ VDDA-good comparator tail, 2.5 uA
 XMUR   NDS NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up reference, 10 uA into NDS
 
 * ---- main first stage: nMOS pair (CM = SP: ~0.9 V at tt, ~0.55 V at ss -40 C where the tail starves), long pMOS load mirror ----
@@ -47,6 +47,7 @@ XML1   G2A D2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.5
 XMMAIN OUT G2A Y VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ main driver, ~110 uA; wide for gm (output pole with 50 pF)
 XMLIM  Y G2B VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ forward-edge driver in series: switch (G2B = VDDA) in range; W/L 40 keeps its drop small
 XMRD   OUT G2C VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ reverse-edge driver in parallel: off (G2C = 0) in range
+XMG2L  VSS VSS G2A G2A sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ G2A ceiling ~1.0 V (|Vgs| of pfet_01v8 at L = 1; body on G2A): while the forward edge holds, G2A no longer winds up to VDDA, so a reverse step starts ~0.3 us sooner; off (G2A ~0.6 V) in range
 XMNDS  NDS NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up diode, 10 uA, in NWX
 XMS1   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA: 11 units = 110 uA, 2.2 V/us into 50 pF; W/L 40: Vdsat ~0.1 V; L=2 for output resistance (loop gain)
 XMS2   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA
@@ -129,96 +130,77 @@ XRDB24 RDB23 VSS VSS sky130_fd_pr__res_high_po w=1 l=150
 XCDT   SENSE SD sky130_fd_pr__cap_mim_m3_1 w=30 l=30                     $ 1.8 pF: divider flat in frequency (ratio 24:13 with the pair's gate)
 XCDB   SD   VSS  sky130_fd_pr__cap_mim_m3_1 w=18 l=18                    $ 0.65 pF, plus ~0.4 pF of gate
 
-* VREFF: 11 units from VDDL, 29 units to VSS (~48.5 kOhm each, 0.7 uA): 29/40 VDDL = 1.015 V
-XRA1 VDDL RA1 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA2 RA1 RA2 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA3 RA2 RA3 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA4 RA3 RA4 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA5 RA4 RA5 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA6 RA5 RA6 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA7 RA6 RA7 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA8 RA7 RA8 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA9 RA8 RA9 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA10 RA9 RA10 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRA11 RA10 VREFF VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB1 VREFF RB1 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB10 RB9 RB10 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB12 RB11 RB12 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB13 RB12 RB13 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB14 RB13 RB14 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB15 RB14 RB15 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB16 RB15 RB16 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB17 RB16 RB17 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB18 RB17 RB18 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB19 RB18 RB19 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB20 RB19 RB20 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB21 RB20 RB21 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB22 RB21 RB22 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB23 RB22 RB23 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB24 RB23 RB24 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB25 RB24 RB25 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB26 RB25 RB26 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB27 RB26 RB27 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB28 RB27 RB28 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRB29 RB28 VSS VSS sky130_fd_pr__res_high_po w=1 l=150
-XCRF   VREFF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                    $ 1 pF: keeps the pairs' kick off VREFF
+* VREFF: 11 units from VDDL, 29 units to VSS (~4.85 kOhm each, 7.2 uA): 29/40 VDDL = 1.015 V; 39 kOhm source
+* impedance with XCRF (tau 0.2 us): the pairs' gates (1.4 pF) couple their tails' moves into VREFF, and with
+* 48.5 kOhm units and 1 pF that held the edges 10 to 150 mV off for about 1 us during a wake or a VDDA ramp
+XRA1 VDDL RA1 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRA2 RA1 RA2 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRA3 RA2 RA3 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRA4 RA3 RA4 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRA5 RA4 RA5 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRA6 RA5 RA6 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRA7 RA6 RA7 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRA8 RA7 RA8 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRA9 RA8 RA9 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRA10 RA9 RA10 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRA11 RA10 VREFF VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB1 VREFF RB1 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB10 RB9 RB10 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB12 RB11 RB12 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB13 RB12 RB13 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB14 RB13 RB14 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB15 RB14 RB15 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB16 RB15 RB16 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB17 RB16 RB17 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB18 RB17 RB18 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB19 RB18 RB19 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB20 RB19 RB20 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB21 RB20 RB21 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB22 RB21 RB22 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB23 RB22 RB23 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB24 RB23 RB24 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB25 RB24 RB25 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB26 RB25 RB26 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB27 RB26 RB27 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB28 RB27 RB28 VSS sky130_fd_pr__res_high_po w=1 l=15
+XRB29 RB28 VSS VSS sky130_fd_pr__res_high_po w=1 l=15
+XCRF   VREFF VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45                    $ 4 pF: a gate kick of the pairs (their tails follow SENSE at ~1 V/us on a wake) moves VREFF < 3 mV
 
-* ---- VDDA-good comparator: VDDA * 26/41 against VREFF (threshold 1.60 V at VDDL 1.4) ----
-XRG1 VDDA RG1 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG2 RG1 RG2 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG3 RG2 RG3 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG4 RG3 RG4 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG5 RG4 RG5 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG6 RG5 RG6 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG7 RG6 RG7 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG8 RG7 RG8 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG9 RG8 RG9 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG10 RG9 RG10 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG11 RG10 RG11 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG12 RG11 RG12 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG13 RG12 RG13 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG14 RG13 RG14 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRG15 RG14 VAG VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH1 VAG RH1 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH2 RH1 RH2 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH3 RH2 RH3 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH4 RH3 RH4 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH5 RH4 RH5 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH6 RH5 RH6 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH7 RH6 RH7 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH8 RH7 RH8 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH9 RH8 RH9 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH10 RH9 RH10 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH11 RH10 RH11 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH12 RH11 RH12 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH13 RH12 RH13 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH14 RH13 RH14 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH15 RH14 RH15 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH16 RH15 RH16 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH17 RH16 RH17 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH18 RH17 RH18 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH19 RH18 RH19 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH20 RH19 RH20 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH21 RH20 RH21 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH22 RH21 RH22 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH23 RH22 RH23 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH24 RH23 RH24 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH25 RH24 RH25 VSS sky130_fd_pr__res_high_po w=1 l=150
-XRH26 RH25 VSS VSS sky130_fd_pr__res_high_po w=1 l=150
-XMG1   OKB VAG GT VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ VDDA side: pulls OKB low once VDDA * 26/41 > VREFF
-XMG2   GD VREFF GT VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ VREFF side, matched
-XMGL2  GD GD VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ load diode
-XMGL1  OKB GD VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ load mirror
-XRGK   VDDA OKB  VSS sky130_fd_pr__res_high_po w=0.35 l=2000            $ 2 MOhm: OKB high (VDDA not good) while the comparator has no bias
+* ---- VDDA-good detector: VDDL domain, own bias, no MOhm node in the decision ----
+* VA = 7/11 VDDA against VREFF = 29/40 VDDL: good above 1.595 V at VDDL 1.4, 0.12 V under VDDA at ss_cold.
+* The pair and its loads run from VDDL (up first), so the answer does not wait on VDDA or sw_bias:
+* VDDA absent gives VA = 0 and NG = VDDL at once.
+XRV1  VDDA RV1  VSS sky130_fd_pr__res_high_po w=1 l=150             $ VA divider, 11 units of ~48.5 kOhm (530 kOhm, 3.4 uA):
+XRV2  RV1  RV2  VSS sky130_fd_pr__res_high_po w=1 l=150             $ VA node ~120 kOhm, a few ns with the pair's gate
+XRV3  RV2  RV3  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRV4  RV3  VA   VSS sky130_fd_pr__res_high_po w=1 l=150
+XRV5  VA   RV5  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRV6  RV5  RV6  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRV7  RV6  RV7  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRV8  RV7  RV8  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRV9  RV8  RV9  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRV10 RV9  RV10 VSS sky130_fd_pr__res_high_po w=1 l=150
+XRV11 RV10 VSS  VSS sky130_fd_pr__res_high_po w=1 l=150
+XRQ   VDDL NQ   VSS sky130_fd_pr__res_high_po w=0.35 l=400          $ ~400 kOhm: detector reference ~2 uA from VDDL alone
+XMQ   NQ   NQ   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ reference diode
+XMQT  DT   NQ   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ pair tail ~6 uA: DO moves ~0.5 V in ~10 ns once decided
+XMQS  OKR  NQ   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ second stage sink ~2 uA
+XMD1  DO   VA   DT  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ VDDA side; small gate (34 fF) keeps VA fast
+XMD2  DG   VREFF DT VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ VDDL side, matched (offset ~3 mV: ~5 mV of VDDA)
+XMDL2 DG   DG   VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load diode; lvt: Vsg 0.72 V at ss -40 C out of VDDL 1.4 (pfet_01v8 needs 1.17 V)
+XMDL1 DO   DG   VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load mirror: DO high while VDDA is not good
+XMD3  OKR  DO   VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second stage: OKR rail to rail, high while VDDA is good
+XMNGP NG   OKR  VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NG = not OKR, 0..VDDL
+XMNGN NG   OKR  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- n-well at max(VDDA, VDDL) ----
 XMWA   NWX VDDL VDDA NWX sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NWX = VDDA while VDDA > VDDL
@@ -228,16 +210,15 @@ XMWB   NWX VDDA VDDL NWX sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 XMIRP  RELB REL VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ REL inverter
 XMIRN  RELB REL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCGU  CGU RELB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ release asked (REL = 1) ...
-XMOK   CGN OKB CGU VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ ... and VDDA good: only then CGN rises
+XMOK   CGN NG CGU VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ ... and VDDA good (NG = 0): only then CGN rises; off with NG = VDDL (Vsg <= 0.2 V below 1.6 V)
 XMCR   CGN RELB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ REL = 0: CGN actively low
-XMCK   CGN OKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ VDDA not good: CGN actively low (clamp on at once on a falling VDDA)
+XMCK   CGN NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ VDDA not good (NG = VDDL, Vgs 1.4 V): CGN low in ~20 ns; not faster, since the clamp's gate-drain capacitance kicks OUT down by ~1 kOhm * C * dV/dt before its channel forms
 XRCG   CGN  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: clamp on by default (1.8 uA while released)
 XMCL   OUT CGN VDDL NWX sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ clamp to VDDL, ~0.2 kOhm at Vsg 1.4 V
-XMPDP  PDH CGN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ PDH = not CGN: high while clamped
+XMPDP  PDH CGN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ PDH = not CGN: high while clamped; weak (~40 ns into the three switch gates) so that the clamp holds OUT before the drivers' gates jump (their Miller capacitors would kick OUT down)
 XMPDN  PDH CGN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSB   BIAS REL VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ REL = 0: bias lines off
-XMSGA  G2A PDH VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: main driver off
-XMSGB  G2B PDH VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: forward driver preset on (a switch, as in range; XMMAIN is off), so the pull-down is ready at release
+XMSGA  G2A PDH NB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: main driver preset to NB (~60 uA, W/L 6x the reference), near its operating point at release
+XMSGB  G2B PDH NB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: forward driver preset to NB (a ~40 uA bound, under the 110 uA pull-up: no dive), so the pull-down meets the pull-up at release
 XMSGC  G2C PDH VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: reverse driver off
 XMPUO  NDS CGN VDDA NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clamped: pull-up off
 XMNP   NDS VDDA NWX NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ VDDA absent: pull-up gate to NWX, no path VNW -> VDDA

@@ -17,7 +17,7 @@
 * actively (XMCGP to VDDL, XMCGN to VNEG; RCG pulls it to VDDL by default) as the complement of RG,
 * which is high only while REL_N = VNEG (XMREL) and VDDA is good (XMOK). VDDA good is decided by a
 * comparator that runs from VDDL alone (VA = 4/7 VDDA against 26/40 VDDL: 1.59 V), so the clamp acts
-* within a few tens of ns on a rising or a falling VDDA. While clamped, XMSB and XMSG2 switch the
+* within a few tens of ns on a rising or a falling VDDA. While clamped, XMSB and XMSLD switch the
 * amplifier off (no current fights the clamp).
 * BIAS: 10 uA sink from sw_bias into the diode XMB0.
 * Junction areas: ad = as = 0.29*w, pd = ps = 2*(w + 0.29), single finger.
@@ -184,6 +184,6 @@ XMCGN CG   RG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 XRCG  VDDL CG   VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: clamp on by default (2.2 uA while released)
 XMCL  OUT  CG   VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp, ~0.2 kOhm at Vgs 1.4 V
 XMSB  BIAS RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: bias lines off
-XMSG2 G2   RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: driver off
+XMSLD LD   RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: limit mirror off (pull-up off). Not G2: a 2 V step of G2 through CC kicks OUT up by tens of mV before the clamp holds
 
 .ends sw_amp_pw

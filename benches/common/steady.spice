@@ -2,10 +2,11 @@
 * sources (sw_bias, sw_lvl_neg, both channels, the same supplies and reference values, its
 * own loads): it sits at the enabled steady state from t = 0, so its wells are the final
 * values that the sequenced wells settle to (nodes PWL_SS, NWL_SS). Needs the supplies
-* VDDA, VNEG, VDDL of common/stim.spice.
-Vtn0_ss VTN0S_SS 0 {vtn0}
+* VDDA, VNEG, VDDL and .params ss_dn, ss_dp: its references are VTN0 + ss_dn and
+* VTP0 + ss_dp (x down by ss_dn, y up by ss_dp).
+Vtn0_ss VTN0S_SS 0 {vtn0 + ss_dn}
 Rtn0_ss VTN0S_SS VTN0_SS 1k
-Vtp0_ss VDDL VTP0S_SS {vtp0abs}
+Vtp0_ss VDDL VTP0S_SS {vtp0abs - ss_dp}
 Rtp0_ss VTP0S_SS VTP0_SS 1k
 Ibias_ss VDDA IBIAS_SS 10u
 Rbias_ss VDDA IBIAS_SS 10meg

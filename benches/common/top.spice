@@ -3,8 +3,9 @@
 * replicas for the equation. The supplies, references, RST_N and EN come from
 * common/stim.spice or from the bench itself (range). Needs .param t_ring (ring enabled
 * from t_ring on).
-* the ring's own logic supply, so that its current is not the IP's power
-Vddr VDDR 0 {vddl}
+* the ring's own logic supply, equal to VDDL at every instant (also while VDDL ramps), so
+* that its current is not counted as the IP's power
+Eddr VDDR 0 VDDL 0 1
 * bias: 10 uA from the bench, 10 MOhm beside it
 Ibias VDDA IBIAS 10u
 Rbias VDDA IBIAS 10meg

@@ -9,6 +9,12 @@ fraction of its 20 uA. A pfet_01v8 pair (tried: W = 75, L = 2, body on its sourc
 fit either: pfet_01v8 |Vt| is about 1.0 V at tt for L from 0.35 to 4 um (scratch deck
 h5/vt/vt.sp), so the tail had 0.05 V at tt.
 
+**Tried.** An lvt pMOS pair from VDDA (pfet_01v8_lvt W = 75, L = 2, body on its tail, nMOS
+mirror load W/L 22/4; its tail sits at SP + |Vgs|, about 1.3 V at ss -40 C, inside VDDA at every
+corner; scratch copy v4, loop deck sw_loop_v4_tt): at tt the
+mid-range loop gain fell from 69.9 to 66.3 dB and the crossover from 0.82 to 0.60 MHz (the
+pMOS pair's lower gm at 10 uA), so it was not kept; the ss -40 C run was not made.
+
 **Fix.** Open. At ss -40 C the n-well rides its forward edge, held by the edge amplifier
 (loop gain 87 dB there), and the eq row is met (19.7 mV); the mid-range loop gain of 70 dB
 is not. Candidates: a level-shifted input (the network sets SP), or a low-Vt input pair.

@@ -4,7 +4,7 @@
 resistors, tail to VNEG), real network A1 = 5.57: in the eq bench at ss_cold the forward edge
 sat at 0.334 V and drooped further as the equation asked less (0.28 V with the equation at
 0.40 V); at tt it moved from 0.373 to 0.382 V with how far beyond the edge the equation asked
-(scratch deck /work/scratch/h4/dc/base_*.sp, the eq run with the sweep printed).
+(scratch deck dc/base_*.sp, the eq run with the sweep printed).
 
 **Cause.** The pair's common mode is the edge, 0.385 V; a g5v0 nMOS needs about 0.93 V of
 Vgs at 5 uA at ss, -40 C, and 80 mV dropped in each source resistor, so the tail sat about

@@ -10,4 +10,4 @@ supply (+-5 %) one for one with two thirds of its tolerance.
 **Fix.** The pair compares DS, a tap of a divider from SENSE to VDDL (7 : 18 units of
 res_high_po, with a capacitor across each part so DS adds no pole), with VSS: the edge is a
 fixed fraction of VDDL and independent of VNEG. Reverse edge now -0.5155 V (tt), -0.507 V
-(ss_cold), -0.5165 V (ff_hot) (scratch decks /work/scratch/h4/dc/v4_*.sp).
+(ss_cold), -0.5165 V (ff_hot) (scratch decks dc/v4_*.sp).
