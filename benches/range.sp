@@ -46,8 +46,8 @@ Ren ENS EN 200
 .meas tran nwell_min_v param='min(nw_min_well,nw_min_pin)'
 .meas tran pw_min_seq min v(PWL) from=4.5u to=5.2u
 .meas tran nw_max_seq max v(NWL) from=4.5u to=5.2u
-.meas tran pw_min_steady find v(PWL_SS) at=5.2u
-.meas tran nw_max_steady find v(NWL_SS) at=5.2u
+.meas tran pw_min_steady find v(PWL_SS) at=5.19u
+.meas tran nw_max_steady find v(NWL_SS) at=5.19u
 .meas tran pwell_min_v param='min(pw_min_seq,pw_min_steady)'
 .meas tran nwell_max_v param='max(nw_max_seq,nw_max_steady)'
 .meas tran pw_fwd_held find v(PWL) at=2.9u

@@ -34,7 +34,46 @@ mapped to sky130_fd_sc_hd by Yosys and simulated as transistors in every whole-c
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from `signoff run signoff/sumwell.toml` of this landing (the range rows
+from `signoff sim signoff/sumwell.toml range` at the three corners, after a fix of one of its
+measures), on the
+schematic (transistors with junction areas and estimated wire loads; nothing is drawn or
+extracted yet, and no figure comes from a model yet), at the corners tt (tt, 27 C, VDDA
+1.8 V, VNEG -0.8 V), ss_cold (ss, -40 C, 1.71 V, -0.76 V) and ff_hot (ff, 125 C, 1.89 V,
+-0.84 V), VDDL 1.4 V. The verdict is SIGNOFF OPEN: what is missed stands in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | bench | status |
+|---|---|---|---|---|---|---|
+| main_tt: whole circuit, sequencer as kit cells, ring running: worst well error | <= 30 mV | 15.5 | | | channel | met |
+| main_corners: the same at every corner | <= 30 mV | 15.5 | 30.6 | 15.0 | channel | missed at ss_cold |
+| eq_pwell: VPW against the equation, references swept over both ranges | <= 30 mV | 20.6 | 116.7 | 18.9 | eq | missed at ss_cold |
+| eq_nwell: VNW against the equation, likewise | <= 30 mV | 15.5 | 19.7 | 16.0 | eq | met |
+| pwell_fbb: highest VPW, asked beyond the forward edge, supply ramps, EN, reset | <= 0.4 V | 0.383 | 0.375 | 0.390 | range | met |
+| pwell_rbb: lowest VPW, asked beyond the reverse edge | <= -0.5 V | -0.443 | -0.411 | -0.466 | range | missed |
+| nwell_fbb: lowest VNW (referred to VDDL = 1.4 V) likewise | >= 1.0 V | 0.707 | 0.758 | 0.520 | range | missed |
+| nwell_rbb: highest VNW, asked beyond the reverse edge | >= 1.55 V | 1.568 | 1.190 | 1.762 | range | missed at ss_cold |
+| wake_pwell: EN to VPW within 10 mV, 50 pF behind 1 kOhm | <= 2 us | 2.09 | 1.99 | 1.72 | wake | missed at tt |
+| wake_nwell: EN to VNW within 10 mV | <= 2 us | 1.66 | 1.23 | 1.61 | wake | met |
+| pm_pwell: least phase margin, in range and each limiter engaged | >= 50 deg | 82.8 | 78.1 | 83.0 | loop | met |
+| pm_nwell: likewise | >= 50 deg | 73.4 | 76.5 | 69.8 | loop | met |
+| match_pwell: 3 sigma of the VPW error, 30 seeds | <= 60 mV | 96.5 | | | match | missed |
+| match_nwell: 3 sigma of the VNW error, 30 seeds | <= 60 mV | 97.3 | | | match | missed |
+| power: all rails, enabled and settled | <= 1.5 mW | 1.21 | | | power | met |
+| spread: ring-frequency spread ratio at 125 C (each supply corner) | <= 0.6666 | 0.6712 | 0.6713 | 0.6706 | spread | missed |
+| spread_stretch | <= 0.4 | 0.6712 | 0.6713 | 0.6706 | spread | stretch, missed |
+| logic_bench: failed checks of the sequencer's self-checking bench (RTL and netlist) | 0 | 0 | | | logic | met |
+| logic_reset: outputs x or z after reset in Icarus (RTL and netlist) | 0 | 0 | | | logic | met |
+| flow_violations: routing, DRC and antenna violations in the stock flow | 0 | 0 | | | flow | met |
+| flow_slack_slow: worst slack at ss, 100 C, 1.40 V, 5 % derate | >= 0 ns | 0.973 | | | flow | met |
+| flow_slack_fast: worst slack at ff, -40 C, 1.56 V, 5 % derate | >= 0 ns | 0.160 | | | flow | met |
+| model_pwell, mc_stretch | | | | | | not built (pending) |
+
+At tt the whole circuit settles VPW to 0.3503 V against the equation's 0.3493 V
+(x = +76.3 mV) and VNW to 1.0155 V, 15.5 mV above the 1.0 V edge that the equation
+(0.734 V, y = +193 mV) asks beyond; the ring runs at 269 MHz on them (channel bench, tt).
+The squared term is in the wells: doc/notes/squarer-term-visible.md. Both planted faults
+(a sensor with half its units, a sequencer that drops the bias with the clamps) are caught.
+The DC transfer against the law at each corner: `make plots` (doc/img/transfer_*.png).
 
 ## Pins
 
