@@ -22,10 +22,10 @@ let eqn = cs_a1n*0.05 - cs_a2n*0.05*0.05
 let eqp = cs_vddl - (cs_a1p*0.05 - cs_a2p*0.05*0.05)
 let pwell_mv = (v(PWL) - eqn)*1000
 let nwell_mv = (v(NWL) - eqp)*1000
-let vsn_mv = v(xpw.vsn)*1000
-let vsp_mv = v(xnw.vsp)*1000
-let vos_pw_mv = (v(xpw.sp) - v(xpw.sm))*1000
-let vos_nw_mv = (v(xnw.sp) - v(xnw.sm))*1000
+let vsn_mv = v(xpair.xpw.vsn)*1000
+let vsp_mv = v(xpair.xnw.vsp)*1000
+let vos_pw_mv = (v(xpair.xpw.sp) - v(xpair.xpw.sm))*1000
+let vos_nw_mv = (v(xpair.xnw.sp) - v(xpair.xnw.sm))*1000
 print pwell_mv nwell_mv vsn_mv vsp_mv vos_pw_mv vos_nw_mv
 .endc
 .end

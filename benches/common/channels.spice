@@ -1,5 +1,6 @@
-* The common fixture of the DC benches: sw_bias, sw_lvl_neg and both channels,
-* enabled from bench sources (no sequencer in DC), the references through 1 kOhm,
+* The common fixture of the DC benches: the corner's supplies, the references, an
+* enabled_pair (common/pair.spice: sw_bias, sw_lvl_neg and both channels enabled, no
+* sequencer in DC, the references through 1 kOhm),
 * VTN0 shifted up by the voltage of node DVN (x down by it) and VTP0 up by that of DVP
 * (y up by it), the wells' load and the ring, and the sensor-unit replicas for the equation.
 * Needs .param t_ring (the ring runs from then on; DC benches give a time never reached).
@@ -9,25 +10,10 @@ Vneg VNEG 0 {vneg}
 Vddl VDDL 0 {vddl}
 Vtn0 VTN0M 0 {vtn0}
 Edn VTN0S VTN0M DVN 0 1
-Rtn0 VTN0S VTN0 1k
 Vtp0 VDDL VTP0M {vtp0abs}
 Edp VTP0S VTP0M DVP 0 1
-Rtp0 VTP0S VTP0 1k
-Ibias VDDA IBIAS 10u
-Rbias VDDA IBIAS 10meg
-* enables at VDDA level, through 1 kOhm
-Vben BENS 0 {vdd}
-Rben BENS BIAS_EN 1k
-Vrel RELS 0 {vdd}
-Rrel RELS REL 1k
-Xbias IBIAS BIAS_EN B_SN B_SP B_QN B_QP B_APW B_ANW VDDA 0 sw_bias
-Xlvl REL REL_NEG REL_N VDDA 0 VNEG sw_lvl_neg
-Xpw VTN0 VPW B_SN B_QN B_APW REL_N VDDL VDDA 0 VNEG sw_channel_pw
-Xnw VTP0 VNW B_SP B_QP B_ANW REL VDDL VDDA 0 sw_channel_nw
-Rpw VPW PWL 1k
-Cpw PWL 0 50p
-Rnw VNW NWL 1k
-Cnw NWL 0 50p
+.include pair.spice
+Xpair VTN0S VTP0S PWL NWL VDDA VNEG VDDL enabled_pair
 * the ring on the wells: stopped in DC; running from t_ring in a transient (spread)
 Vren RENS 0 PWL(0 0 {t_ring} 0 {t_ring+1n} {vddl})
 Rren RENS REN 200
