@@ -7,8 +7,8 @@ reading of the plan found four more cases (S1 to S4). Each row names the failing
 severity, the fix as built in this landing (or the reason for none) and the run or test that
 covers it, with the figure that run gave. Runs are ``signoff sim signoff/sumwell.toml BENCH
 --corner C`` or the ``signoff run`` of this landing (the schematic, with junction areas and
-estimated wire loads); the range rows come from ``signoff sim signoff/sumwell.toml range`` at the three corners after a fix of
-one of that bench's measures. Nothing here is from a model or an extracted layout yet.
+estimated wire loads), as ``.ci/run`` ran it. Nothing here is from a model or an extracted
+layout yet.
 
 .. list-table::
    :header-rows: 1

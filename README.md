@@ -34,10 +34,8 @@ mapped to sky130_fd_sc_hd by Yosys and simulated as transistors in every whole-c
 
 ## Results
 
-Every figure below is from `signoff run signoff/sumwell.toml` of this landing (the range rows
-from `signoff sim signoff/sumwell.toml range` at the three corners, after a fix of one of its
-measures), on the
-schematic (transistors with junction areas and estimated wire loads; nothing is drawn or
+Every figure below is from `signoff run signoff/sumwell.toml` of this landing, as `.ci/run`
+ran it in a fresh clone (852 s on 8 cores, all of CI), on the schematic (transistors with junction areas and estimated wire loads; nothing is drawn or
 extracted yet, and no figure comes from a model yet), at the corners tt (tt, 27 C, VDDA
 1.8 V, VNEG -0.8 V), ss_cold (ss, -40 C, 1.71 V, -0.76 V) and ff_hot (ff, 125 C, 1.89 V,
 -0.84 V), VDDL 1.4 V. The verdict is SIGNOFF OPEN: what is missed stands in `signoff/pending`.
@@ -73,7 +71,10 @@ At tt the whole circuit settles VPW to 0.3503 V against the equation's 0.3493 V
 (0.734 V, y = +193 mV) asks beyond; the ring runs at 269 MHz on them (channel bench, tt).
 The squared term is in the wells: doc/notes/squarer-term-visible.md. Both planted faults
 (a sensor with half its units, a sequencer that drops the bias with the clamps) are caught.
-The DC transfer against the law at each corner: `make plots` (doc/img/transfer_*.png).
+The fit (model/fitted.json, tt, 125 C) gives A1 = 5.567 and A2 = 12.95 /V for the p-well,
+A1 = 5.094 and A2 = 8.52 /V for the n-well, VTN0 = 0.5235 V and |Vtp0| = 0.6219 V.
+The DC transfer against the law at each corner, from the curves bench (`make plots`):
+doc/img/transfer_tt.png, transfer_ss_cold.png, transfer_ff_hot.png.
 
 ## Pins
 
