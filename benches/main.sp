@@ -3,7 +3,8 @@
 * this corner's own shift), xn_mv, yp_mv (that shift), err_mv (the larger distance from the
 * clipped equation) and ring_mhz. The channels are enabled by bench sources from the start
 * (the steady state that the sequencer leads to); the whole-circuit run with the sequencer
-* is the channel bench (rows main_tt, main_corners).
+* is the channel bench (rows main_tt, main_corners). benches/spread.py runs this deck under
+* each process's header for its 'with sumwell' frequencies, so it has no .end of its own.
 .include ../model/fitted.spice
 .include ring.spice
 .include ../cells/sw_channel_pw.spice
@@ -28,4 +29,3 @@ Edvp DVP 0 DVN 0 1
 .meas tran ring_t1 when v(RING)={vddl/2} rise=2 from=4n
 .meas tran ring_t2 when v(RING)={vddl/2} rise=6 from=4n
 .meas tran ring_mhz param='4/(ring_t2-ring_t1)/1e6'
-.end

@@ -3,9 +3,11 @@
 
 The command bench of the rows spread and spread_stretch. At the corner that signoff
 gives (its supplies; temperature 125 C from the row), it simulates the ring at the
-processes ss, tt and ff: once with the whole circuit driving the wells (sumwell
-enabled through its sequencer, the ring running for its last stretch) and once with
-the wells at the rails (p-well at VSS, n-well at VDDL). Each process gets its own
+processes ss, tt and ff: once with sumwell's two channels driving the wells
+(benches/main.sp, make's main job: sw_bias, both channels and the level shifter as
+transistors, enabled by bench levels, the steady state that the sequencer leads to;
+the operating point, then the ring running for 38 ns on the wells through 1 kOhm and
+50 pF) and once with the wells at the rails (p-well at VSS, n-well at VDDL). Each process gets its own
 copy of $SIGNOFF_HEADER with the transistor corner changed; the passives stay the
 corner's. Prints
 
@@ -67,24 +69,13 @@ def figures(log, names):
     return values
 
 
+# With sumwell: make's main job, benches/main.sp (both channels enabled, the ring running on
+# the wells), under this process's header.
 SUMWELL = """* spread: sumwell's two channels on the ring's wells, process {process}
 .include "{header}"
 .include "{netlist}"
 .include "{kit}"
-.include "{root}/model/fitted.spice"
-.include "{root}/benches/ring.spice"
-.include "{root}/cells/sw_channel_pw.spice"
-.include "{root}/cells/sw_channel_nw.spice"
-.param t_ring=2n
-.include "{root}/benches/common/channels.spice"
-Vdv DVN 0 0
-Edvp DVP 0 DVN 0 1
-.tran 0.1n 40n
-.meas tran t1 when v(RING)={{vddl/2}} rise=2 from=4n
-.meas tran t2 when v(RING)={{vddl/2}} rise=6 from=4n
-.meas tran f_mhz param='4/(t2-t1)/1e6'
-.meas tran vpw_v avg v(PWL) from=4n to=40n
-.meas tran vnw_v avg v(NWL) from=4n to=40n
+.include "{root}/benches/main.sp"
 .end
 """
 
@@ -99,9 +90,9 @@ Vren RENS 0 PWL(0 0 2n 0 3n {{vddl}})
 Rren RENS REN 200
 Xring REN RING VDDR 0 PWL NWL ring15
 .tran 0.1n 40n
-.meas tran t1 when v(RING)={{vddl/2}} rise=2 from=4n
-.meas tran t2 when v(RING)={{vddl/2}} rise=6 from=4n
-.meas tran f_mhz param='4/(t2-t1)/1e6'
+.meas tran ring_t1 when v(RING)={{vddl/2}} rise=2 from=4n
+.meas tran ring_t2 when v(RING)={{vddl/2}} rise=6 from=4n
+.meas tran ring_mhz param='4/(ring_t2-ring_t1)/1e6'
 .end
 """
 
@@ -140,9 +131,9 @@ def main():
             for kind, template, table in (("sumwell", SUMWELL, with_sumwell), ("rails", RAILS, at_rails)):
                 deck = folder / f"{kind}_{process}.sp"
                 deck.write_text(template.format(process=process, header=copy, netlist=netlist, kit=kit, root=ROOT))
-                names = ["f_mhz", "vpw_v", "vnw_v"] if kind == "sumwell" else ["f_mhz"]
+                names = ["ring_mhz", "vpw_v", "vnw_v"] if kind == "sumwell" else ["ring_mhz"]
                 values = figures(simulate(deck, folder), names)
-                table[process] = values["f_mhz"]
+                table[process] = values["ring_mhz"]
                 for name, value in values.items():
                     print(f"{kind}_{process}_{name} = {value:.6g}")
         print(f"ratio = {spread_ratio(with_sumwell, at_rails):.5f}")
