@@ -3,14 +3,15 @@
 #   make test     what .ci/run runs after installing: build, signoff run whole, pytest
 #   make seq      the sequencer's netlist of kit cells (build/seq/sumwell_seq.spice)
 #   make fit      the fit and its generated files (model/fitted.*, cells/sw_net_*.spice)
-#   make crossings  each block's shortest bench at the specification's crossings (runs/)
+#   make crossings  each block's shortest bench at the specification's crossings (runs/crossings.md)
+#   make ring-step  the spread bench at 5 ps and again at 2.5 ps, at 125 C (runs/ring_step.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG := signoff/sumwell.toml
 
-.PHONY: main build seq fit plots test signoff pytest clean
+.PHONY: main build seq fit plots test signoff pytest clean ring-step crossings
 main: seq
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
 	@grep -h -E "^(vpw_v|vnw_v|eqn_v|eqp_v|xn_mv|yp_mv|err_mv|ring_mhz) " build/main/spec/main/tt/run.log
@@ -34,6 +35,19 @@ plots: seq
 
 fit:
 	$(PYTHON) model/fit.py
+
+# The ring's time step shown converged (design review L9): benches/spread.py --halve at each
+# sign-off corner's supplies and 125 C; the record keeps each run's figures, failures too.
+ring-step: seq
+	@{ echo "# Ring time step: 5 ps against 2.5 ps"; echo; \
+	  echo "Written by \`make ring-step\` (Makefile) on $$(date -u +%Y-%m-%d): \`signoff sim benches/records.toml ring_step --corner C --at temp=125\`,"; \
+	  echo "which runs benches/spread.py --halve: the six ring frequencies of the spread row at a 5 ps maximum step,"; \
+	  echo "then again at 2.5 ps; step_change_pct is the largest change of any of them (at most 0.1 % holds the step converged)."; echo; \
+	  for corner in tt ss_cold ff_hot; do \
+	    echo "## $$corner"; echo; echo '```'; \
+	    signoff sim benches/records.toml ring_step --corner $$corner --at temp=125 --out build/ring_step_$$corner -j 1 2>&1 | grep -E "^ring_step|error|rror" || echo "ring_step $$corner: no figures (the run failed)"; \
+	    echo '```'; echo; \
+	  done; } > runs/ring_step.md; cat runs/ring_step.md
 
 # signoff and pytest both run even when the other fails; make test fails if either does
 test: build

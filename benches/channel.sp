@@ -1,7 +1,8 @@
 * channel: the whole circuit as transistors, enabled through its sequencer, ring running on the wells
 * Figures: channel.err_mv (main_tt, main_corners): the larger of |VPW - equation| and
 * |VNW - equation| at the cluster's wells once settled, averaged over the ring's last 40 ns;
-* vpw_v, vnw_v, eqn_v, eqp_v, ring_mhz for the record.
+* vpw_v, vnw_v, eqn_v, eqp_v, ring_mhz for the record. The ring runs from 2.94 us at a step of
+* at most 5 ps.
 .include ../model/fitted.spice
 .include ring.spice
 .include ../cells/sumwell.spice
@@ -9,6 +10,11 @@
 .include common/stim.spice
 .include common/top.spice
 .include common/equation.spice
+* the ring's time step: a 1 V sawtooth on a node of its own (no connection to the IP or the
+* ring) puts a breakpoint every 5 ps from t_ring on, so that no step exceeds 5 ps while the ring
+* runs (design review L9), while the wake before it runs at up to 0.5 ns
+Vbk BK 0 PWL(0 0 5p 1 r=0 td={t_ring})
+Rbk BK 0 1meg
 .tran 0.5n 3u
 .meas tran vpw_v avg v(PWL) from=2.96u to=3u
 .meas tran vnw_v avg v(NWL) from=2.96u to=3u

@@ -2,7 +2,8 @@
 * Prints vpw_v, vnw_v (the wells, averaged while the ring runs), eqn_v, eqp_v (the equation at
 * this corner's own shift), xn_mv, yp_mv (that shift), err_mv (the larger distance from the
 * clipped equation) and ring_mhz. The channels are enabled by bench sources from the start
-* (the steady state that the sequencer leads to); the whole-circuit run with the sequencer
+* (the steady state that the sequencer leads to), the ring at a maximum step of 5 ps (tmax;
+* the last .param tmax wins); the whole-circuit run with the sequencer
 * is the channel bench (rows main_tt, main_corners). benches/spread.py runs this deck under
 * each process's header for its 'with sumwell' frequencies, so it has no .end of its own.
 .include ../model/fitted.spice
@@ -14,7 +15,8 @@
 .include common/equation.spice
 Vdv DVN 0 0
 Edvp DVP 0 DVN 0 1
-.tran 0.1n 40n
+.param tmax=5p
+.tran 5p 40n 0 {tmax}
 .meas tran vpw_v avg v(PWL) from=4n to=40n
 .meas tran vnw_v avg v(NWL) from=4n to=40n
 .meas tran eqn_v find v(EQN) at=40n

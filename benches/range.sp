@@ -1,55 +1,160 @@
 * range: the wells when the sensed shift asks for more than the output range, whole circuit
-* Figures: range.pwell_max_v (the highest VPW at either end of the 1 kOhm, over the whole run)
-* and range.nwell_min_v (the most forward n-well bias over the whole run, VNW - VDDL at either
-* end of the 1 kOhm, written as the VNW it would be at VDDL = {vddl}: while VDDL itself ramps,
-* the forward bias is what the row bounds); range.pwell_min_v and range.nwell_max_v (the most
-* reverse bias reached while the references ask beyond the reverse edges: in the sequenced
-* circuit's reverse window, or at the steady state of an identical channel pair enabled from
-* the start with the same reverse ask, common/steady.spice, whichever goes further).
-* One transient at the corner's supplies, the references asking forward beyond both ranges:
-*   0 to 0.3 us      VDDL rises; VDDA and VNEG are absent (VDDL before VDDA, R6)
-*   0.35 us, 0.4 us  RST_N released, EN rises: the sequencer runs while VDDA is absent
-*   0.5 to 2.0 us    VDDA and VNEG rise slowly (1.5 us), the wake happens on the way
-*   3.0 us, 3.2 us   EN falls and rises again (EN toggling)
-*   3.6 us           RST_N pulses low for 40 ns mid-sequence (reset)
-*   4.4 to 4.5 us    the references step to ask beyond both reverse edges, held to 5.2 us
+* Four transients at the corner's supplies, one after another in .control (alterparam and
+* reset between them), each of the whole circuit with its sequencer as kit cells:
+*   1 events: VDDL rises 0 to 1.4 V in 0.3 us with VDDA and VNEG absent (VDDL first, R6);
+*     RST_N released at 0.35 us and EN high at 0.4 us while VDDA is absent; VDDA and VNEG rise
+*     slowly (0.5 to 2.0 us) and the wake happens on the way; EN falls at 3.0 us and rises at
+*     3.2 us; RST_N pulses low for 40 ns at 3.6 us; at 4.4 us VDDL drops to 0 in 0.1 us and
+*     returns from 0 in 0.3 us at 4.9 us with VDDA up and RST_N high (design review V3); to 8 us.
+*   2 vdda first: VDDA and VNEG up in 0.3 us, VDDL from 0 in 0.3 us at 0.5 us, EN at 0.9 us; to 4 us.
+*   3 vdda slow: VDDL up from the start, EN at 0.4 us, VDDA and VNEG rise over 6 us from 0.5 us
+*     (V4: the switched well must follow whichever supply is higher); to 8 us.
+*   4 reverse hold: steady supplies from the operating point, EN at 0.1 us, the references
+*     asking 0.45 V beyond both reverse edges from the start, held to 4.5 us (L4).
+* Cases 1 to 3 ask 0.35 V beyond both forward edges throughout. In every case 35 pF of each
+* well's 50 pF lies between the wells (V2), the rest to VSS.
+* Figures (the locked rows):
+*   pwell_max_v   highest VPW, at either end of the 1 kOhm, at any instant of cases 1 to 3
+*   nwell_min_v   most forward n-well bias of cases 1 to 3, VNW - VDDL at either end of the
+*                 1 kOhm, written as the VNW it would be at VDDL = {vddl}
+*   pwell_min_v   VPW settled in the reverse hold (its mean over 4.3 to 4.5 us)
+*   nwell_max_v   VNW settled in the reverse hold
+* Figures (the project's rows):
+*   pwell_low_v   lowest VPW at any instant of any case (>= -0.55 V: L2)
+*   nwell_high_v  highest VNW at any instant of any case (<= 1.6 V: L3)
+*   pw_drift_mv, nw_drift_mv  |change| of each well over the hold's last 1 us (L4)
+*   nwx_err_mv    largest |NWX - max(VDDA, VDDL)| while VDDA >= 1.6 V or VDDL >= 1.3 V (L1, V4)
+*   nwx_max_v     highest NWX at any instant (R11: the 1.8 V devices in it see NWX - VSS)
 .include ../model/fitted.spice
 .include ring.spice
 .include ../cells/sumwell.spice
-.param t_ring=10u
+.param t_ring=1
 .param dfwd=0.35 drev=0.45
-.param ss_dn={drev} ss_dp={-drev}
-Vdda VDDA 0 PWL(0 0 0.5u 0 2.0u {vdd})
-Vneg VNEG 0 PWL(0 0 0.5u 0 2.0u {vneg})
-Vddl VDDL 0 PWL(0 0 0.3u {vddl})
-* VTN0 = vtn0 + dn(t): x = x_corner - dn; VTP0 = VDDL - vtp0abs + dp(t): y = y_corner + dp
-Vdn DN 0 PWL(0 {-dfwd} 4.4u {-dfwd} 4.5u {drev})
+* case 1 (changed by alterparam for the others); "never" is a time past every run's end
+.param never=1
+.param l_init=0 l_up=1n l_off=4.4u l_on=4.9u
+.param a_init=0 a_up=0.5u a_ramp=1.5u
+.param r_on=0.35u r_pulse=3.6u
+.param e_on=0.4u e_off=3.0u e_on2=3.2u
+.param ask0={-dfwd} t_rev={never}
+Vdda VDDA 0 PWL(0 {a_init*vdd} {a_up} {a_init*vdd} {a_up+a_ramp} {vdd})
+Vneg VNEG 0 PWL(0 {a_init*vneg} {a_up} {a_init*vneg} {a_up+a_ramp} {vneg})
+Vddl VDDL 0 PWL(0 {l_init*vddl} {l_up} {l_init*vddl} {l_up+0.3u} {vddl} {l_off} {vddl} {l_off+0.1u} 0 {l_on} 0 {l_on+0.3u} {vddl})
+* VTN0 = vtn0 + dn(t): x = x_corner - dn; VTP0 = VDDL - vtp0abs - dn(t): y = y_corner - dn
+Vdn DN 0 PWL(0 {ask0} {t_rev} {ask0} {t_rev+0.1u} {drev})
 Vtn0 VTN0M 0 {vtn0}
 Edn VTN0S VTN0M DN 0 1
 Rtn0 VTN0S VTN0 1k
-Vdp DP 0 PWL(0 {dfwd} 4.4u {dfwd} 4.5u {-drev})
 Vtp0 VDDL VTP0M {vtp0abs}
-Edp VTP0S VTP0M DP 0 1
+Edp VTP0S VTP0M DN 0 -1
 Rtp0 VTP0S VTP0 1k
-Vrst RSTS 0 PWL(0 0 0.35u 0 0.351u {vddl} 3.6u {vddl} 3.601u 0 3.64u 0 3.641u {vddl})
+Vrst RSTS 0 PWL(0 0 {r_on} 0 {r_on+1n} {vddl} {r_pulse} {vddl} {r_pulse+1n} 0 {r_pulse+40n} 0 {r_pulse+41n} {vddl})
 Rrst RSTS RST_N 200
-Ven ENS 0 PWL(0 0 0.4u 0 0.401u {vddl} 3.0u {vddl} 3.001u 0 3.2u 0 3.201u {vddl})
+Ven ENS 0 PWL(0 0 {e_on} 0 {e_on+1n} {vddl} {e_off} {vddl} {e_off+1n} 0 {e_on2} 0 {e_on2+1n} {vddl})
 Ren ENS EN 200
 .include common/top.spice
-.include common/steady.spice
-.tran 0.5n 5.2u
-.meas tran pw_max_well max v(PWL)
-.meas tran pw_max_pin max v(VPW)
-.meas tran nw_min_well min par('v(NWL) - v(VDDL) + {vddl}')
-.meas tran nw_min_pin min par('v(VNW) - v(VDDL) + {vddl}')
-.meas tran pwell_max_v param='max(pw_max_well,pw_max_pin)'
-.meas tran nwell_min_v param='min(nw_min_well,nw_min_pin)'
-.meas tran pw_min_seq min v(PWL) from=4.5u to=5.2u
-.meas tran nw_max_seq max v(NWL) from=4.5u to=5.2u
-.meas tran pw_min_steady find v(PWL_SS) at=5.19u
-.meas tran nw_max_steady find v(NWL_SS) at=5.19u
-.meas tran pwell_min_v param='min(pw_min_seq,pw_min_steady)'
-.meas tran nwell_max_v param='max(nw_max_seq,nw_max_steady)'
-.meas tran pw_fwd_held find v(PWL) at=2.9u
-.meas tran nw_fwd_held find v(NWL) at=2.9u
+.param c_pwnw=35p
+* measurement only: the n-well forward bias as a VNW at nominal VDDL, and the switched well's error
+Bnwf NWF 0 V = min(v(NWL), v(VNW)) - v(VDDL) + {vddl}
+Bnwx NWXE 0 V = (v(VDDA) > 1.6 || v(VDDL) > 1.3) ? abs(v(xdut.xnw.xamp.nwx) - max(v(VDDA), v(VDDL))) : 0
+Bpwh PWH 0 V = max(v(PWL), v(VPW))
+Bpwl PWLO 0 V = min(v(PWL), v(VPW))
+Bnwh NWH 0 V = max(v(NWL), v(VNW))
+.control
+set pw_max = -9
+set nw_min = 9
+set pw_low = 9
+set nw_high = -9
+set nwx_err = 0
+set nwx_max = -9
+foreach case 1 2 3 4
+  if $case = 2
+    alterparam l_up=0.5u
+    alterparam l_off=1
+    alterparam l_on=2
+    alterparam a_up=0
+    alterparam a_ramp=0.3u
+    alterparam r_on=0.85u
+    alterparam r_pulse=1
+    alterparam e_on=0.9u
+    alterparam e_off=1
+    alterparam e_on2=2
+    reset
+  end
+  if $case = 3
+    alterparam l_up=1n
+    alterparam r_on=0.35u
+    alterparam e_on=0.4u
+    alterparam a_up=0.5u
+    alterparam a_ramp=6u
+    reset
+  end
+  if $case = 4
+    alterparam l_init=1
+    alterparam a_init=1
+    alterparam a_up=1
+    alterparam a_ramp=1
+    alterparam r_on=20n
+    alterparam e_on=0.1u
+    alterparam ask0=0.45
+    reset
+  end
+  if $case = 1
+    tran 0.5n 8u
+  end
+  if $case = 2
+    tran 0.5n 4u
+  end
+  if $case = 3
+    tran 0.5n 8u
+  end
+  if $case = 4
+    tran 0.5n 4.5u
+  end
+  meas tran pwh max v(PWH)
+  meas tran pwlo min v(PWLO)
+  meas tran nwf min v(NWF)
+  meas tran nwh max v(NWH)
+  meas tran nxe max v(NWXE)
+  meas tran nxm max v(xdut.xnw.xamp.nwx)
+  echo case $case: highest VPW $&pwh, lowest VPW $&pwlo, most forward VNW $&nwf, highest VNW $&nwh, NWX error $&nxe, highest NWX $&nxm
+  if $case < 4
+    if pwh > $pw_max
+      set pw_max = "$&pwh"
+    end
+    if nwf < $nw_min
+      set nw_min = "$&nwf"
+    end
+  end
+  if pwlo < $pw_low
+    set pw_low = "$&pwlo"
+  end
+  if nwh > $nw_high
+    set nw_high = "$&nwh"
+  end
+  if nxe > $nwx_err
+    set nwx_err = "$&nxe"
+  end
+  if nxm > $nwx_max
+    set nwx_max = "$&nxm"
+  end
+end
+* the reverse hold (case 4): settled values and drift over the last 1 us
+meas tran pwell_min_v avg v(PWL) from=4.3u to=4.5u
+meas tran nwell_max_v avg v(NWL) from=4.3u to=4.5u
+meas tran pw_a find v(PWL) at=3.5u
+meas tran pw_b find v(PWL) at=4.5u
+meas tran nw_a find v(NWL) at=3.5u
+meas tran nw_b find v(NWL) at=4.5u
+let pw_drift_mv = abs(pw_b - pw_a)*1000
+let nw_drift_mv = abs(nw_b - nw_a)*1000
+let pwell_max_v = $pw_max
+let nwell_min_v = $nw_min
+let pwell_low_v = $pw_low
+let nwell_high_v = $nw_high
+let nwx_err_mv = $nwx_err*1000
+let nwx_max_v = $nwx_max
+print pwell_max_v nwell_min_v pwell_min_v nwell_max_v
+print pwell_low_v nwell_high_v pw_drift_mv nw_drift_mv nwx_err_mv nwx_max_v
+.endc
 .end

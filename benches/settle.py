@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
-"""Settling time of the wells after EN, from the wake bench's record.
+"""Settling time of the wells after EN, from the wake bench's records.
 
-    python3 benches/settle.py wake.csv [--t-en 100e-9] [--tol 0.01] [--window 50e-9]
+    python3 benches/settle.py wake_1.csv [wake_2.csv ...] [--names own,inside,reverse]
+                              [--t-en 100e-9] [--tol 0.01] [--window 50e-9]
 
-The record (ngspice wrdata) holds time and value pairs: VPW, VNW at the 50 pF nodes, then
+Each record (ngspice wrdata) holds time and value pairs: VPW, VNW at the 50 pF nodes, then
 the same wells of an identical channel pair held enabled from the start (the steady
 state). Each well's final value is its steady twin's mean over the record (which must
 stay within 1 mV of itself: a steady state that moves is an error); its settling time is
 the last instant at which it lay more than `tol` from that value, less the time of EN's
 rising edge. A well that leaves the band less than 0.3 us before the record ends has
-not been seen to settle: that is an error, never a figure. Prints pwell_settle_us and nwell_settle_us.
-Reads $SIGNOFF_DIR/FILE when the environment gives a run folder.
+not been seen to settle: that is an error, never a figure. Prints each case's
+pwell_settle_us_NAME and nwell_settle_us_NAME, then pwell_settle_us and nwell_settle_us,
+the slowest case of each well. Reads $SIGNOFF_DIR/FILE when the environment gives a run folder.
 """
 
 import argparse
@@ -83,20 +85,40 @@ def settle_time(time, value, t_start, final=None, tol=0.01, window=50e-9, hold=0
     return float(t_last + share * (t_next - t_last) - t_start)
 
 
+def slowest(times):
+    """(name, seconds) of the largest settling time in {name: seconds}; an empty table raises SettleError."""
+    if not times:
+        raise SettleError("no case was measured")
+    name = max(times, key=lambda key: times[key])
+    return name, times[name]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("record")
+    parser.add_argument("records", nargs="+")
+    parser.add_argument("--names", default="", help="comma-separated case names, one a record")
     parser.add_argument("--t-en", type=float, default=100e-9)
     parser.add_argument("--tol", type=float, default=0.01)
     parser.add_argument("--window", type=float, default=50e-9)
     args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.record)
+    names = args.names.split(",") if args.names else [str(number) for number in range(1, len(args.records) + 1)]
     try:
-        data = read_record(path, columns=8)
-        for name, column, twin in (("pwell", 1, 5), ("nwell", 3, 7)):
-            final = steady_value(data[:, twin])
-            seconds = settle_time(data[:, 0], data[:, column], args.t_en, final, args.tol, args.window)
-            print(f"{name}_settle_us = {seconds * 1e6:.4f}")
+        if len(names) != len(args.records):
+            raise SettleError(f"{len(names)} names for {len(args.records)} records")
+        times = {"pwell": {}, "nwell": {}}
+        for case, record in zip(names, args.records):
+            data = read_record(os.path.join(os.environ.get("SIGNOFF_DIR", ""), record), columns=8)
+            for well, column, twin in (("pwell", 1, 5), ("nwell", 3, 7)):
+                try:
+                    final = steady_value(data[:, twin])
+                    seconds = settle_time(data[:, 0], data[:, column], args.t_en, final, args.tol, args.window)
+                except SettleError as error:
+                    raise SettleError(f"case {case}, {well}: {error}") from None
+                times[well][case] = seconds
+                print(f"{well}_settle_us_{case} = {seconds * 1e6:.4f}")
+        for well in ("pwell", "nwell"):
+            case, seconds = slowest(times[well])
+            print(f"{well}_settle_us = {seconds * 1e6:.4f}")
     except SettleError as error:
         print(f"settle: error: {error}", file=sys.stderr)
         return 1

@@ -9,14 +9,18 @@ transistors, enabled by bench levels, the steady state that the sequencer leads 
 the operating point, then the ring running for 38 ns on the wells through 1 kOhm and
 50 pF) and once with the wells at the rails (p-well at VSS, n-well at VDDL). Each process gets its own
 copy of $SIGNOFF_HEADER with the transistor corner changed; the passives stay the
-corner's. Prints
+corner's. Every ring transient caps its time step at 5 ps (design review L9: at 0.1 ns
+the crossings snap to the grid and the ring reads 2.5 to 8 % slow). Prints
 
     spread.ratio = ((f_ff - f_ss) / f_tt with sumwell) / ((f_ff - f_ss) / f_tt at the rails)
 
-and the six frequencies. Works in $SIGNOFF_DIR; any failed simulation or unparsed
-figure exits non-zero.
+and the six frequencies. With --halve it runs every deck again at half the step and
+prints step_change_pct, the largest change of any of the six frequencies (the record of
+`make ring-step`, runs/ring_step.md). Works in $SIGNOFF_DIR; any failed simulation or
+unparsed figure exits non-zero.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -69,13 +73,16 @@ def figures(log, names):
     return values
 
 
+STEP = "5p"
+
 # With sumwell: make's main job, benches/main.sp (both channels enabled, the ring running on
-# the wells), under this process's header.
+# the wells), under this process's header; the last .param tmax wins, so this run's step holds.
 SUMWELL = """* spread: sumwell's two channels on the ring's wells, process {process}
 .include "{header}"
 .include "{netlist}"
 .include "{kit}"
 .include "{root}/benches/main.sp"
+.param tmax={tmax}
 .end
 """
 
@@ -89,12 +96,30 @@ Vnw NWL 0 {{vddl}}
 Vren RENS 0 PWL(0 0 2n 0 3n {{vddl}})
 Rren RENS REN 200
 Xring REN RING VDDR 0 PWL NWL ring15
-.tran 0.1n 40n
+.param tmax={tmax}
+.tran 5p 40n 0 {{tmax}}
 .meas tran ring_t1 when v(RING)={{vddl/2}} rise=2 from=4n
 .meas tran ring_t2 when v(RING)={{vddl/2}} rise=6 from=4n
 .meas tran ring_mhz param='4/(ring_t2-ring_t1)/1e6'
 .end
 """
+
+
+def uses_step(deck):
+    """Whether the deck's one .tran line takes its maximum step from {tmax}; else SpreadError."""
+    found = re.findall(r"(?im)^\.tran\s.*$", deck)
+    if len(found) != 1 or "{tmax}" not in found[0]:
+        raise SpreadError(f"the deck has {len(found)} .tran lines, one with a {{tmax}} maximum step expected")
+    return True
+
+
+def step_change(coarse, fine):
+    """The largest |fine/coarse - 1| in percent over the frequencies that both tables hold."""
+    if set(coarse) != set(fine) or not coarse:
+        raise SpreadError("the two step sizes measured different frequencies")
+    if not all(value > 0 for value in list(coarse.values()) + list(fine.values())):
+        raise SpreadError("a ring frequency is not positive")
+    return max(abs(fine[key] / coarse[key] - 1) * 100 for key in coarse)
 
 
 def simulate(deck, folder, minutes=20):
@@ -112,7 +137,34 @@ def simulate(deck, folder, minutes=20):
     return done.stdout
 
 
-def main():
+def run_all(folder, header, netlist, kit, tmax, tag=""):
+    """Six ring frequencies {(kind, process): MHz} at maximum step tmax; prints each figure."""
+    uses_step((ROOT / "benches" / "main.sp").read_text())
+    frequencies = {}
+    for process in PROCESSES:
+        copy = folder / f"header_{process}.spice"
+        copy.write_text(with_process(header, process))
+        for kind, template in (("sumwell", SUMWELL), ("rails", RAILS)):
+            deck = folder / f"{kind}_{process}{tag}.sp"
+            deck.write_text(template.format(process=process, header=copy, netlist=netlist, kit=kit, root=ROOT, tmax=tmax))
+            names = ["ring_mhz", "vpw_v", "vnw_v"] if kind == "sumwell" else ["ring_mhz"]
+            values = figures(simulate(deck, folder), names)
+            frequencies[(kind, process)] = values["ring_mhz"]
+            for name, value in values.items():
+                print(f"{kind}_{process}_{name}{tag} = {value:.6g}")
+    return frequencies
+
+
+def ratio_of(frequencies):
+    with_sumwell = {process: frequencies[("sumwell", process)] for process in PROCESSES}
+    at_rails = {process: frequencies[("rails", process)] for process in PROCESSES}
+    return spread_ratio(with_sumwell, at_rails)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--halve", action="store_true", help="run again at half the step and print step_change_pct")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -124,19 +176,13 @@ def main():
     try:
         if not kit.is_file():
             raise SpreadError(f"no kit cells at {kit}")
-        with_sumwell, at_rails = {}, {}
-        for process in PROCESSES:
-            copy = folder / f"header_{process}.spice"
-            copy.write_text(with_process(header, process))
-            for kind, template, table in (("sumwell", SUMWELL, with_sumwell), ("rails", RAILS, at_rails)):
-                deck = folder / f"{kind}_{process}.sp"
-                deck.write_text(template.format(process=process, header=copy, netlist=netlist, kit=kit, root=ROOT))
-                names = ["ring_mhz", "vpw_v", "vnw_v"] if kind == "sumwell" else ["ring_mhz"]
-                values = figures(simulate(deck, folder), names)
-                table[process] = values["ring_mhz"]
-                for name, value in values.items():
-                    print(f"{kind}_{process}_{name} = {value:.6g}")
-        print(f"ratio = {spread_ratio(with_sumwell, at_rails):.5f}")
+        coarse = run_all(folder, header, netlist, kit, STEP)
+        print(f"ratio = {ratio_of(coarse):.5f}")
+        if args.halve:
+            half = f"{float(STEP[:-1]) / 2:g}p"
+            fine = run_all(folder, header, netlist, kit, half, tag="_half")
+            print(f"ratio_half = {ratio_of(fine):.5f}")
+            print(f"step_change_pct = {step_change(coarse, fine):.4f}")
     except SpreadError as error:
         print(f"spread: error: {error}", file=sys.stderr)
         return 1

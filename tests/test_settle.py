@@ -95,3 +95,36 @@ def test_main_prints_both_wells_in_us(tmp_path, capsys, monkeypatch):
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(out["pwell_settle_us"]) == pytest.approx(TAU * np.log(40) * 1e6, rel=0.005)
     assert float(out["nwell_settle_us"]) == pytest.approx(TAU / 2 * np.log(30) * 1e6, rel=0.005)
+
+
+def test_slowest_case_in_both_orders():
+    assert settle.slowest({"own": 1.2e-6, "inside": 1.7e-6}) == ("inside", 1.7e-6)
+    assert settle.slowest({"inside": 1.7e-6, "own": 1.2e-6}) == ("inside", 1.7e-6)
+    with pytest.raises(settle.SettleError):
+        settle.slowest({})
+
+
+def _record(path, tau_p, tau_n):
+    time, pwell = step(0.4, tau=tau_p)
+    _, nwell = step(1.1, start=1.4, tau=tau_n)
+    steady_p, steady_n = np.full_like(time, 0.4), np.full_like(time, 1.1)
+    np.savetxt(path, np.column_stack([time, pwell, time, nwell, time, steady_p, time, steady_n]))
+
+
+@pytest.mark.parametrize("order", [("fast.csv", "slow.csv"), ("slow.csv", "fast.csv")])
+def test_main_takes_the_slowest_record_for_each_well(tmp_path, capsys, monkeypatch, order):
+    # the slow record is slow on the p-well and fast on the n-well: each well's worst differs
+    _record(tmp_path / "fast.csv", TAU, TAU)
+    _record(tmp_path / "slow.csv", 2 * TAU, TAU / 2)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(list(order) + ["--names", "a,b"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(out["pwell_settle_us"]) == pytest.approx(2 * TAU * np.log(40) * 1e6, rel=0.005)
+    assert float(out["nwell_settle_us"]) == pytest.approx(TAU * np.log(30) * 1e6, rel=0.005)
+
+
+def test_main_fails_on_names_that_do_not_fit(tmp_path, monkeypatch):
+    _record(tmp_path / "one.csv", TAU, TAU)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["one.csv", "--names", "a,b"]) == 1
+    assert settle.main(["one.csv", "missing.csv"]) == 1

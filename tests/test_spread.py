@@ -63,3 +63,26 @@ def test_figures_with_a_window_after_the_number():
     assert spread.figures(log, ["vpw_v"]) == {"vpw_v": pytest.approx(0.1853018)}
     with pytest.raises(spread.SpreadError):
         spread.figures("vpw_v_other = 1.0\n", ["vpw_v"])
+
+
+def test_step_change_known_answer_in_both_orders():
+    coarse = {("rails", "ss"): 200.0, ("rails", "ff"): 300.0}
+    fine = {("rails", "ss"): 200.2, ("rails", "ff"): 299.97}      # +0.1 % and -0.01 %
+    assert spread.step_change(coarse, fine) == pytest.approx(0.1)
+    swapped_fine = {("rails", "ss"): 199.98, ("rails", "ff"): 300.3}
+    assert spread.step_change(coarse, swapped_fine) == pytest.approx(0.1)
+
+
+def test_step_change_refuses_tables_that_differ_or_a_dead_ring():
+    with pytest.raises(spread.SpreadError):
+        spread.step_change({("rails", "ss"): 200.0}, {("rails", "tt"): 200.0})
+    with pytest.raises(spread.SpreadError):
+        spread.step_change({("rails", "ss"): 200.0}, {("rails", "ss"): 0.0})
+
+
+def test_the_main_deck_takes_its_step_from_tmax():
+    assert spread.uses_step((spread.ROOT / "benches" / "main.sp").read_text())
+    with pytest.raises(spread.SpreadError):
+        spread.uses_step("* deck\n.tran 0.1n 40n\n.end\n")
+    with pytest.raises(spread.SpreadError):
+        spread.uses_step("* deck\n.tran 5p 40n 0 {tmax}\n.tran 5p 40n 0 {tmax}\n")

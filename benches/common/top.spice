@@ -15,11 +15,15 @@ Rclk CLKS CLK 200
 Xdut VDDA 0 VNEG VDDL CLK RST_N EN READY IBIAS VTN0 VTP0 VPW VNW sumwell
 * READY drives a processor's input: one hd inverter
 Xrdy READY 0 0 VDDL VDDL READYB sky130_fd_sc_hd__inv_1
-* the wells: 1 kOhm of well and strap resistance into 50 pF of well capacitance
+* the wells: 1 kOhm of well and strap resistance into 50 pF of well capacitance each; with
+* .param c_pwnw (default 0) that much of it lies between the wells (in a deep-n-well cluster
+* most of the p-well's capacitance is to the n-well: design review V2), the rest to VSS
+.param c_pwnw=0
 Rpw VPW PWL 1k
-Cpw PWL 0 50p
+Cpw PWL 0 {50p - c_pwnw}
 Rnw VNW NWL 1k
-Cnw NWL 0 50p
+Cnw NWL 0 {50p - c_pwnw}
+Cpn PWL NWL {c_pwnw}
 * the ring on the wells, enabled for its last stretch
 Vren RENS 0 PWL(0 0 {t_ring} 0 {t_ring+1n} {vddl})
 Rren RENS REN 200
