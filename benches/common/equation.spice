@@ -3,6 +3,7 @@
 * replicas and the references before their 1 kOhm (nodes VTN0S, VTP0S); the targets are the
 * equation clipped to the output ranges (-0.5..0.4 V and 1.0..1.55 V), since where
 * the equation lies outside a range the row asks how far the well stops short of its edge.
+* model/target.py is the same rule in Python; tests/test_target.py holds this file to it.
 Bxn XN 0 V = v(REPN) - v(VTN0S)
 Byp YP 0 V = v(VTP0S) - v(REPP)
 Beqn EQN 0 V = {a1n}*v(XN) - {a2n}*v(XN)*v(XN)
