@@ -5,40 +5,56 @@
 #   make fit      the fit and its generated files (model/fitted.*, cells/sw_net_*.spice)
 #   make crossings  each block's shortest bench at the specification's crossings (runs/crossings.md)
 #   make ring-step  the spread bench at 5 ps and again at 2.5 ps, at 125 C (runs/ring_step.md)
+#   make venv     the Python environment of the scripts and tests (build/venv, from requirements.txt)
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# every target, and the scripts that signoff runs (post, command benches), find the venv's python3 first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG := signoff/sumwell.toml
 
-.PHONY: main build seq fit plots test signoff pytest clean ring-step crossings
-main: seq
+.PHONY: main build seq fit plots test signoff pytest clean ring-step crossings venv
+main: seq venv
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
-	@grep -h -E "^(vpw_v|vnw_v|eqn_v|eqp_v|xn_mv|yp_mv|err_mv|ring_mhz) " build/main/spec/main/tt/run.log
+	@awk -F' *= *' '/^(vpw_v|vnw_v|eqn_v|eqp_v|tgn|tgp|xn_mv|yp_mv|errpw_mv|errnw_mv|ring_mhz) /{v[$$1]=$$2+0} \
+	  END{ if (!("errpw_mv" in v) || !("errnw_mv" in v)) { print "main: the run printed no errors (see build/main)"; exit 1 } \
+	  printf "sumwell at tt (27 C, VDDA 1.8 V, VNEG -0.8 V, VDDL 1.4 V), schematic, enabled by bench levels:\n"; \
+	  printf "  VPW %.4f V, target %.4f V (law %.4f V at x = %+.1f mV): error %.1f mV, limit 30 mV: %s\n", v["vpw_v"], v["tgn"], v["eqn_v"], v["xn_mv"], v["errpw_mv"], (v["errpw_mv"] <= 30 ? "met" : "missed"); \
+	  printf "  VNW %.4f V, target %.4f V (law %.4f V at y = %+.1f mV): error %.1f mV, limit 30 mV: %s\n", v["vnw_v"], v["tgp"], v["eqp_v"], v["yp_mv"], v["errnw_mv"], (v["errnw_mv"] <= 30 ? "met" : "missed"); \
+	  printf "  ring of 15 stages on the wells: %.1f MHz\n", v["ring_mhz"] }' build/main/spec/main/tt/run.log
 
-build: seq
+build: seq venv
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 seq: build/seq/sumwell_seq.spice
 
-build/seq/sumwell_seq.spice: rtl/sumwell_seq.sv flow/seq_synth.ys flow/seq_spice.py
+build/seq/sumwell_seq.spice: rtl/sumwell_seq.sv flow/seq_synth.ys flow/seq_spice.py | $(VENV)/.installed
 	@mkdir -p build/seq
 	sed "s#@KIT_LIB@#$(KIT_LIB)#g" flow/seq_synth.ys > build/seq/seq_synth.ys
 	yosys -q -l build/seq/yosys.log -s build/seq/seq_synth.ys
 	$(PYTHON) flow/seq_spice.py build/seq/sumwell_seq.json $(KIT_SPICE) $@
 
 # the datasheet's transfer curves at each corner (doc/img/transfer_CORNER.png)
-plots: seq
+plots: seq venv
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) curves --corner $$corner --out build/curves_$$corner -j 1 >/dev/null && \
 	  $(PYTHON) doc/plot_curves.py build/curves_$$corner/spec/curves/$$corner $$corner doc/img/transfer_$$corner.png || exit 1; \
 	done
 
-fit:
+fit: venv
 	$(PYTHON) model/fit.py
 
 # The ring's time step shown converged (design review L9): benches/spread.py --halve at each
 # sign-off corner's supplies and 125 C; the record keeps each run's figures, failures too.
-ring-step: seq
+ring-step: seq venv
 	@{ echo "# Ring time step: 5 ps against 2.5 ps"; echo; \
 	  echo "Written by \`make ring-step\` (Makefile) on $$(date -u +%Y-%m-%d): \`signoff sim benches/records.toml ring_step --corner C --at temp=125\`,"; \
 	  echo "which runs benches/spread.py --halve: the six ring frequencies of the spread row at a 5 ps maximum step,"; \
@@ -48,6 +64,26 @@ ring-step: seq
 	    signoff sim benches/records.toml ring_step --corner $$corner --at temp=125 --out build/ring_step_$$corner -j 1 2>&1 | grep -E "^ring_step|error|rror" || echo "ring_step $$corner: no figures (the run failed)"; \
 	    echo '```'; echo; \
 	  done; } > runs/ring_step.md; cat runs/ring_step.md
+
+# The crossings that the specification's ranges allow (benches/records.toml's corners, and
+# ss_cold): each block's shortest bench once, outside CI: eq (the two channels in DC: sensors,
+# squarers, networks, amplifiers), loop (each amplifier's loop gain) and wake_mm without mismatch
+# (the whole circuit with its sequencer, level shifters and bias from EN). The record keeps every
+# row line that signoff printed, failures too.
+CROSSINGS := ss_cold ff_hot_lowv ss_cold_rclow ff_hot_rchigh
+crossings: seq venv
+	@{ echo "# Crossings"; echo; \
+	  echo "Written by \`make crossings\` (Makefile) on $$(date -u +%Y-%m-%d): \`signoff sim benches/records.toml BENCH --corner C\`"; \
+	  echo "for BENCH in eq, loop, wake_mm (--samples 0) and C in $(CROSSINGS) (benches/records.toml: ff_hot_lowv is ff,"; \
+	  echo "125 C, VDDA 1.71 V, VNEG -0.76 V; ss_cold_rclow is ss transistors, -40 C, low supplies with low res and cap;"; \
+	  echo "ff_hot_rchigh is ff, 125 C, high supplies with high res and cap). Schematic, estimated wire loads."; echo; \
+	  for corner in $(CROSSINGS); do \
+	    echo "## $$corner"; echo; echo '```'; \
+	    for bench in eq loop wake_mm; do \
+	      signoff sim benches/records.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner/$$bench -j 1 2>&1 \
+	        | grep -E "^($$bench |row )" || echo "$$bench $$corner: no figures (the run failed; see build/crossings/$$corner/$$bench)"; \
+	    done; echo '```'; echo; \
+	  done; } > runs/crossings.md; cat runs/crossings.md
 
 # signoff and pytest both run even when the other fails; make test fails if either does
 test: build
@@ -61,7 +97,7 @@ signoff:
 	done; exit $$status
 
 # pytest's exit 5 (no test collected) is a failure
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests; code=$$?; \
 	if [ $$code -eq 5 ]; then echo "pytest: no tests collected" >&2; exit 1; fi; exit $$code
 

@@ -41,6 +41,11 @@ def worst_slacks(log):
     return float(setup[0]), float(hold[0])
 
 
+def corner_slack(setup, hold):
+    """The corner's figure: the worse (smaller) of its setup and hold slacks, in ns."""
+    return min(setup, hold)
+
+
 def violations(route_metrics, antenna_log):
     """Detailed-routing DRC errors after the last iteration, plus antenna violations."""
     if "detailedroute__route__drc_errors" not in route_metrics:
@@ -85,7 +90,7 @@ def main():
             setup, hold = worst_slacks(log)
             print(f"setup_{corner}_ns = {setup:.4f}")
             print(f"hold_{corner}_ns = {hold:.4f}")
-            print(f"slack_{corner}_ns = {min(setup, hold):.4f}")
+            print(f"slack_{corner}_ns = {corner_slack(setup, hold):.4f}")
     except (FlowError, OSError, ValueError) as error:
         print(f"flow: error: {error}", file=sys.stderr)
         return 1

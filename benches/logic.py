@@ -37,6 +37,14 @@ def count(log, name):
     return int(found[0])
 
 
+def add_count(totals, name, value):
+    """Adds one run's count to the total of its name (the RTL's and the netlist's runs add up)."""
+    if name not in totals:
+        raise LogicError(f"no total named {name}")
+    totals[name] += value
+    return totals
+
+
 def run(bench, design, folder, gate_level=False, seconds=300):
     """Compile and run one bench on one design; return its log."""
     out = Path(folder) / f"{Path(bench).stem}{'_gates' if gate_level else '_rtl'}.vvp"
@@ -74,7 +82,7 @@ def main():
                 Path(folder, f"{Path(bench).stem}_{label}.log").write_text(log)
                 value = count(log, name)
                 print(f"{name}_{label} = {value}")
-                totals[name] += value
+                add_count(totals, name, value)
         for name, value in totals.items():
             print(f"{name} = {value}")
     except LogicError as error:

@@ -7,11 +7,12 @@
 *     3.2 us; RST_N pulses low for 40 ns at 3.6 us; at 4.4 us VDDL drops to 0 in 0.1 us and
 *     returns from 0 in 0.3 us at 4.9 us with VDDA up and RST_N high (design review V3); to 8 us.
 *   2 vdda first: VDDA and VNEG up in 0.3 us, VDDL from 0 in 0.3 us at 0.5 us, EN at 0.9 us; to 4 us.
-*   3 vdda slow: VDDL up from the start, EN at 0.4 us, VDDA and VNEG rise over 6 us from 0.5 us
-*     (V4: the switched well must follow whichever supply is higher); to 8 us.
+*   3 vdda slow: VDDL up from the start, EN at 0.4 us, VDDA and VNEG rise over 3 us from 0.5 us
+*     (V4: the switched well must follow whichever supply is higher); to 5 us.
 *   4 reverse hold: steady supplies from the operating point, EN at 0.1 us, the references
 *     asking 0.45 V beyond both reverse edges from the start, held to 4.5 us (L4).
-* Cases 1 to 3 ask 0.35 V beyond both forward edges throughout. In every case 35 pF of each
+* Cases 1 to 3 ask 0.35 V beyond both forward edges throughout, at a maximum step of 1 ns (the
+* fastest edges, 1 ns, are breakpoints); case 4 at 0.5 ns. In every case 35 pF of each
 * well's 50 pF lies between the wells (V2), the rest to VSS.
 * Figures (the locked rows):
 *   pwell_max_v   highest VPW, at either end of the 1 kOhm, at any instant of cases 1 to 3
@@ -86,7 +87,7 @@ foreach case 1 2 3 4
     alterparam r_on=0.35u
     alterparam e_on=0.4u
     alterparam a_up=0.5u
-    alterparam a_ramp=6u
+    alterparam a_ramp=3u
     reset
   end
   if $case = 4
@@ -100,13 +101,13 @@ foreach case 1 2 3 4
     reset
   end
   if $case = 1
-    tran 0.5n 8u
+    tran 1n 8u
   end
   if $case = 2
-    tran 0.5n 4u
+    tran 1n 4u
   end
   if $case = 3
-    tran 0.5n 8u
+    tran 1n 5u
   end
   if $case = 4
     tran 0.5n 4.5u

@@ -27,3 +27,9 @@ def test_violations_without_counts_fail():
         flow.violations({}, "[INFO ANT-0001] Found 0 pin violations.\n")
     with pytest.raises(flow.FlowError):
         flow.violations({"detailedroute__route__drc_errors": 0}, "no antenna check here\n")
+
+
+def test_corner_slack_is_the_worse_of_the_two_in_either_order():
+    assert flow.corner_slack(0.973, -0.012) == -0.012
+    assert flow.corner_slack(-0.012, 0.973) == -0.012
+    assert flow.corner_slack(2.5, 0.16) == 0.16

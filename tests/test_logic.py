@@ -28,3 +28,17 @@ def test_a_bench_that_does_not_compile_fails(tmp_path):
     bad.write_text("module bad; initial begin $display(\"failures = 0\") end endmodule\n")
     with pytest.raises(logic.LogicError):
         logic.run(bad, [], tmp_path)
+
+
+def test_counts_of_the_two_runs_add_up_in_either_order():
+    totals = {"failures": 0, "reset_unknown": 0}
+    logic.add_count(totals, "failures", 2)
+    logic.add_count(totals, "failures", 0)
+    assert totals == {"failures": 2, "reset_unknown": 0}
+    totals = {"failures": 0, "reset_unknown": 0}
+    logic.add_count(totals, "failures", 0)
+    logic.add_count(totals, "failures", 3)
+    logic.add_count(totals, "reset_unknown", 1)
+    assert totals == {"failures": 3, "reset_unknown": 1}
+    with pytest.raises(logic.LogicError):
+        logic.add_count(totals, "failure", 1)
