@@ -5,6 +5,7 @@
 #   make fit      the fit and its generated files (model/fitted.*, cells/sw_net_*.spice)
 #   make crossings  each block's shortest bench at the specification's crossings (runs/crossings.md)
 #   make ring-step  the spread bench at 5 ps and again at 2.5 ps, at 125 C (runs/ring_step.md)
+#   make layout   the drawn cells' GDS (build/gds/), from their klayout.db scripts in layout/
 #   make venv     the Python environment of the scripts and tests (build/venv, from requirements.txt)
 SHELL := /bin/bash
 VENV := build/venv
@@ -14,8 +15,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG := signoff/sumwell.toml
+# the Python that has the klayout module (the machine gives it as PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := sw_net_pw
 
-.PHONY: main build seq fit plots test signoff pytest clean ring-step crossings venv
+.PHONY: main build seq fit plots test signoff pytest clean ring-step crossings venv layout
 main: seq venv
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
 	@awk -F' *= *' '/^(vpw_v|vnw_v|eqn_v|eqp_v|tgn|tgp|xn_mv|yp_mv|errpw_mv|errnw_mv|ring_mhz) /{v[$$1]=$$2+0} \
@@ -25,7 +29,12 @@ main: seq venv
 	  printf "  VNW %.4f V, target %.4f V (law %.4f V at y = %+.1f mV): error %.1f mV, limit 30 mV: %s\n", v["vnw_v"], v["tgp"], v["eqp_v"], v["yp_mv"], v["errnw_mv"], (v["errnw_mv"] <= 30 ? "met" : "missed"); \
 	  printf "  ring of 15 stages on the wells: %.1f MHz\n", v["ring_mhz"] }' build/main/spec/main/tt/run.log
 
-build: seq venv
+build: seq venv layout
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py cells/%.spice
+	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 venv: $(VENV)/.installed
 
