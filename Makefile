@@ -19,7 +19,7 @@ CONFIG := signoff/sumwell.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := sw_net_pw
 
-.PHONY: main build seq fit plots test signoff pytest clean ring-step crossings venv layout
+.PHONY: main build seq fit plots test signoff pytest clean ring-step crossings venv layout layout-png
 main: seq venv
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
 	@awk -F' *= *' '/^(vpw_v|vnw_v|eqn_v|eqp_v|tgn|tgp|xn_mv|yp_mv|errpw_mv|errnw_mv|ring_mhz) /{v[$$1]=$$2+0} \
@@ -35,6 +35,10 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py cells/%.spice
 	$(KLAYOUT_PYTHON) layout/$*.py $@
+
+# the drawn cells' pictures for the docs (doc/img/CELL_layout.png)
+layout-png: layout
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/png.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
 
 venv: $(VENV)/.installed
 
