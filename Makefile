@@ -19,7 +19,7 @@ CONFIG := signoff/sumwell.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := sw_net_pw
 
-.PHONY: main build seq fit plots test signoff pytest clean ring-step crossings venv layout layout-png
+.PHONY: main build seq fit plots test signoff pytest clean ring-step crossings venv layout layout-png refit
 main: seq venv
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
 	@awk -F' *= *' '/^(vpw_v|vnw_v|eqn_v|eqp_v|tgn|tgp|xn_mv|yp_mv|errpw_mv|errnw_mv|ring_mhz) /{v[$$1]=$$2+0} \
@@ -29,7 +29,14 @@ main: seq venv
 	  printf "  VNW %.4f V, target %.4f V (law %.4f V at y = %+.1f mV): error %.1f mV, limit 30 mV: %s\n", v["vnw_v"], v["tgp"], v["eqp_v"], v["yp_mv"], v["errnw_mv"], (v["errnw_mv"] <= 30 ? "met" : "missed"); \
 	  printf "  ring of 15 stages on the wells: %.1f MHz\n", v["ring_mhz"] }' build/main/spec/main/tt/run.log
 
-build: seq venv layout
+build: seq venv layout refit
+
+# the fit run afresh into build/fit: signoff's [[rebuilt]] holds the committed generated files
+# (model/fitted.*, cells/sw_net_*.spice) equal to these
+refit: build/fit/model/fitted.json
+
+build/fit/model/fitted.json: model/fit.py model/squarer.py | $(VENV)/.installed
+	$(PYTHON) model/fit.py --out build/fit
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
