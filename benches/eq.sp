@@ -12,7 +12,7 @@
 .include common/equation.spice
 Vdv DVN 0 0
 Edvp DVP 0 DVN 0 1
-.dc Vdv -0.45 0.45 0.05
+.dc Vdv -0.45 0.45 0.005
 .meas dc pwell_err_mv max par('abs(v(PWL)-v(TGN))*1000')
 .meas dc nwell_err_mv max par('abs(v(NWL)-v(TGP))*1000')
 .meas dc own_pw_mv find par('abs(v(PWL)-v(TGN))*1000') at=0
