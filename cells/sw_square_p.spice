@@ -1,12 +1,20 @@
 * sw_square_p: n-well squarer. Saturation-region MOS translinear squarer in current mode.
 *   Ix   = (INP - INM)/RX            RX external, between RXA and RXB (in sw_net_nw)
-*   IOUT = K * (2*Ix)^2 / (8*IN)     sunk into VSS from a node held near 1.0 V
-*   IN   = k*VDDL/RN                 k = 1/4 (divider 6:2 units), RN = 4 units, K = 1/3
-*   so G = IOUT/Ix^2 = K*RN/(2*k*VDDL): a resistor and VDDL, no device parameter (R4).
+*   IOUT = K * (2*Ix)^2 / (8*IN)     sunk into VSS from the summing node (0.6 to 1.0 V)
+*   IN   = k*VDDL/RN                 k*VDDL at TAP and RN from NRN to VSS, both in sw_net_nw
+*   so G = IOUT/Ix^2 = K*RN/(2*k*VDDL): resistors of one array and VDDL (R4). K = 1/4.
+* IN is about 0.3 uA (RN = 12 units), so J/(4*IN) reaches about 0.8 at the range edges
+* (model/squarer.py, the fit's RX): the pedestal 2*IN is about 1.6 times the term there.
 * Inputs only at gates. BIAS: 10 uA sink into the bias block; diode-connected pfet here.
 * Core nfets each sit in their own p-well (deep n-well) with body at source, so the
 * translinear loop sees no body effect.
-.subckt sw_square_p INP INM IOUT RXA RXB BIAS VDDL VDDA VSS
+* Matched groups (drawn common-centroid, each group interleaved with its dummies):
+*   G1 quad and pedestal copies  XM1CA XM2CA XM1CB XM2CB XM3C XM4C XMQA XMQB XMR1 XMR2
+*   G2 shunts and their copies   XMSA XCA1 XCA2 / XMSB XCB1 XCB2 (one array)
+*   G3 folds                     XFA0 XFA1 XFB0 XFB1
+*   G4 turn-round and output     XPD0..XPD3, XNO0..XNO4
+*   G5 followers                 XM1A XM1B, self-cascodes XK1A XK1B
+.subckt sw_square_p INP INM IOUT RXA RXB TAP NRN BIAS VDDA VSS
 
 * ---- bias: 8 pfet units of 1.25 uA (w=2 l=1, moderate inversion, VSG ~ Vt + 0.1 V)
 XPB0 BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,11 +25,9 @@ XPB4 BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 XPB5 BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB6 BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB7 BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Ib2 = 2.5 uA into each follower output (RXA, RXB): carries Ib + I0 + Ix
+* Ib2 = 1.25 uA into each follower output (RXA, RXB): carries Ib + I0 + Ix
 XPA0 RXA BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPA1 RXA BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPC0 RXB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPC1 RXB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1.25 uA to the nfet bias diode, 1.25 uA OTA tail
 XPF NB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPT TL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -33,68 +39,65 @@ XNIB DB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * ---- V-to-I: two folded flipped voltage followers joined by RX.
 * M1 carries a fixed Ib, so VSG(M1) is the same on both sides and RXA-RXB = INP-INM.
-* pfet at L = 0.15 (lowest VSG: inputs reach 1.0 V), well tied to its source.
-* XK1*: self-cascode at 16x the width of M1: in weak inversion its VSG is ~0.1 V lower,
-* which holds M1's VSD so that M1's VSG does not move with the input (DIBL).
-XM1A EA INP RXA RXA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1B EB INM RXB RXB sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The inputs sit at 0.3 to 1.05 V (VTP0 and VSP at the corners), so a regular pfet
+* (VSG 0.73 / 0.92 / 0.49 V at tt 27 / ss -40 / ff 125 C) keeps RXA 0.15 V below VDDA;
+* 4 um2 for about 2.9 mV of Vt sigma (the squarer's input offset at mid-range).
+* XK1*: self-cascode (same gate, wider and shorter, VSG 0.49 / 0.75 / 0.15 V) holds M1's VSD
+* so that M1's VSG does not move with the input (drain-induced lowering at l = 0.25).
+XM1A EA INP RXA RXA sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1B EB INM RXB RXB sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XK1A DA INP EA EA sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XK1B DB INM EB EB sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* shunt: takes I0 -+ Ix (I0 = Ib2 - Ib = 1.875 uA); long L so its copies match
-XMSA RXA DA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB RXB DB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* shunt: takes I0 -+ Ix (I0 = Ib2 - Ib = 0.625 uA, above Ix = 0.47 uA at the range edge
+* plus 20 %). VGS 0.60 / 0.66 / 0.53 V, under the self-cascode's drain ceiling at every corner;
+* long and 96 um2 (0.34 mV) so the copies match (their common part goes 1:1 into I1A + I1B).
+XMSA RXA DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSB RXB DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * shunt copies 1:1: SA = I0 - Ix, SB = I0 + Ix
-XCA1 QA DA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCA2 FA DA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCB1 QB DB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCB2 FB DB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pfet folds: J into QA = SB - SA = +2 Ix, into QB = SA - SB = -2 Ix
-XFA0 FA FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFA1 QB FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFB0 FB FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFB1 QA FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCA1 QA DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCA2 FA DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCB1 QB DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCB2 FB DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pfet folds: J into QA = SB - SA = +2 Ix, into QB = SA - SB = -2 Ix.
+* Long (48 um2, about 0.85 mV of Vt sigma) at 0.625 uA: VSG 1.35 V at ss, -40 C leaves
+* 0.36 V across the copies XCA2, XCB2.
+XFA0 FA FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFA1 QB FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFB0 FB FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFB1 QA FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- translinear core: VGS(M1) + VGS(M2) = VGS(M3) + VGS(M4) = 2 VGS(IN).
-* unit nfet w=2 l=10: IN*L/W = 5 uA, where the kit's long nfet follows the square law
-* best over -40..125 C (moderate-inversion and mobility errors cancel).
-XM1CA QA QA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2CA VDDA P QA QA sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1CB QB QB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2CB VDDA P QB QB sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3C NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4C P P NR NR sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sum I1A + I1B = 2 IN + (2Ix)^2/(8 IN), less 2 IN from two copies of M3
-XMQA S1 QA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQB S1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR1 S2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 S2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* I1A + I1B turned round into S2, where the M3 copies take 2 IN; the square flows in the nfet diode
-XPD0 S1 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD1 S1 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD2 S2 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD3 S2 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* output mirror K = 1/3: three nfet diode units, one output unit sinking from IOUT
-XNO0 S2 S2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNO1 S2 S2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNO2 S2 S2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNO3 IOUT S2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unit nfet w=1 l=16: IN*L/W = 4.8 uA, the density at which the kit's long nfet follows the
+* square law best over -40..125 C; 16 um2 a device (0.84 mV of Vt sigma), small enough
+* that the quad's nodes settle in well under 1 us at 0.3 uA.
+XM1CA QA QA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2CA VDDA P QA QA sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1CB QB QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2CB VDDA P QB QB sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3C NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4C P P NR NR sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pedestal copies: sum I1A + I1B = 2 IN + (2Ix)^2/(8 IN), less 2 IN from two copies of M3.
+* Same device as the quad, L = 16 so that the 0.3 to 0.4 V between their VDS and the diodes'
+* moves the current by well under 0.1 % (no room for cascodes at ss, -40 C: P = 1.6 V).
+XMQA S1 QA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQB S1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1 S2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 S2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* I1A + I1B turned round into S2, where the M3 copies take 2 IN; the square flows in the
+* nfet diode. w=4 l=8 (32 um2, about 1 mV): VSG 1.25 V at ss, -40 C leaves 0.46 V on XMQA, XMQB.
+XPD0 S1 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPD1 S1 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPD2 S2 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPD3 S2 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output mirror K = 1/4: four nfet diode units, one output unit sinking from IOUT (16 um2 each)
+XNO0 S2 S2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNO1 S2 S2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNO2 S2 S2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNO3 S2 S2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNO4 IOUT S2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- IN = k*VDDL/RN: divider tap k*VDDL forced across RN by an OTA and an nfet.
-* All resistors are the networks' unit (res_high_po w=0.69 l=200, ~95 kOhm), so RN tracks RX and RF.
-* divider: 6 units VDDL-TAP, 2 units TAP-VSS: k = 1/4 (8 units, 1.85 uA from VDDL)
-XRT0 VDDL rt1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
-XRT1 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.69 l=200
-XRT2 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.69 l=200
-XRT3 rt3 rt4 VSS sky130_fd_pr__res_high_po w=0.69 l=200
-XRT4 rt4 rt5 VSS sky130_fd_pr__res_high_po w=0.69 l=200
-XRT5 rt5 TAP VSS sky130_fd_pr__res_high_po w=0.69 l=200
-XRB0 TAP rb1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
-XRB1 rb1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=200
-* RN: 4 units, IN = 0.35 V / 379 kOhm = 0.92 uA at 27 C
-XRN0 NRN rn1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
-XRN1 rn1 rn2 VSS sky130_fd_pr__res_high_po w=0.69 l=200
-XRN2 rn2 rn3 VSS sky130_fd_pr__res_high_po w=0.69 l=200
-XRN3 rn3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=200
+* ---- IN = k*VDDL/RN: the network's divider tap TAP (k*VDDL) forced across RN (NRN to VSS)
+* by an OTA and an nfet.
 * OTA: pfet pair (input near 0.35 V), nfet mirror load; + input TAP, - input NRN
 XOA XA TAP TL TL sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XOB OG NRN TL TL sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
