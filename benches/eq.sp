@@ -2,7 +2,8 @@
 * Figures: eq.pwell_err_mv, eq.nwell_err_mv: the largest |well - equation| over the sweep,
 * where the equation is clipped to the range (outside it, the shortfall from the edge asked for).
 * DV = 0 is the corner's own shift; DV from -0.45 to +0.45 V moves x and y across both
-* ranges, so the squared term is judged inside each range and near both edges at every corner.
+* ranges on a 5 mV grid (about 28 mV of VPW a step, finer than the squared term it judges:
+* design review L8), so the squared term is judged inside each range and near both edges at every corner.
 .include ../model/fitted.spice
 .include ring.spice
 .include ../cells/sw_channel_pw.spice
