@@ -25,9 +25,17 @@ XPB4 BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 XPB5 BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB6 BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB7 BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Ib2 = 1.25 uA into each follower output (RXA, RXB): carries Ib + I0 + Ix
-XPA0 RXA BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPC0 RXB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Ib2 = 1.25 uA into each follower output (RXA, RXB): carries Ib + I0 + Ix.
+* Only the difference between the two sides matters (it is an offset of Ix): each side is two
+* long units w=20 l=10 (200 um2, 0.41 mV of Vt sigma each; the w=2 l=1 unit's 4.1 mV gave
+* 7 nA of output offset sigma, the largest term), mirrored from their own diode XPR0 at
+* 0.625 uA (the long unit's current differs from the short bias unit's: a common error).
+XPA0 RXA BQ VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA1 RXA BQ VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPC0 RXB BQ VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPC1 RXB BQ VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPR0 BQ BQ VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNR BQ NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1.25 uA to the nfet bias diode, 1.25 uA OTA tail, 1.25 uA to the cascode gate diode
 XPF NB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPT TL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,11 +44,12 @@ XPG VCN BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * ff 125 C); the low-Vt cascodes below drop 0.42 to 0.53 V, so their sources sit at
 * 0.28 to 0.38 V at every corner, tracking (the regular less the low-Vt threshold).
 XNG VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* nfet bias: diode of 2 units, 0.625 uA per unit = Ib of each follower
-XNB0 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIA DA NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNIB DB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nfet bias: diode of 2 units, 0.625 uA per unit = Ib of each follower; w=8 l=8 (64 um2,
+* 0.42 mV): the A-B difference of XNIA, XNIB is an offset of Ix (w=2 l=2 gave 5 nA sigma).
+XNB0 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNIA DA NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNIB DB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- V-to-I: two flipped voltage followers joined by RX.
 * M1 carries a fixed Ib, so VSG(M1) is the same on both sides and RXA-RXB = INP-INM.
@@ -75,10 +84,10 @@ XKB2 FB VCN KB2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 * pfet folds: J into QA = SB - SA = +2 Ix, into QB = SA - SB = -2 Ix.
 * w=8 l=4 (32 um2, about 1 mV of Vt sigma) at 0.625 uA: VSG 1.10 / 1.22 / 0.93 V, so FA and
 * FB sit 0.18 V or more above the cascodes' sources at ss, -40 C.
-XFA0 FA FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFA1 QB FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFB0 FB FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFB1 QA FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFA0 FA FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFA1 QB FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFB0 FB FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFB1 QA FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- translinear core: VGS(M1) + VGS(M2) = VGS(M3) + VGS(M4) = 2 VGS(IN).
 * unit low-Vt nfet w=1.25 l=20 (the kit's longest low-Vt bin): IN*L/W = 4.8 uA, strong enough inversion for the square law;
@@ -86,20 +95,20 @@ XFB1 QA FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps
 * 0.34 V at ss, -40 C, VDDA 1.71 V (with the regular nfet, 0.14 V: XPI1 then gave the quad
 * 8 % less than IN and the term 19 % more than the fit); 25 um2 a device (about 1 mV of Vt sigma),
 * small enough that the quad's nodes settle in well under 1 us at 0.3 uA.
-XM1CA QA QA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XM2CA VDDA P QA QA sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XM1CB QB QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XM2CB VDDA P QB QB sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XM3C NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XM4C P P NR NR sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XM1CA QA QA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2CA VDDA P QA QA sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1CB QB QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2CB VDDA P QB QB sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3C NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4C P P NR NR sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pedestal copies: sum I1A + I1B = 2 IN + (2Ix)^2/(8 IN), less 2 IN from two copies of M3.
 * Same device as the quad, not cascoded: I1A reaches 3.7 IN at the range edge plus 20 %, and
 * a cascode whose gate leaves the turn-round headroom at ss, -40 C holds these copies near
 * 0.3 V, in triode there (the term fell to 0.63 of the fit at the edge, tt).
-XMQA S1 QA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMQB S1 QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMR1 S2 NR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMR2 S2 NR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMQA S1 QA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQB S1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1 S2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 S2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 IN turned round into S1; the remainder (the square) flows in the output diode.
 * w=8 l=4 (32 um2, about 1 mV): VSG 1.05 / 1.17 / 0.87 V at 0.26 uA.
 XPD0 S2 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -124,6 +133,6 @@ XCC OG VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XNI PI OG NRN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * IN turned round and fed to the reference stack (M4, M3); wide pfet, weak inversion,
 * so it stays saturated with 0.1 V across it at ss, -40 C, 1.71 V
-XPI0 PI PI VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPI1 P PI VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPI0 PI PI VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPI1 P PI VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends sw_square_n
