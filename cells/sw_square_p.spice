@@ -83,19 +83,18 @@ XKB1 QB VCN KB1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 XCB2 KB2 DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XKB2 FB VCN KB2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pfet folds: J into QA = SB - SA = +2 Ix, into QB = SA - SB = -2 Ix.
-* w=8 l=4 (32 um2, about 1 mV of Vt sigma) at 0.625 uA: VSG 1.10 / 1.22 / 0.93 V, so FA and
-* FB sit 0.18 V or more above the cascodes' sources at ss, -40 C.
+* w=16 l=8 (128 um2, about 0.5 mV of Vt sigma) at 0.625 uA, VSG near 1.2 V at ss, -40 C, so
+* FA and FB sit above the cascodes' sources there.
 XFA0 FA FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XFA1 QB FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XFB0 FB FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XFB1 QA FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- translinear core: VGS(M1) + VGS(M2) = VGS(M3) + VGS(M4) = 2 VGS(IN).
-* unit low-Vt nfet w=1.25 l=20 (the kit's longest low-Vt bin): IN*L/W = 4.8 uA, strong enough inversion for the square law;
-* low Vt (VGS 0.64 / 0.68 / 0.59 V at 0.3 uA) so that P = 2 VGS leaves the IN feeder XPI1
-* 0.34 V at ss, -40 C, VDDA 1.71 V (with the regular nfet, 0.14 V: XPI1 then gave the quad
-* 8 % less than IN and the term 19 % more than the fit); 25 um2 a device (about 1 mV of Vt sigma),
-* small enough that the quad's nodes settle in well under 1 us at 0.3 uA.
+* unit nfet w=1 l=16: IN*L/W = 4.8 uA, where the kit's long nfet follows the square law
+* within a few % over -40..125 C (the low-Vt nfet at its longest bin, l = 20, puts P 0.2 V
+* lower but its drain-voltage error gave 4 to 5.5 nA of output offset); 16 um2 a device
+* (0.84 mV of Vt sigma), small enough that the quad's nodes settle in well under 1 us.
 XM1CA QA QA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2CA VDDA P QA QA sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM1CB QB QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -136,8 +135,9 @@ XLA XA XA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XLB OG XA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCC OG VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XNI PI OG NRN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IN turned round and fed to the reference stack (M4, M3); wide pfet, weak inversion,
-* so it stays saturated with 0.1 V across it at ss, -40 C, 1.71 V
+* IN turned round and fed to the reference stack (M4, M3); wide pfet in weak inversion, so
+* it stays saturated with 0.14 V across it at ss, -40 C, 1.71 V (P = 1.57 V); l = 4 so that
+* its drain voltage moves IN little (l = 1: 8 % low at ss, -40 C, the term 12 % high at 80 mV)
 XPI0 PI PI VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPI1 P PI VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends sw_square_p

@@ -71,6 +71,17 @@ def gain(kind: str, vddl: float = 1.4, r_unit: float = R_UNIT_TT125) -> float:
     return K_OUT * j_per_ix ** 2 / (8.0 * in_current(vddl, r_unit))
 
 
+def drive(x: float, rx: float, vddl: float = 1.4, r_unit: float = R_UNIT_TT125) -> float:
+    """J/(4*IN) for an input difference x (V) across RX (ohm): x/(2*RX*IN). The quad's
+    law holds up to 1, where one of its halves turns off; the pedestal 2*IN over the term
+    J^2/(8*IN) is 1/drive^2."""
+    if not (math.isfinite(rx) and rx > 0):
+        raise SquarerError(f"RX = {rx}: not a positive resistance")
+    if not math.isfinite(x):
+        raise SquarerError(f"x = {x}: not a number")
+    return 2.0 * SHUNT_COPY * abs(x) / rx / (4.0 * in_current(vddl, r_unit))
+
+
 def isq(kind: str, x: float, rx: float, vddl: float = 1.4, r_unit: float = R_UNIT_TT125) -> float:
     """IOUT in A for an input difference x (V) across RX (ohm): G * (x / RX)^2."""
     if not (math.isfinite(rx) and rx > 0):
