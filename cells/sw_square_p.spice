@@ -83,12 +83,13 @@ XKB1 QB VCN KB1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 XCB2 KB2 DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XKB2 FB VCN KB2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pfet folds: J into QA = SB - SA = +2 Ix, into QB = SA - SB = -2 Ix.
-* w=16 l=8 (128 um2, about 0.5 mV of Vt sigma) at 0.625 uA, VSG near 1.2 V at ss, -40 C, so
-* FA and FB sit above the cascodes' sources there.
-XFA0 FA FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XFA1 QB FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XFB0 FB FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XFB1 QA FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* w=16 l=16 (256 um2, about 0.37 mV of Vt sigma) at 0.625 uA: the diode (VSD = VSG) and its
+* copy (VSD = VDDA - QA) differ by up to 0.35 V, and l = 16 halves the error of l = 8 (+5.5 nA
+* a half at ff, 125 C). FA, FB at 0.45 V at ss, -40 C, above the cascodes' sources.
+XFA0 FA FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFA1 QB FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFB0 FB FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFB1 QA FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- translinear core: VGS(M1) + VGS(M2) = VGS(M3) + VGS(M4) = 2 VGS(IN).
 * unit nfet w=1 l=16: IN*L/W = 4.8 uA, where the kit's long nfet follows the square law
@@ -110,11 +111,12 @@ XMQB S1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2
 XMR1 S2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2 S2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 IN turned round into S1; the remainder (the square) flows in the pfet output diode.
-* w=8 l=4 (32 um2, about 1 mV): VSG 1.05 / 1.17 / 0.87 V at 0.26 uA.
-XPD0 S2 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPD1 S2 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPD2 S1 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPD3 S1 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* w=16 l=2 (32 um2, about 1 mV): wide and short, so that S2 comes nearer S1, where the output
+* diode carries almost nothing at small x (0.83 V against 1.04 V at tt; 0.74 V with w=8 l=4).
+XPD0 S2 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPD1 S2 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPD2 S1 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPD3 S1 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * output mirror K = 1/4: four diode units, one output unit into the nfet diode ND, which
 * XNO1 copies 1:1 to sink IOUT (a mirror of the term only: its error is a gain, not an offset)
 XPO0 S1 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
