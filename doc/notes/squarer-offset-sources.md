@@ -22,5 +22,9 @@ Ib, the shunts went off (DA 0.05 V) and Ix/(x/RX) fell to 0.40 (sq_pw, tt) and 0
 **Fix made.** Each side's Ib2 as two long units w = 20, l = 10 mirrored from their own long
 diode XPR0 (fed 0.625 uA by an nfet copy XNR of NB): the long-to-short ratio error is then
 common to both sides. XNB0, XNB1, XNIA, XNIB at w = 8, l = 8 (0.42 mV); folds at w = 16,
-l = 8. Not yet measured with 30 samples; the worktree's core devices changed in the same minute
-(commit 41bf933), so the single-point figures taken then are not attributed here.
+l = 8 (l = 16 later, doc/notes/squarer-systematic-offset.md).
+
+**Measured** with the cells of this branch's last commit (regular core w=1 l=16, folds w=16
+l=16): `signoff sim benches/design/squarer.toml sq_pw --corner tt --samples 30`: imid_na sigma
+5.4 nA (sw_square_n); sq_nw likewise: 4.5 nA (sw_square_p). At x = 0 the output cannot go
+negative, so ioff_na (sigma 2.7 nA) understates the spread; imid_na is the figure.

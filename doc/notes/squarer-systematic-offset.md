@@ -1,0 +1,29 @@
+# Squarer: a systematic output offset of 0.2 to 3 nA keeps the small term outside 10 % (open)
+
+**Run.** `signoff sim benches/design/squarer.toml sq_pw --corner tt|ss_cold|ff_hot` and
+`sq_nw`, the cells of this branch's last commit. Output offset at x = 0 (nA) and the term
+over the fit's A2*x^2 at x = +20 / +40 / +60 mV:
+
+| cell, corner | offset | 20 mV | 40 mV | 60 mV | edge + 20 % |
+|---|---|---|---|---|---|
+| sw_square_n, tt | 1.36 | 1.18 | 1.04 | 1.03 | 1.00 |
+| sw_square_n, ss_cold | 0.19 | 0.91 | 1.01 | 1.04 | 1.00 |
+| sw_square_n, ff_hot | 2.91 | 1.42 | 1.06 | 1.01 | 0.95 |
+| sw_square_p, tt | 1.43 | 1.32 | 1.08 | 1.05 | 1.03 |
+| sw_square_p, ss_cold | 0.20 | 0.90 | 1.00 | 1.04 | 1.03 |
+| sw_square_p, ff_hot | 3.04 | 1.71 | 1.16 | 1.07 | 1.04 |
+
+So the term is within 10 % of the fit from |x| = 40 mV (p-well) and y = 60 mV (n-well) at the
+three corners, not below. At ss, -40 C the underlying offset is negative and the output diode
+clips it (0.2 nA is leakage): a dead band of a few mV of x. In volts the offset is small
+(2.9 nA through RF 0.97 MOhm is 2.8 mV at VPW, ff_hot), and the 20 mV term itself is 5 mV.
+
+**Cause** (device currents at x = 0 from the runs' decks): drain-voltage differences between
+each mirror's diode and its copy. ff, 125 C: the fold copy into QA (VSD 1.17 V) carried 0.8 %
+more than its diode (0.96 V), +5.5 nA a half at l = 8 (halved at l = 16); the I1 copies at S1
+(1.30 V) 1.2 % above M1 at QA (0.72 V) against 0.6 % for the IN copies at S2; M2 (drain at
+VDDA) 0.35 % above M4 (diode). At ss, -40 C the fold copy sits below its diode's VSD
+(0.92 V against 1.26 V): -7.6 nA a half.
+
+**Fix.** Not found in this round. Cascodes that hold each copy at its diode's voltage need
+about 0.3 V more than ss, -40 C, VDDA 1.71 V leaves above the 1.2 V pfet VSG and P = 1.57 V.
