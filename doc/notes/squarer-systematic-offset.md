@@ -2,13 +2,14 @@
 
 **Run.** `signoff sim benches/design/squarer.toml sq_pw --corner tt|ss_cold|ff_hot` and
 `sq_nw`, the cells of this branch's last commit. Output offset at x = 0 (nA) and the term
-over the fit's A2*x^2 at x = +20 / +40 / +60 mV:
+over the fit's A2*x^2 at |x| = 20 / 40 / 60 mV (the worse of +x and -x) and at the forward
+range edge plus 20 %:
 
 | cell, corner | offset | 20 mV | 40 mV | 60 mV | edge + 20 % |
 |---|---|---|---|---|---|
-| sw_square_n, tt | 1.36 | 1.18 | 1.04 | 1.03 | 1.00 |
+| sw_square_n, tt | 1.36 | 1.19 | 1.04 | 1.03 | 1.00 |
 | sw_square_n, ss_cold | 0.19 | 0.91 | 1.01 | 1.04 | 1.00 |
-| sw_square_n, ff_hot | 2.91 | 1.42 | 1.06 | 1.01 | 0.95 |
+| sw_square_n, ff_hot | 2.91 | 1.43 | 1.07 | 1.03 | 0.95 |
 | sw_square_p, tt | 1.43 | 1.32 | 1.08 | 1.05 | 1.03 |
 | sw_square_p, ss_cold | 0.20 | 0.90 | 1.00 | 1.04 | 1.03 |
 | sw_square_p, ff_hot | 3.04 | 1.71 | 1.16 | 1.07 | 1.04 |
