@@ -14,7 +14,23 @@ range edge plus 20 %:
 | sw_square_p, ss_cold | 0.20 | 0.90 | 1.00 | 1.04 | 1.03 |
 | sw_square_p, ff_hot | 3.04 | 1.71 | 1.16 | 1.07 | 1.04 |
 
-So the term is within 10 % of the fit from |x| = 40 mV (p-well) and y = 60 mV (n-well) at the
+The same decks at the other end of the temperature span (`--at temp=...`), worse of +x and -x:
+
+| cell, corner, temperature | offset | 20 mV | 40 mV | 60 mV | edge + 20 % |
+|---|---|---|---|---|---|
+| sw_square_n, tt, -40 C | 0.81 | 1.08 | 1.04 | 1.04 | 0.99 |
+| sw_square_n, tt, 125 C | 2.05 | 1.36 | 1.08 | 1.05 | 1.01 |
+| sw_square_n, ss, 125 C | 1.31 | 1.25 | 1.07 | 1.06 | 1.02 |
+| sw_square_n, ff, -40 C | 1.71 | 1.23 | 1.07 | 1.05 | 0.89 |
+| sw_square_p, tt, -40 C | 0.86 | 1.14 | 1.05 | 1.05 | 1.02 |
+| sw_square_p, tt, 125 C | 2.16 | 1.60 | 1.16 | 1.10 | 1.06 |
+| sw_square_p, ss, 125 C | 1.38 | 1.42 | 1.13 | 1.10 | 1.07 |
+| sw_square_p, ff, -40 C | 1.79 | 1.35 | 1.08 | 1.05 | 0.99 |
+
+At ff, -40 C the p-well squarer's V-to-I falls to 0.946 of x/RX at x = +104 mV (INM = 0.38 V
+less the shift), so its term is 11 % short there (0.99 at the range edge's -96 mV side).
+
+So, at the corners' own temperatures, the term is within 10 % of the fit from |x| = 40 mV (p-well) and y = 60 mV (n-well) at the
 three corners, not below. At ss, -40 C the underlying offset is negative and the output diode
 clips it (0.2 nA is leakage): a dead band of a few mV of x. In volts the offset is small
 (2.9 nA through RF 0.97 MOhm is 2.8 mV at VPW, ff_hot), and the 20 mV term itself is 5 mV.
