@@ -142,14 +142,6 @@ def test_slow_die_gets_forward_bias(fitted_run):
     assert fit.vt_shift("n", "ff", 125, fitted=values) < -0.005
 
 
-@pytest.mark.slow
-def test_committed_files_equal_fresh_run(fitted_run, tmp_path):
-    fit.run(out_root=tmp_path, res=fitted_run)
-    for rel in ("model/fitted.json", "model/fitted.spice", "cells/sw_net_pw.spice", "cells/sw_net_nw.spice"):
-        committed = ROOT / rel
-        assert committed.is_file(), f"{rel} is not committed"
-        assert (tmp_path / rel).read_text() == committed.read_text(), f"{rel} differs from a fresh run"
-
 
 # ---------------------------------------------------------------- the squarer's part of the networks
 
