@@ -12,7 +12,9 @@ the last instant at which it lay more than `tol` from that value, less the time 
 rising edge. A well that leaves the band less than 0.3 us before the record ends has
 not been seen to settle: that is an error, never a figure. Prints each case's
 pwell_settle_us_NAME and nwell_settle_us_NAME, then pwell_settle_us and nwell_settle_us,
-the slowest case of each well. Reads $SIGNOFF_DIR/FILE when the environment gives a run folder.
+the slowest case of each well; a well that one case does not settle gets no overall figure
+(stderr says which), so its row fails as not measured. A missing or garbled record exits 1.
+Reads $SIGNOFF_DIR/FILE when the environment gives a run folder.
 """
 
 import argparse
@@ -105,23 +107,26 @@ def main(argv=None):
     try:
         if len(names) != len(args.records):
             raise SettleError(f"{len(names)} names for {len(args.records)} records")
-        times = {"pwell": {}, "nwell": {}}
-        for case, record in zip(names, args.records):
-            data = read_record(os.path.join(os.environ.get("SIGNOFF_DIR", ""), record), columns=8)
-            for well, column, twin in (("pwell", 1, 5), ("nwell", 3, 7)):
-                try:
-                    final = steady_value(data[:, twin])
-                    seconds = settle_time(data[:, 0], data[:, column], args.t_en, final, args.tol, args.window)
-                except SettleError as error:
-                    raise SettleError(f"case {case}, {well}: {error}") from None
-                times[well][case] = seconds
-                print(f"{well}_settle_us_{case} = {seconds * 1e6:.4f}")
-        for well in ("pwell", "nwell"):
-            case, seconds = slowest(times[well])
-            print(f"{well}_settle_us = {seconds * 1e6:.4f}")
+        records = [(case, read_record(os.path.join(os.environ.get("SIGNOFF_DIR", ""), record), columns=8))
+                   for case, record in zip(names, args.records)]
     except SettleError as error:
         print(f"settle: error: {error}", file=sys.stderr)
         return 1
+    # a well not seen to settle in one case gets no figure (its row then fails as not
+    # measured); the other well's figure is still printed
+    for well, column, twin in (("pwell", 1, 5), ("nwell", 3, 7)):
+        times = {}
+        for case, data in records:
+            try:
+                final = steady_value(data[:, twin])
+                times[case] = settle_time(data[:, 0], data[:, column], args.t_en, final, args.tol, args.window)
+                print(f"{well}_settle_us_{case} = {times[case] * 1e6:.4f}")
+            except SettleError as error:
+                print(f"settle: error: case {case}, {well}: {error}", file=sys.stderr)
+        if len(times) == len(records):
+            print(f"{well}_settle_us = {slowest(times)[1] * 1e6:.4f}")
+        else:
+            print(f"settle: {well}_settle_us not given: not settled in every case", file=sys.stderr)
     return 0
 
 

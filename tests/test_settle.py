@@ -128,3 +128,15 @@ def test_main_fails_on_names_that_do_not_fit(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main(["one.csv", "--names", "a,b"]) == 1
     assert settle.main(["one.csv", "missing.csv"]) == 1
+
+
+def test_an_unsettled_well_loses_only_its_own_figure(tmp_path, capsys, monkeypatch):
+    _record(tmp_path / "ok.csv", TAU, TAU)
+    _record(tmp_path / "slow.csv", 2e-6, TAU)        # the p-well does not settle in 3 us
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["ok.csv", "slow.csv"]) == 0
+    captured = capsys.readouterr()
+    out = dict(line.split(" = ") for line in captured.out.strip().split("\n"))
+    assert "pwell_settle_us" not in out and "pwell_settle_us_1" in out
+    assert float(out["nwell_settle_us"]) == pytest.approx(TAU * np.log(30) * 1e6, rel=0.005)
+    assert "case 2, pwell" in captured.err
