@@ -1,12 +1,13 @@
 * channel: the whole circuit as transistors, enabled through its sequencer, ring running on the wells
 * Figures: channel.err_mv (main_tt, main_corners): the larger of |VPW - equation| and
 * |VNW - equation| at the cluster's wells once settled, averaged over the ring's last 20 ns;
-* vpw_v, vnw_v, eqn_v, eqp_v, ring_mhz for the record. The ring runs from 2.975 us at a step of
-* at most 5 ps (25 ns: its four periods and the wells' average; the step costs about 10 s a ns).
+* vpw_v, vnw_v, eqn_v, eqp_v, ring_mhz for the record. The ring runs from 2.965 us at a step of
+* at most 5 ps (35 ns: two periods from 2.97 us, 20 ns of the wells' average; the step costs
+* about 10 s a ns).
 .include ../model/fitted.spice
 .include ring.spice
 .include ../cells/sumwell.spice
-.param t_en=100n t_ring=2.975u
+.param t_en=100n t_ring=2.965u
 .include common/stim.spice
 .include common/top.spice
 .include common/equation.spice
@@ -28,7 +29,7 @@ Rbk BK 0 1meg
 .meas tran errnw_mv param='abs(vnw_v-tgp)*1000'
 .meas tran err_mv param='max(errpw_mv,errnw_mv)'
 .meas tran ready_v find v(READY) at=2.999u
-.meas tran ring_t1 when v(RING)={vddl/2} rise=2 from=2.98u
-.meas tran ring_t2 when v(RING)={vddl/2} rise=6 from=2.98u
-.meas tran ring_mhz param='4/(ring_t2-ring_t1)/1e6'
+.meas tran ring_t1 when v(RING)={vddl/2} rise=1 from=2.97u
+.meas tran ring_t2 when v(RING)={vddl/2} rise=3 from=2.97u
+.meas tran ring_mhz param='2/(ring_t2-ring_t1)/1e6'
 .end

@@ -1,6 +1,6 @@
 * wake: the whole circuit from EN rising to both wells settled within 10 mV, at the 50 pF nodes
 * Three transients, one after another in .control (alterparam and reset between them), each
-* of the whole circuit with its sequencer as kit cells, from EN rising at 100 ns to 2.5 us:
+* of the whole circuit with its sequencer as kit cells, from EN rising at 100 ns to 3 us:
 *   case 1 (own)     the references at the fit's nominal values: this corner's own Vt shift
 *                    (at ss_cold and tt the forward limiter may hold one well);
 *   case 2 (inside)  the references set from the sensor-unit replicas so that the shift that
@@ -39,22 +39,22 @@ Ren ENS EN 200
 .include common/pair.spice
 Xpair_ss VTN0S VTP0S PWL_SS NWL_SS VDDA VNEG VDDL enabled_pair
 .control
-tran 0.5n 2.5u
+tran 0.5n 3u
 meas tran ben_lo_v find v(xdut.bias_en) at=90n
-meas tran ben_hi_v find v(xdut.bias_en) at=2.5u
+meas tran ben_hi_v find v(xdut.bias_en) at=3u
 meas tran rel_lo_v find v(xdut.rel) at=90n
-meas tran rel_hi_v find v(xdut.rel) at=2.5u
-meas tran reln_lo_v find v(xdut.rel_n) at=2.5u
+meas tran rel_hi_v find v(xdut.rel) at=3u
+meas tran reln_lo_v find v(xdut.rel_n) at=3u
 meas tran reln_hi_v find v(xdut.rel_n) at=90n
 wrdata wake_1.csv v(PWL) v(NWL) v(PWL_SS) v(NWL_SS)
 alterparam rm=1
 alterparam xt=0.05
 reset
-tran 0.5n 2.5u
+tran 0.5n 3u
 wrdata wake_2.csv v(PWL) v(NWL) v(PWL_SS) v(NWL_SS)
 alterparam xt=-0.2
 reset
-tran 0.5n 2.5u
+tran 0.5n 3u
 wrdata wake_3.csv v(PWL) v(NWL) v(PWL_SS) v(NWL_SS)
 .endc
 .end
