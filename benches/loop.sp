@@ -6,8 +6,9 @@
 * its load (1 kOhm then 50 pF); SENSE and the network are driven through 1 TF by the AC
 * source, and a 1 TH choke closes the loop in DC. Loop gain T = -v(OUT)/v(SENSE), so the
 * phase margin is the phase of v(OUT) where |v(OUT)| = 1; gbw_* is the crossover frequency.
+* The same three points with 5 pF behind the 1 kOhm give pwell_pm5_deg and nwell_pm5_deg.
 .include ../model/fitted.spice
-.subckt loop_ch VDDA VNEG VDDL INJ OUTP OUTN params: xt=0
+.subckt loop_ch VDDA VNEG VDDL INJ OUTP OUTN params: xt=0 cl=50p
 * bias, enables and level shift as in the channel
 Ibias VDDA IBIAS 10u
 Rbias VDDA IBIAS 10meg
@@ -33,7 +34,7 @@ Xan SPN SMN OUTP FBP B_APW REL_N VDDL VDDA 0 VNEG sw_amp_pw
 Lbp OUTP FBP 1T
 Cbp FBP INJ 1T
 Rlp OUTP PWL 1k
-Clp PWL 0 50p
+Clp PWL 0 {cl}
 * n-well channel likewise
 Xsp VSP B_SP VDDL 0 sw_sense_p
 Xqp VTP0 VSP SMP RXAP RXBP TAPP NRNP B_QP VDDA 0 sw_square_p
@@ -42,7 +43,7 @@ Xap SPP SMP OUTN FBN B_ANW REL VDDL VDDA 0 sw_amp_nw
 Lbn OUTN FBN 1T
 Cbn FBN INJ 1T
 Rln OUTN NWL 1k
-Cln NWL 0 50p
+Cln NWL 0 {cl}
 * estimated wire loads, as in the channels
 Cw1 VSN 0 15f
 Cw2 VSP 0 15f
@@ -58,6 +59,10 @@ Vinj INJ 0 dc 0 ac 1
 Xmid VDDA VNEG VDDL INJ OUTP1 OUTN1 loop_ch xt=0.05
 Xfwd VDDA VNEG VDDL INJ OUTP2 OUTN2 loop_ch xt=0.40
 Xrev VDDA VNEG VDDL INJ OUTP3 OUTN3 loop_ch xt=-0.40
+* the same three points into a light well: 1 kOhm then 5 pF (the project's rows pm5_*)
+Xmid5 VDDA VNEG VDDL INJ OUTP4 OUTN4 loop_ch xt=0.05 cl=5p
+Xfwd5 VDDA VNEG VDDL INJ OUTP5 OUTN5 loop_ch xt=0.40 cl=5p
+Xrev5 VDDA VNEG VDDL INJ OUTP6 OUTN6 loop_ch xt=-0.40 cl=5p
 * The measures run in .control: batch .ac with these .meas lines does not run here (ngspice
 * reports an operating point that its own op finds; see doc/notes/loop-bench-batch-ac.md).
 .control
@@ -70,6 +75,12 @@ meas ac ph_pw_rev find vp(outp3) when vdb(outp3)=0
 meas ac ph_nw_mid find vp(outn1) when vdb(outn1)=0
 meas ac ph_nw_fwd find vp(outn2) when vdb(outn2)=0
 meas ac ph_nw_rev find vp(outn3) when vdb(outn3)=0
+meas ac ph_pw_mid5 find vp(outp4) when vdb(outp4)=0
+meas ac ph_pw_fwd5 find vp(outp5) when vdb(outp5)=0
+meas ac ph_pw_rev5 find vp(outp6) when vdb(outp6)=0
+meas ac ph_nw_mid5 find vp(outn4) when vdb(outn4)=0
+meas ac ph_nw_fwd5 find vp(outn5) when vdb(outn5)=0
+meas ac ph_nw_rev5 find vp(outn6) when vdb(outn6)=0
 meas ac dc_gain_pw_db find vdb(outp1) at=100
 meas ac dc_gain_nw_db find vdb(outn1) at=100
 let pm_pw_mid = ph_pw_mid*180/pi
@@ -82,5 +93,8 @@ let pwell_pm_deg = min(min(pm_pw_mid, pm_pw_fwd), pm_pw_rev)
 let nwell_pm_deg = min(min(pm_nw_mid, pm_nw_fwd), pm_nw_rev)
 print pm_pw_mid pm_pw_fwd pm_pw_rev pm_nw_mid pm_nw_fwd pm_nw_rev
 print pwell_pm_deg nwell_pm_deg
+let pwell_pm5_deg = min(min(ph_pw_mid5, ph_pw_fwd5), ph_pw_rev5)*180/pi
+let nwell_pm5_deg = min(min(ph_nw_mid5, ph_nw_fwd5), ph_nw_rev5)*180/pi
+print pwell_pm5_deg nwell_pm5_deg
 .endc
 .end
