@@ -30,7 +30,9 @@ XMB1  NB   BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd
 XMN0  NB   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ nMOS reference unit; W/L 20 keeps Vdsat ~0.1 V
 XMT1  TAIL NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit 1 (10 uA)
 XMT2  TAIL NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit 2 (10 uA): 20 uA tail for slew
-XMFT  FT   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ forward limiter tail, 10 uA
+XMFT1 FT   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ forward limiter tail unit 1 (10 uA)
+XMFT2 FT   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ forward limiter tail unit 2: 20 uA
+XMLOF LD   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 5 uA taken from LD: bound 20 x (I(XMF2) - 5 uA), 100 uA at balance, 300 uA fully steered (4 V/us up)
 XMRT  RT   BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ reverse limiter tail, 10 uA
 XMFL1 OUT  BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up floor unit 1 (10 uA): sets the reverse edge balance
 XMFL2 OUT  BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up floor unit 2 (10 uA)
@@ -38,7 +40,9 @@ XMFL2 OUT  BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd
 * ---- first stage: nMOS pair in deep n-well, body on the tail (no body effect, CM ~0.3 V) ----
 XMI1  G2   INP  TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 180 um2 (R1 >= 150); W/L 80 for low Vgs at ss -40 C
 XMI2  D2   INM  TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XMI1
+XRTP  TAIL VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=1000           $ 1 MOhm: ~1 uA holds TAIL near its operating point while the bias is off, so BIAS_EN does not kick SP, SM
 XML2  D2   D2   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ load diode; L=8 long mirror (matching, ro)
+XMCE  VNEG D2   G2   G2   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ G2 ceiling near D2 + |Vtp| (~1.25 V, tracks VDDA): driver just off, so G2 returns to its operating point in ~0.1 us after riding high; off in range (Vsg = G2 - D2 < 0.4 V)
 XML1  G2   D2   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ load mirror output
 
 * ---- second stage ----
@@ -65,13 +69,13 @@ XMS12 OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd
 * ---- Miller compensation and RF pole cancellation ----
 XRZ   G2   CZ   VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~1.9 kOhm nulling resistor (~1/gm of MMAIN)
 XCC   CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=43 l=43                     $ 3.7 pF: GBW ~7 MHz for the noise gain 6.6 (1.2 MHz loop crossover), 20 uA / 3.7 pF = 5 V/us
-XCF   INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=12 l=12                    $ 0.29 pF across RF: cancels the SM node pole (R1||RF with ~0.7 pF)
+XCF   INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=10 l=10                    $ 0.2 pF across RF: matches R1 x C(SM) (no slow doublet in the wake; 0.29 pF left a 0.3 us tail)
 
 * ---- forward limiter: SENSE vs VREFF = 11/40 VDDL ----
-XMF1  VDDA SENSE FS1 FT sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ SENSE side, equal to XMF2: balance at SENSE = VREFF, no built-in offset that moves with T; dumped to VDDA
-XMF2  LD   VREFF FS2 FT sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference side, feeds the limit mirror
-XRFS1 FS1  FT   VSS sky130_fd_pr__res_high_po w=1 l=24                   $ 8 kOhm degeneration: halves the engaged gm (stable into 1k + C) and leaves the tail 0.17 V at ss -40 C
-XRFS2 FS2  FT   VSS sky130_fd_pr__res_high_po w=1 l=24                   $ 8 kOhm, matched
+XMF1  VDDA SENSE FS1 FT sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ SENSE side, equal to XMF2: balance at SENSE = VREFF, no built-in offset that moves with T; dumped to VDDA
+XMF2  LD   VREFF FS2 FT sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ reference side, feeds the limit mirror
+XRFS1 FS1  FT   VSS sky130_fd_pr__res_high_po w=1 l=12                   $ 4 kOhm degeneration (40 mV at 10 uA): keeps the engaged gm bounded and the tail's headroom at ss -40 C
+XRFS2 FS2  FT   VSS sky130_fd_pr__res_high_po w=1 l=12                   $ 4 kOhm, matched
 * VREFF: 29 units from VDDL, 11 units to VSS (~9.7 kOhm each, 3.6 uA): 77 kOhm source impedance, so that
 * the pairs' gate kicks at a wake die out in well under 1 us
 XRA1  VDDL RA1  VSS sky130_fd_pr__res_high_po w=1 l=30
@@ -183,7 +187,19 @@ XMCGP CG   RG   VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 
 XMCGN CG   RG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamp gate to VNEG: released
 XRCG  VDDL CG   VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: clamp on by default (2.2 uA while released)
 XMCL  OUT  CG   VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp, ~0.2 kOhm at Vgs 1.4 V
-XMSB  BIAS RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: bias lines off
-XMSLD LD   RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: limit mirror off (pull-up off). Not G2: a 2 V step of G2 through CC kicks OUT up by tens of mV before the clamp holds
+* AG (VNEG..VDDA) is high while VDDA is good (NG = 0), whatever REL_N: the amplifier stays biased and
+* running while clamped, its pull-up already at its bound and its tail at its operating point, so that
+* at release only the clamps let go and the output moves at once, up or down (L7).
+XMAG  AG   NG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VDDA good: AG to VDDA (off with NG = VDDL: Vsg <= 0.2 V below 1.6 V)
+XMAGN AG   NG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ VDDA not good: AG to VNEG
+XRAG  AG   VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: AG at VNEG (amplifier off) by default
+XMSB  BIAS AG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VDDA not good: bias lines off
+XMSLD LD   AG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VDDA not good: limit mirror off (pull-up off)
+* second clamp, gate CGA in the VDDA domain: holds OUT while VDDL is absent and VDDA is up (V3), where
+* CG (driven from VDDL) cannot; with VDDA absent CGA stays near 0 V and XMCL alone holds (V2).
+XMCAP CGA  RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamped (RG low): CGA to VDDA
+XMCAN CGA  RG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ released (RG high): CGA to VNEG
+XMPRE G2   RG   LD   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamped (RG low): G2 held at LD (driver ~ limit-mirror density: the output stage near balance), so at release the output waits for the first stage instead of diving on the sink while SP, SM settle
+XMCLB OUT  CGA  VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp B, ~0.15 kOhm at Vgs 1.8 V
 
 .ends sw_amp_pw
