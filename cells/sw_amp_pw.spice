@@ -185,8 +185,25 @@ XMRGR RG   REL_N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.
 XRR   RG   VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: RG at VNEG (clamped) by default
 XMCGP CG   RG   VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamp gate to VDDL: ~0.1 pF in a few ns
 XMCGN CG   RG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamp gate to VNEG: released
-XRCG  VDDL CG   VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: clamp on by default (2.2 uA while released)
-XMCL  OUT  CG   VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp, ~0.2 kOhm at Vgs 1.4 V
+XRCG  VDDL CG   VSS sky130_fd_pr__res_high_po w=0.35 l=200              $ 200 kOhm: clamp on by default (11 uA while released)
+XCCG  VDDL CG   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                    $ 1 pF against ~0.25 pF of native gates: CG follows a rising VDDL at once (V2)
+* native clamp (V2): with VDDA and VNEG absent, VDDL rising from 0 in 0.3 us pulls the p-well up through
+* the 35 pF to the n-well (~160 uA); no enhancement device has gate drive below VDDL ~0.6 V, a native
+* conducts from Vgs = 0 (20 uA a unit at Vgs 0.3 V, ss -40 C). Body at VNEG: the native sits in its own
+* pocket of the deep n-well (no p-well implant), so that VPW = -0.55 V forward-biases no junction;
+* released (gate and body at VNEG, source VPW >= -0.55 V) it leaks <= 2.4 nA a unit at ff_hot.
+XMCN1 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN2 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN3 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN4 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN5 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN6 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN7 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN8 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN9 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN10 OUT CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN11 OUT CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN12 OUT CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * AG (VNEG..VDDA) is high while VDDA is good (NG = 0), whatever REL_N: the amplifier stays biased and
 * running while clamped, its pull-up already at its bound and its tail at its operating point, so that
 * at release only the clamps let go and the output moves at once, up or down (L7).
