@@ -69,7 +69,7 @@ XMS12 OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd
 * ---- Miller compensation and RF pole cancellation ----
 XRZ   G2   CZ   VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~1.9 kOhm nulling resistor (~1/gm of MMAIN)
 XCC   CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=43 l=43                     $ 3.7 pF: GBW ~7 MHz for the noise gain 6.6 (1.2 MHz loop crossover), 20 uA / 3.7 pF = 5 V/us
-XCF   INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=10 l=10                    $ 0.2 pF across RF: matches R1 x C(SM) (no slow doublet in the wake; 0.29 pF left a 0.3 us tail)
+*XCF   INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=7 l=7                    $ 0.2 pF across RF: matches R1 x C(SM) (no slow doublet in the wake; 0.29 pF left a 0.3 us tail)
 
 * ---- forward limiter: SENSE vs VREFF = 11/40 VDDL ----
 XMF1  VDDA SENSE FS1 FT sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ SENSE side, equal to XMF2: balance at SENSE = VREFF, no built-in offset that moves with T; dumped to VDDA
@@ -216,7 +216,7 @@ XMSLD LD   AG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 * CG (driven from VDDL) cannot; with VDDA absent CGA stays near 0 V and XMCL alone holds (V2).
 XMCAP CGA  RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamped (RG low): CGA to VDDA
 XMCAN CGA  RG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ released (RG high): CGA to VNEG
-XMPRE G2   RG   LD   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamped (RG low): G2 held at LD (driver ~ limit-mirror density: the output stage near balance), so at release the output waits for the first stage instead of diving on the sink while SP, SM settle
+XMPRE G2   RG   D2   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamped (RG low): G2 tied to D2, both load halves diodes at 10 uA whatever the inputs: G2 near its operating point (0.61 V at tt), so at release the pull-up matches the sink and OUT neither dives (L7) nor jumps
 XMCLB OUT  CGA  VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp B, ~0.15 kOhm at Vgs 1.8 V
 
 .ends sw_amp_pw

@@ -51,6 +51,6 @@ let err = abs(v(PWL) - final_v)
 meas tran t_last when err=0.01 fall=last from=0.52u to=3.5u
 let settle_us = (t_last - 0.52e-6)*1e6
 print final_v pw_min_v pw_max_v pin_max_v reclamp_max_v slew_vus settle_us
-wrdata pw_wake.csv v(PWL) v(xdut.vpw) v(xdut.xpw.xamp.ld) v(xdut.xpw.xamp.nds) v(xdut.xpw.xamp.g2) v(xdut.xpw.xamp.cg) v(xdut.xpw.xamp.rg) v(xdut.xpw.xamp.cga) v(xdut.b_apw) v(xdut.xpw.xamp.x) v(xdut.xpw.xamp.ds) v(xdut.xpw.vsn) v(xdut.xpw.sm) v(xdut.xpw.sp)
+wrdata pw_wake.csv v(PWL) v(xdut.vpw) v(xdut.xpw.xamp.ld) v(xdut.xpw.xamp.nds) v(xdut.xpw.xamp.g2) v(xdut.xpw.xamp.cg) v(xdut.xpw.xamp.rg) v(xdut.xpw.xamp.cga) v(xdut.b_apw) v(xdut.xpw.xamp.x) v(xdut.xpw.xamp.ds) v(xdut.xpw.xamp.d2) v(xdut.xpw.vsn) v(xdut.xpw.sm) v(xdut.xpw.sp)
 .endc
 .end
