@@ -69,7 +69,7 @@ XMS12 OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd
 * ---- Miller compensation and RF pole cancellation ----
 XRZ   G2   CZ   VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~1.9 kOhm nulling resistor (~1/gm of MMAIN)
 XCC   CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=43 l=43                     $ 3.7 pF: GBW ~7 MHz for the noise gain 6.6 (1.2 MHz loop crossover), 20 uA / 3.7 pF = 5 V/us
-*XCF   INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=7 l=7                    $ 0.2 pF across RF: matches R1 x C(SM) (no slow doublet in the wake; 0.29 pF left a 0.3 us tail)
+XCF   INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=7 l=7                    $ 0.1 pF across RF: ~R1/RF x C(SM) (pair gate, partly bootstrapped): 65 deg; 0.2 pF slowed the wake to tau ~ RF x CF
 
 * ---- forward limiter: SENSE vs VREFF = 11/40 VDDL ----
 XMF1  VDDA SENSE FS1 FT sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ SENSE side, equal to XMF2: balance at SENSE = VREFF, no built-in offset that moves with T; dumped to VDDA
