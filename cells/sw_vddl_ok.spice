@@ -6,7 +6,7 @@
 * both wells and resets the release although the kit's isowell level shifter holds REL (design review V3).
 *   comparator: VL = VDDL/2 against VR = VDDA/3, pfet_01v8_lvt pair (inputs near 0.6 V: headroom at
 *     ss -40 C, VDDA 1.71 V), nMOS mirror load, common-source second stage: DO high while VDDL is good;
-*   delay: T charged by ~0.3 uA into 1.9 pF (about 3 us to the inverter's threshold), discharged at
+*   delay: T charged by ~0.35 uA into 1.0 pF (2 to 4 us to the inverter's threshold), discharged at
 *     once by XND while DO is low; two inverters give OK;
 *   NAND2 and inverter: RELQ.
 * Bias from VDDA alone (RQ into a pMOS diode, ~2 uA): no BIAS_EN, no VDDL needed. With VDDA absent
@@ -21,7 +21,7 @@ XMPB  PB   PB   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 XRQ   PB   VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=400                                         $ ~400 kOhm: (VDDA - Vsg)/R ~ 2 uA
 XMPT  CT   PB   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ comparator tail ~2 uA
 XMP2  DO  PB   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ second-stage pull-up ~2 uA
-XMPC  T  PB   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ delay charge ~0.3 uA (W/L 1/8 of 1/1)
+XMPC  T  PB   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ delay charge ~0.35 uA (W/L 1/5 of the 1/1 diode)
 
 * ---- dividers ----
 XRL1  VDDL VL   VSS sky130_fd_pr__res_high_po w=0.35 l=250                                         $ VL = VDDL/2, 2 x ~250 kOhm (2.8 uA from VDDL)
@@ -41,7 +41,7 @@ XMN3  DO  C   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XMIDP DON DO  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIDN DON DO  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XND   T  DON VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ VDDL not good: T to VSS in ns
-XCD   T  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                               $ ~1.9 pF
+XCD   T  VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                               $ ~1.0 pF: ~0.35 V/us at tt
 XMO1P TQ  T  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ long-ish: small crossover current while T ramps
 XMO1N TQ  T  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMO2P OK   TQ  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -21,7 +21,7 @@ meas tran t_q2 when v(RELQ)=v(HALF) fall=1
 meas tran t_l2 when v(VDDL)=1.2 rise=2
 meas tran t_q3 when v(RELQ)=v(HALF) rise=2
 meas tran t_q4 when v(RELQ)=v(HALF) fall=2
-meas tran th_dn_v find v(VDDL) at=t_q4
+meas tran th_dn_v find v(VDDL) when v(RELQ)=v(HALF) fall=2
 meas tran rq_lo_out_v max v(RELQ) from=4.05u to=4.8u
 meas tran i_vdda avg i(Vdda) from=3u to=3.9u
 let t_up_us = (t_q1 - t_l1)*1e6
