@@ -32,7 +32,7 @@ XMT1  TAIL NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 
 XMT2  TAIL NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit 2 (10 uA): 20 uA tail for slew
 XMFT1 FT   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ forward limiter tail unit 1 (10 uA)
 XMFT2 FT   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ forward limiter tail unit 2: 20 uA
-XMLOF LD   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 5 uA taken from LD: bound 20 x (I(XMF2) - 5 uA), 100 uA at balance, 300 uA fully steered (4 V/us up)
+XMLOF LD   BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 5 uA sourced into LD (the diode carries I(XMF2) - 5 uA): bound 20 x (I(XMF2) - 5 uA), 100 uA at balance, 300 uA fully steered (4 V/us up)
 XMRT  RT   BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ reverse limiter tail, 10 uA
 XMFL1 OUT  BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up floor unit 1 (10 uA): sets the reverse edge balance
 XMFL2 OUT  BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up floor unit 2 (10 uA)
@@ -74,8 +74,8 @@ XCF   INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=7 l=7                    $ 0.1 pF 
 * ---- forward limiter: SENSE vs VREFF = 11/40 VDDL ----
 XMF1  VDDA SENSE FS1 FT sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ SENSE side, equal to XMF2: balance at SENSE = VREFF, no built-in offset that moves with T; dumped to VDDA
 XMF2  LD   VREFF FS2 FT sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ reference side, feeds the limit mirror
-XRFS1 FS1  FT   VSS sky130_fd_pr__res_high_po w=1 l=12                   $ 4 kOhm degeneration (40 mV at 10 uA): keeps the engaged gm bounded and the tail's headroom at ss -40 C
-XRFS2 FS2  FT   VSS sky130_fd_pr__res_high_po w=1 l=12                   $ 4 kOhm, matched
+XRFS1 FS1  FT   VSS sky130_fd_pr__res_high_po w=1 l=3                    $ ~1 kOhm (10 mV at 10 uA): the engaged gm stays near the pair's own, so a 10 % current-ratio error moves the edge only ~3 mV
+XRFS2 FS2  FT   VSS sky130_fd_pr__res_high_po w=1 l=3                    $ ~1 kOhm, matched
 * VREFF: 29 units from VDDL, 11 units to VSS (~9.7 kOhm each, 3.6 uA): 77 kOhm source impedance, so that
 * the pairs' gate kicks at a wake die out in well under 1 us
 XRA1  VDDL RA1  VSS sky130_fd_pr__res_high_po w=1 l=30
