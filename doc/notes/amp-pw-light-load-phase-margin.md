@@ -1,0 +1,19 @@
+# p-well amplifier: phase margin at the forward edge into 1 kOhm + 5 pF
+
+**Failure.** Design deck `benches/design/pw_loop.sp` (loop broken between OUT and SENSE as in
+benches/loop.sp, p-well only, 1 kOhm + 50 pF and 1 kOhm + 5 pF), tt, 27 C (`signoff sim
+benches/design/amp_pw.toml pw_loop --corner tt`): with the cell of this round (forward pair W = 80 um,
+20 uA tail, 5 uA offset source, 1 kOhm degeneration) the forward edge has 41.2 deg into 5 pF (100.6 deg
+into 50 pF; mid-range 67.4 / 87.3 deg). The round-3 cell (W = 40 um, 10 uA, 8 kOhm) had 74.7 deg there.
+
+**Cause.** The steeper forward limiter (the bound moves about 20 x 0.19 mA/V against VPW, about four
+times the round-3 cell's) puts the limiter loop's crossover near the pole of the limit-mirror diode LD
+(1/gm of XMLD against the 1.5 pF of XMLIM's gates) once the load pole moves up with 5 pF. Scratch
+copies of the cell in the same deck: degeneration 2 / 4 kOhm gives 44.3 / 49.8 deg (but the edge at
+ss_cold falls to 0.3767 V with 4 kOhm, pw_edge); a capacitor from LD to VDDA makes it worse (28 deg at
+1 pF); a Miller capacitor from OUT to LD gives 62 deg at 1.25 pF but feeds dVPW/dt into LD and halves
+the release slew (about 1.3 V/us by hand: 100 uA / (50 pF + 20 x 1.25 pF)).
+
+**Not fixed.** The edge accuracy (pw_edge: 0.3825 to 0.3905 V) was kept; the light-load margin needs
+the LD pole moved up (a smaller limit mirror with a lower triode drop, or a cascoded mirror) or a
+compensation that does not load LD during slewing.
