@@ -123,34 +123,36 @@ XRB11 RB10 VSS  VSS sky130_fd_pr__res_high_po w=1 l=30
 XMR1  VNEG DS   RT RT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  $ DS side (5x), current dumped to VNEG
 XMR2  NDS  VSS  RT RT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ reference side (1x, gate at VSS), feeds the sink diode
 * W ratio 5:1 at equal current density: the VSS side carries 1/6 of 10 uA at DS = 0, the sink (x12) is 20 uA = the floor.
-* DS divider: 7 units SENSE-DS, 18 units DS-VDDL (~97 kOhm each, 0.8 uA), ratio set from the DC bench (edge -0.515 V at tt).
-XRD1  SENSE RD1 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRD2  RD1  RD2  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRD3  RD2  RD3  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRD4  RD3  RD4  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRD5  RD4  RD5  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRD6  RD5  RD6  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRD7  RD6  DS   VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE1  DS   RE1  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE2  RE1  RE2  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE3  RE2  RE3  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE4  RE3  RE4  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE5  RE4  RE5  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE6  RE5  RE6  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE7  RE6  RE7  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE8  RE7  RE8  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE9  RE8  RE9  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE10 RE9  RE10 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE11 RE10 RE11 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE12 RE11 RE12 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE13 RE12 RE13 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE14 RE13 RE14 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE15 RE14 RE15 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE16 RE15 RE16 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE17 RE16 RE17 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE19 RE17 VDDL VSS sky130_fd_pr__res_high_po w=1 l=300
-XCDA  SENSE DS  sky130_fd_pr__cap_mim_m3_1 w=44 l=44                    $ 3.9 pF: with XCDB and the pair's gate, a compensated divider (no pole at DS)
-XCDB  DS   VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                    $ 1.0 pF (+ ~0.4 pF of gate): C ratio ~ 18/7
+* DS divider: 7 units SENSE-DS, 17.63 units DS-VDDL (~32 kOhm each, 2.6 uA), ratio set from the reverse
+* hold (design deck pw_rev: edge -0.518 / -0.511 / -0.516 V at tt / ss_cold / ff_hot). With 97 kOhm units the
+* divider's residual settled with ~2.6 us: 19 mV below the edge after release, drifting 3.3 mV/us (L2, L4).
+XRD1  SENSE RD1 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRD2  RD1  RD2  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRD3  RD2  RD3  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRD4  RD3  RD4  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRD5  RD4  RD5  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRD6  RD5  RD6  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRD7  RD6  DS   VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE1  DS   RE1  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE2  RE1  RE2  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE3  RE2  RE3  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE4  RE3  RE4  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE5  RE4  RE5  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE6  RE5  RE6  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE7  RE6  RE7  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE8  RE7  RE8  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE9  RE8  RE9  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE10 RE9  RE10 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE11 RE10 RE11 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE12 RE11 RE12 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE13 RE12 RE13 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE14 RE13 RE14 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE15 RE14 RE15 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE16 RE15 RE16 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE17 RE16 RE17 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE19 RE17 VDDL VSS sky130_fd_pr__res_high_po w=1 l=63
+XCDA  SENSE DS  sky130_fd_pr__cap_mim_m3_1 w=34 l=34                    $ 2.3 pF: with XCDB and the pair's gate, a compensated divider (no pole at DS)
+XCDB  DS   VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16                    $ 0.5 pF (+ ~0.4 pF of gate): C ratio ~ 17.6/7; what is left settles with (R7 || R17.6) x 2.8 pF ~ 0.5 us
 
 * ---- VDDA-good detector: VDDL domain, own bias, no MOhm node in the decision ----
 * VA = 4/7 VDDA against VB = 26/40 VDDL (tap RA14 of the VREFF divider): good above 1.59 V at VDDL 1.4,
