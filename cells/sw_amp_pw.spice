@@ -9,16 +9,18 @@
 *   forward: balanced pair XMF1/XMF2 compares SENSE with VREFF = 11/40 VDDL; its VREFF-side current,
 *            mirrored x20 by XMLIM1..4, is the most the pull-up can carry. At balance that bound (100 uA)
 *            plus the floor (20 uA) equals the sink (120 uA), so the loop stops rising at SENSE = VREFF.
-*   reverse: pair XMR1/XMR2 compares DS = SENSE + 7/25 (VDDL - SENSE) with VSS, i.e. SENSE with
-*            -7/18 VDDL = -0.544 V (the pair's own balance puts the edge near -0.515 V, independent of
-*            VNEG); its VSS-side current, mirrored x12 by XMS1..12, is the sink. The loop stops falling
-*            where the sink equals the floor.
-* Clamp: XMCL ties OUT to VSS while REL_N = VDDA and whenever VDDA is not good. Its gate CG is driven
+*   reverse: pair XMR1/XMR2 compares DS = SENSE + 7/24.63 (VDDL - SENSE) with VSS, i.e. SENSE with
+*            -0.556 V (the pair's own balance and the divider's current put the edge near -0.516 V,
+*            independent of VNEG); its VSS-side current, mirrored x12 by XMS1..12, is the sink. The loop
+*            stops falling where the sink equals the floor.
+* Clamp: the native nMOS XMCN1..12 tie OUT to VSS while REL_N = VDDA and whenever VDDA is not good
+* (conducting from VDDL ~0.2 V on, with VDDA and VNEG absent: V2), and XMCLB does so from the VDDA
+* domain. Their gate CG is driven
 * actively (XMCGP to VDDL, XMCGN to VNEG; RCG pulls it to VDDL by default) as the complement of RG,
 * which is high only while REL_N = VNEG (XMREL) and VDDA is good (XMOK). VDDA good is decided by a
 * comparator that runs from VDDL alone (VA = 4/7 VDDA against 26/40 VDDL: 1.59 V), so the clamp acts
-* within a few tens of ns on a rising or a falling VDDA. While clamped, XMSB and XMSLD switch the
-* amplifier off (no current fights the clamp).
+* within a few tens of ns on a rising or a falling VDDA. While VDDA is not good, XMSB and XMSLD switch
+* the amplifier off; while it is good the amplifier runs, clamped or not, with G2 preset (XMPRE).
 * BIAS: 10 uA sink from sw_bias into the diode XMB0.
 * Junction areas: ad = as = 0.29*w, pd = ps = 2*(w + 0.29), single finger.
 
@@ -215,7 +217,7 @@ XRAG  AG   VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm
 XMSB  BIAS AG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VDDA not good: bias lines off
 XMSLD LD   AG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VDDA not good: limit mirror off (pull-up off)
 * second clamp, gate CGA in the VDDA domain: holds OUT while VDDL is absent and VDDA is up (V3), where
-* CG (driven from VDDL) cannot; with VDDA absent CGA stays near 0 V and XMCL alone holds (V2).
+* CG (driven from VDDL) cannot; with VDDA absent CGA stays near 0 V and the natives alone hold (V2).
 XMCAP CGA  RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamped (RG low): CGA to VDDA
 XMCAN CGA  RG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ released (RG high): CGA to VNEG
 XMPRE G2   RG   D2   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamped (RG low): G2 tied to D2, both load halves diodes at 10 uA whatever the inputs: G2 near its operating point (0.61 V at tt), so at release the pull-up matches the sink and OUT neither dives (L7) nor jumps
