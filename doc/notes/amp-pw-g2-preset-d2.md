@@ -1,0 +1,21 @@
+# p-well amplifier: G2 preset at the limit-mirror diode still dived at release (L7)
+
+**Failure.** Design deck `benches/design/pw_wake.sp` (`signoff sim benches/design/amp_pw.toml
+pw_wake --corner tt`), G2 tied to LD by XMPRE while clamped: G2 sat at 1.12 V at release against
+0.61 V in operation, the driver was nearly off, and the 120 uA sink pulled VPW to -0.218 V at the
+50 pF node before it rose (settled 1.06 us after REL).
+
+**Cause.** While clamped the first stage is open-loop and pushes up to its 20 uA tail into G2; through
+XMPRE that current went into LD, whose only return is the limiter pair, so LD (and G2 with it) rose
+to 1.09 V. LD's level while clamped is also the fully steered bound (SENSE = 0), not the balance.
+
+**Fix.** XMPRE ties G2 to D2 instead: both load halves then run as diodes at half the tail each,
+whatever the inputs, so G2 sits near the load diode's level (0.3 to 0.5 V at release, 0.61 V in
+operation at tt) and the driver's current is near the sink's at release. pw_wake: lowest VPW after
+release +0.0017 V, settled 0.88 us after REL (0.90 us with CF 0.1 pF), highest 0.374 V.
+
+**Still short.** The rise after release is linear settling, not slew: about 1.3 V/us at its steepest,
+with a time constant near C_C / (gm1 x beta) plus CF x (R1 || RF) / beta (about 0.2 us). The
+first stage saturates (and the 5.4 V/us of 20 uA into 3.7 pF or the output stage's 4 V/us up / 2 V/us
+down appear) only for steps beyond about 0.45 V. CF 0 gave 1.16 V/us and a 0.43 V overshoot
+(phase margin 37 deg in `loop`); CF 0.2 pF 1.33 V/us with a 0.3 us tail.
