@@ -220,7 +220,9 @@ XMSLD LD   AG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 * CG (driven from VDDL) cannot; with VDDA absent CGA stays near 0 V and the natives alone hold (V2).
 XMCAP CGA  RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamped (RG low): CGA to VDDA
 XMCAN CGA  RG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ released (RG high): CGA to VNEG
-XMPRE G2   RG   D2   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamped (RG low): G2 tied to D2, both load halves diodes at 10 uA whatever the inputs: G2 near its operating point (0.61 V at tt), so at release the pull-up matches the sink and OUT neither dives (L7) nor jumps
+XMPRE G2   RG   D2   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamped (RG low): G2 tied to D2 and to the replica XMPRD, so the first stage's whole 20 uA tail flows in
+XMPRS PS   RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ... three diodes at one Vsg: XML1, XML2 (W/L 2 each) and XMPRD (W/L 36), ~0.5 uA a square as in the driver at
+XMPRD G2   G2   PS   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ its 100 uA: G2 preset to the driver's balance at every corner; released, PS floats and XMPRD is off (L7)
 XMCLB OUT  CGA  VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp B, ~0.15 kOhm at Vgs 1.8 V
 
 .ends sw_amp_pw
