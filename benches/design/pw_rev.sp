@@ -1,6 +1,7 @@
 * pw_rev: pw_wake with the reference asking 0.45 V beyond the reverse edge (ss_dn = 0.45), held 4.5 us
 * after release (design deck; the L2 and L4 case): rev_min_v (lowest VPW, pin or 50 pF node),
-* rev_v (mean at 4.3..4.5 us after REL), rev_drift_mv (|change| over the last 1 us).
+* rev_v (mean at 4.3..4.5 us after REL), rev_drift_mv (|change| over the last 1 us), settle_us (from REL to
+* the last instant VPW lay more than 10 mV from rev_v).
 * Derived from pw_wake:
 * Figures: pw_min_v (the lowest VPW at the 50 pF node after release), pw_max_v (the highest),
 * slew_vus (the steepest rise over 50 ns after release), settle_us (from REL rising to
@@ -50,7 +51,10 @@ meas tran pa find v(PWL) at=4.02u
 meas tran pb find v(PWL) at=5.02u
 let rev_drift_mv = abs(pb - pa)*1000
 meas tran ss_v avg v(PWL_SS) from=4.82u to=5.02u
-print rev_min_v rev_v rev_drift_mv ss_v
+let err = abs(v(PWL) - rev_v)
+meas tran t_last when err=0.01 fall=last from=0.52u to=5.02u
+let settle_us = (t_last - 0.52e-6)*1e6
+print rev_min_v rev_v rev_drift_mv ss_v settle_us
 wrdata pw_rev.csv v(PWL) v(xdut.vpw) v(xdut.xpw.xamp.ds) v(xdut.xpw.xamp.nds) v(xdut.xpw.xamp.g2) v(PWL_SS)
 .endc
 .end
