@@ -18,3 +18,18 @@ only gives with DS higher. 32 kOhm units, C_A 2.3 pF, C_B 0.5 pF: -0.5075 V flat
 **Fix.** 32 kOhm units with the bottom leg trimmed to 17.63 units (one unit of l = 63 um): pw_rev
 gives -0.518 / -0.511 / -0.516 V at tt / ss_cold / ff_hot, lowest -0.518 / -0.519 / -0.516 V, drift
 0.002 / 0.38 / 0.06 mV over the last 1 us.
+
+**Settling of the reverse wake** (pw_rev, settle_us from REL to within 10 mV of the settled edge, the
+top capacitor XCDA swept; the rest as above):
+
+| XCDA | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 34 x 34 um (2.3 pF) | 1.07 us, lowest -0.518 V | 0.75 us, -0.519 V | lowest -0.516 V |
+| 32 x 32 um | 0.96 us, -0.519 V | 1.47 us, -0.523 V | - |
+| 30 x 30 um | 0.88 us, -0.520 V | 1.60 us, -0.527 V | - |
+| 27 x 27 um | 0.78 us, -0.523 V | 1.65 us, -0.534 V | 0.96 us, -0.516 V |
+| 24 x 24 um | 0.70 us, -0.526 V | - | - |
+
+A smaller XCDA leaves DS lagging SENSE: at ss -40 C the well passes the edge by up to 23 mV and comes
+back with the divider's own time constant (~0.5 us). 34 x 34 um is kept: the slowest of the three
+corners is then 1.07 us (tt).
