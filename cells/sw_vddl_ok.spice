@@ -50,8 +50,14 @@ XMO2N OK   TQ  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 * ---- RELQ = REL AND OK ----
 XMAP1 RGB  REL  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ NAND2
 XMAP2 RGB  OK   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAN1 RGB  REL  NA   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAN2 NA   OK   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAN1 RGB  OK   NA   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ OK on top: NA stays tied to VSS through REL while OK falls (no undershoot at NA)
+XMAN2 NA   REL  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAIP RELQ RGB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ inverter: drives sw_lvl_neg, sw_amp_nw and ~50 fF of wire
 XMAIN RELQ RGB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* edge-rate caps: each fast node's swing couples through the next gate's overlap capacitance; ~50 fF keeps
+* the overshoot beyond VDDA or VSS small, so no device sees more than about VDDA (R11)
+XCTQ  TQ   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCOK  OK   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCRG  RGB  VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCRQ  RELQ VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends sw_vddl_ok

@@ -60,8 +60,8 @@ BK_MO2P K_MO2P 0 V = max(max(v(VDDA), v(xok.ok)), v(xok.tq)) - min(min(v(VDDA), 
 BK_MO2N K_MO2N 0 V = max(max(0, v(xok.ok)), v(xok.tq)) - min(min(0, v(xok.ok)), v(xok.tq))
 BK_MAP1 K_MAP1 0 V = max(max(v(REL), v(VDDA)), v(xok.rgb)) - min(min(v(REL), v(VDDA)), v(xok.rgb))
 BK_MAP2 K_MAP2 0 V = max(max(v(VDDA), v(xok.ok)), v(xok.rgb)) - min(min(v(VDDA), v(xok.ok)), v(xok.rgb))
-BK_MAN1 K_MAN1 0 V = max(max(max(0, v(REL)), v(xok.na)), v(xok.rgb)) - min(min(min(0, v(REL)), v(xok.na)), v(xok.rgb))
-BK_MAN2 K_MAN2 0 V = max(max(0, v(xok.na)), v(xok.ok)) - min(min(0, v(xok.na)), v(xok.ok))
+BK_MAN1 K_MAN1 0 V = max(max(max(0, v(xok.na)), v(xok.ok)), v(xok.rgb)) - min(min(min(0, v(xok.na)), v(xok.ok)), v(xok.rgb))
+BK_MAN2 K_MAN2 0 V = max(max(0, v(REL)), v(xok.na)) - min(min(0, v(REL)), v(xok.na))
 BK_MAIP K_MAIP 0 V = max(max(v(RELQ), v(VDDA)), v(xok.rgb)) - min(min(v(RELQ), v(VDDA)), v(xok.rgb))
 BK_MAIN K_MAIN 0 V = max(max(0, v(RELQ)), v(xok.rgb)) - min(min(0, v(RELQ)), v(xok.rgb))
 * --- end lines of r11_lines.py
@@ -100,7 +100,38 @@ meas tran k_man1_v max v(K_MAN1)
 meas tran k_man2_v max v(K_MAN2)
 meas tran k_maip_v max v(K_MAIP)
 meas tran k_main_v max v(K_MAIN)
-let r11_max_v = max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(a_mq_v, a_mqt_v), a_mqs_v), a_md1_v), a_md2_v), a_mdl2_v), a_mdl1_v), a_md3_v), a_mngp_v), a_mngn_v), k_mpb_v), k_mpt_v), k_mp2_v), k_mpc_v), k_mc1_v), k_mc2_v), k_mn2_v), k_mn1_v), k_mn3_v), k_midp_v), k_midn_v), k_nd_v), k_mo1p_v), k_mo1n_v), k_mo2p_v), k_mo2n_v), k_map1_v), k_map2_v), k_man1_v), k_man2_v), k_maip_v), k_main_v)
+let r11_max_v = a_mq_v
+let r11_max_v = r11_max_v + (a_mqt_v - r11_max_v) * (a_mqt_v gt r11_max_v)
+let r11_max_v = r11_max_v + (a_mqs_v - r11_max_v) * (a_mqs_v gt r11_max_v)
+let r11_max_v = r11_max_v + (a_md1_v - r11_max_v) * (a_md1_v gt r11_max_v)
+let r11_max_v = r11_max_v + (a_md2_v - r11_max_v) * (a_md2_v gt r11_max_v)
+let r11_max_v = r11_max_v + (a_mdl2_v - r11_max_v) * (a_mdl2_v gt r11_max_v)
+let r11_max_v = r11_max_v + (a_mdl1_v - r11_max_v) * (a_mdl1_v gt r11_max_v)
+let r11_max_v = r11_max_v + (a_md3_v - r11_max_v) * (a_md3_v gt r11_max_v)
+let r11_max_v = r11_max_v + (a_mngp_v - r11_max_v) * (a_mngp_v gt r11_max_v)
+let r11_max_v = r11_max_v + (a_mngn_v - r11_max_v) * (a_mngn_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mpb_v - r11_max_v) * (k_mpb_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mpt_v - r11_max_v) * (k_mpt_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mp2_v - r11_max_v) * (k_mp2_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mpc_v - r11_max_v) * (k_mpc_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mc1_v - r11_max_v) * (k_mc1_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mc2_v - r11_max_v) * (k_mc2_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mn2_v - r11_max_v) * (k_mn2_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mn1_v - r11_max_v) * (k_mn1_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mn3_v - r11_max_v) * (k_mn3_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_midp_v - r11_max_v) * (k_midp_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_midn_v - r11_max_v) * (k_midn_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_nd_v - r11_max_v) * (k_nd_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mo1p_v - r11_max_v) * (k_mo1p_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mo1n_v - r11_max_v) * (k_mo1n_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mo2p_v - r11_max_v) * (k_mo2p_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_mo2n_v - r11_max_v) * (k_mo2n_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_map1_v - r11_max_v) * (k_map1_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_map2_v - r11_max_v) * (k_map2_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_man1_v - r11_max_v) * (k_man1_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_man2_v - r11_max_v) * (k_man2_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_maip_v - r11_max_v) * (k_maip_v gt r11_max_v)
+let r11_max_v = r11_max_v + (k_main_v - r11_max_v) * (k_main_v gt r11_max_v)
 * --- end lines of r11_lines.py
 print r11_max_v
 .endc

@@ -40,7 +40,10 @@ def main():
     print("\n".join(sources))
     print("* --- control lines")
     print("\n".join(measures))
-    print("let r11_max_v = " + nest("max", names))
+    # a running maximum (a nested max() of this many terms stalls ngspice's expression parser)
+    print(f"let r11_max_v = {names[0]}")
+    for name in names[1:]:
+        print(f"let r11_max_v = r11_max_v + ({name} - r11_max_v) * ({name} gt r11_max_v)")
 
 
 if __name__ == "__main__":
