@@ -223,6 +223,7 @@ XMCAN CGA  RG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 XMPRE G2   RG   D2   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamped (RG low): G2 tied to D2 and to the replica XMPRD, so the first stage's whole 20 uA tail flows in
 XMPRS PS   RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ... three diodes at one Vsg: XML1, XML2 (W/L 2 each) and XMPRD (W/L 36), ~0.5 uA a square as in the driver at
 XMPRD G2   G2   PS   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ its 100 uA: G2 preset to the driver's balance at every corner; released, PS floats and XMPRD is off (L7)
+XMPRN G2   CGA  D2   D2   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nMOS half of the G2-D2 switch (CGA = VDDA while clamped), body on D2 in its own p-well: at ss -40 C the pMOS alone (body at VDDA, Vsb ~1.1 V) did not conduct and G2 sat 0.34 V above its balance
 XMCLB OUT  CGA  VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp B, ~0.15 kOhm at Vgs 1.8 V
 
 .ends sw_amp_pw
