@@ -9,16 +9,18 @@
 *   forward: balanced pair XMF1/XMF2 compares SENSE with VREFF = 11/40 VDDL; its VREFF-side current,
 *            mirrored x20 by XMLIM1..4, is the most the pull-up can carry. At balance that bound (100 uA)
 *            plus the floor (20 uA) equals the sink (120 uA), so the loop stops rising at SENSE = VREFF.
-*   reverse: pair XMR1/XMR2 compares DS = SENSE + 7/25 (VDDL - SENSE) with VSS, i.e. SENSE with
-*            -7/18 VDDL = -0.544 V (the pair's own balance puts the edge near -0.515 V, independent of
-*            VNEG); its VSS-side current, mirrored x12 by XMS1..12, is the sink. The loop stops falling
-*            where the sink equals the floor.
-* Clamp: XMCL ties OUT to VSS while REL_N = VDDA and whenever VDDA is not good. Its gate CG is driven
+*   reverse: pair XMR1/XMR2 compares DS = SENSE + 7/24.63 (VDDL - SENSE) with VSS, i.e. SENSE with
+*            -0.556 V (the pair's own balance and the divider's current put the edge near -0.516 V,
+*            independent of VNEG); its VSS-side current, mirrored x12 by XMS1..12, is the sink. The loop
+*            stops falling where the sink equals the floor.
+* Clamp: the native nMOS XMCN1..12 tie OUT to VSS while REL_N = VDDA and whenever VDDA is not good
+* (conducting from VDDL ~0.2 V on, with VDDA and VNEG absent: V2), and XMCLB does so from the VDDA
+* domain. Their gate CG is driven
 * actively (XMCGP to VDDL, XMCGN to VNEG; RCG pulls it to VDDL by default) as the complement of RG,
 * which is high only while REL_N = VNEG (XMREL) and VDDA is good (XMOK). VDDA good is decided by a
 * comparator that runs from VDDL alone (VA = 4/7 VDDA against 26/40 VDDL: 1.59 V), so the clamp acts
-* within a few tens of ns on a rising or a falling VDDA. While clamped, XMSB and XMSLD switch the
-* amplifier off (no current fights the clamp).
+* within a few tens of ns on a rising or a falling VDDA. While VDDA is not good, XMSB and XMSLD switch
+* the amplifier off; while it is good the amplifier runs, clamped or not, with G2 preset (XMPRE).
 * BIAS: 10 uA sink from sw_bias into the diode XMB0.
 * Junction areas: ad = as = 0.29*w, pd = ps = 2*(w + 0.29), single finger.
 
@@ -30,7 +32,9 @@ XMB1  NB   BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd
 XMN0  NB   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ nMOS reference unit; W/L 20 keeps Vdsat ~0.1 V
 XMT1  TAIL NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit 1 (10 uA)
 XMT2  TAIL NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit 2 (10 uA): 20 uA tail for slew
-XMFT  FT   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ forward limiter tail, 10 uA
+XMFT1 FT   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ forward limiter tail unit 1 (10 uA)
+XMFT2 FT   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ forward limiter tail unit 2: 20 uA
+XMLOF LD   BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 5 uA sourced into LD (the diode carries I(XMF2) - 5 uA): bound 20 x (I(XMF2) - 5 uA), 100 uA at balance, 300 uA fully steered (4 V/us up)
 XMRT  RT   BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ reverse limiter tail, 10 uA
 XMFL1 OUT  BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up floor unit 1 (10 uA): sets the reverse edge balance
 XMFL2 OUT  BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up floor unit 2 (10 uA)
@@ -38,7 +42,9 @@ XMFL2 OUT  BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd
 * ---- first stage: nMOS pair in deep n-well, body on the tail (no body effect, CM ~0.3 V) ----
 XMI1  G2   INP  TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 180 um2 (R1 >= 150); W/L 80 for low Vgs at ss -40 C
 XMI2  D2   INM  TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XMI1
+XRTP  TAIL VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=1000           $ 1 MOhm: ~1 uA holds TAIL near its operating point while the bias is off, so BIAS_EN does not kick SP, SM
 XML2  D2   D2   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ load diode; L=8 long mirror (matching, ro)
+XMCE  VNEG D2   G2   G2   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ G2 ceiling near D2 + |Vtp| (~1.25 V, tracks VDDA): driver just off, so G2 returns to its operating point in ~0.1 us after riding high; off in range (Vsg = G2 - D2 < 0.4 V)
 XML1  G2   D2   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ load mirror output
 
 * ---- second stage ----
@@ -65,13 +71,13 @@ XMS12 OUT  NDS  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd
 * ---- Miller compensation and RF pole cancellation ----
 XRZ   G2   CZ   VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~1.9 kOhm nulling resistor (~1/gm of MMAIN)
 XCC   CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=43 l=43                     $ 3.7 pF: GBW ~7 MHz for the noise gain 6.6 (1.2 MHz loop crossover), 20 uA / 3.7 pF = 5 V/us
-XCF   INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=12 l=12                    $ 0.29 pF across RF: cancels the SM node pole (R1||RF with ~0.7 pF)
+XCF   INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=7 l=7                    $ 0.1 pF across RF: ~R1/RF x C(SM) (pair gate, partly bootstrapped): 65 deg; 0.2 pF slowed the wake to tau ~ RF x CF
 
 * ---- forward limiter: SENSE vs VREFF = 11/40 VDDL ----
-XMF1  VDDA SENSE FS1 FT sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ SENSE side, equal to XMF2: balance at SENSE = VREFF, no built-in offset that moves with T; dumped to VDDA
-XMF2  LD   VREFF FS2 FT sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference side, feeds the limit mirror
-XRFS1 FS1  FT   VSS sky130_fd_pr__res_high_po w=1 l=24                   $ 8 kOhm degeneration: halves the engaged gm (stable into 1k + C) and leaves the tail 0.17 V at ss -40 C
-XRFS2 FS2  FT   VSS sky130_fd_pr__res_high_po w=1 l=24                   $ 8 kOhm, matched
+XMF1  VDDA SENSE FS1 FT sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ SENSE side, equal to XMF2: balance at SENSE = VREFF, no built-in offset that moves with T; dumped to VDDA
+XMF2  LD   VREFF FS2 FT sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ reference side, feeds the limit mirror
+XRFS1 FS1  FT   VSS sky130_fd_pr__res_high_po w=1 l=3                    $ ~1 kOhm (10 mV at 10 uA): the engaged gm stays near the pair's own, so a 10 % current-ratio error moves the edge only ~3 mV
+XRFS2 FS2  FT   VSS sky130_fd_pr__res_high_po w=1 l=3                    $ ~1 kOhm, matched
 * VREFF: 29 units from VDDL, 11 units to VSS (~9.7 kOhm each, 3.6 uA): 77 kOhm source impedance, so that
 * the pairs' gate kicks at a wake die out in well under 1 us
 XRA1  VDDL RA1  VSS sky130_fd_pr__res_high_po w=1 l=30
@@ -119,34 +125,36 @@ XRB11 RB10 VSS  VSS sky130_fd_pr__res_high_po w=1 l=30
 XMR1  VNEG DS   RT RT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  $ DS side (5x), current dumped to VNEG
 XMR2  NDS  VSS  RT RT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ reference side (1x, gate at VSS), feeds the sink diode
 * W ratio 5:1 at equal current density: the VSS side carries 1/6 of 10 uA at DS = 0, the sink (x12) is 20 uA = the floor.
-* DS divider: 7 units SENSE-DS, 18 units DS-VDDL (~97 kOhm each, 0.8 uA), ratio set from the DC bench (edge -0.515 V at tt).
-XRD1  SENSE RD1 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRD2  RD1  RD2  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRD3  RD2  RD3  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRD4  RD3  RD4  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRD5  RD4  RD5  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRD6  RD5  RD6  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRD7  RD6  DS   VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE1  DS   RE1  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE2  RE1  RE2  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE3  RE2  RE3  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE4  RE3  RE4  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE5  RE4  RE5  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE6  RE5  RE6  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE7  RE6  RE7  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE8  RE7  RE8  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE9  RE8  RE9  VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE10 RE9  RE10 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE11 RE10 RE11 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE12 RE11 RE12 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE13 RE12 RE13 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE14 RE13 RE14 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE15 RE14 RE15 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE16 RE15 RE16 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE17 RE16 RE17 VSS sky130_fd_pr__res_high_po w=1 l=300
-XRE19 RE17 VDDL VSS sky130_fd_pr__res_high_po w=1 l=300
-XCDA  SENSE DS  sky130_fd_pr__cap_mim_m3_1 w=44 l=44                    $ 3.9 pF: with XCDB and the pair's gate, a compensated divider (no pole at DS)
-XCDB  DS   VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                    $ 1.0 pF (+ ~0.4 pF of gate): C ratio ~ 18/7
+* DS divider: 7 units SENSE-DS, 17.63 units DS-VDDL (~32 kOhm each, 2.6 uA), ratio set from the reverse
+* hold (design deck pw_rev: edge -0.518 / -0.511 / -0.516 V at tt / ss_cold / ff_hot). With 97 kOhm units the
+* divider's residual settled with ~2.6 us: 19 mV below the edge after release, drifting 3.3 mV/us (L2, L4).
+XRD1  SENSE RD1 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRD2  RD1  RD2  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRD3  RD2  RD3  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRD4  RD3  RD4  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRD5  RD4  RD5  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRD6  RD5  RD6  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRD7  RD6  DS   VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE1  DS   RE1  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE2  RE1  RE2  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE3  RE2  RE3  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE4  RE3  RE4  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE5  RE4  RE5  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE6  RE5  RE6  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE7  RE6  RE7  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE8  RE7  RE8  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE9  RE8  RE9  VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE10 RE9  RE10 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE11 RE10 RE11 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE12 RE11 RE12 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE13 RE12 RE13 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE14 RE13 RE14 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE15 RE14 RE15 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE16 RE15 RE16 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE17 RE16 RE17 VSS sky130_fd_pr__res_high_po w=1 l=100
+XRE19 RE17 VDDL VSS sky130_fd_pr__res_high_po w=1 l=63
+XCDA  SENSE DS  sky130_fd_pr__cap_mim_m3_1 w=34 l=34                    $ 2.3 pF: with XCDB and the pair's gate, a compensated divider (no pole at DS)
+XCDB  DS   VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16                    $ 0.5 pF (+ ~0.4 pF of gate): C ratio ~ 17.6/7; what is left settles with (R7 || R17.6) x 2.8 pF ~ 0.5 us
 
 * ---- VDDA-good detector: VDDL domain, own bias, no MOhm node in the decision ----
 * VA = 4/7 VDDA against VB = 26/40 VDDL (tap RA14 of the VREFF divider): good above 1.59 V at VDDL 1.4,
@@ -181,9 +189,41 @@ XMRGR RG   REL_N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.
 XRR   RG   VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: RG at VNEG (clamped) by default
 XMCGP CG   RG   VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamp gate to VDDL: ~0.1 pF in a few ns
 XMCGN CG   RG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamp gate to VNEG: released
-XRCG  VDDL CG   VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: clamp on by default (2.2 uA while released)
-XMCL  OUT  CG   VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp, ~0.2 kOhm at Vgs 1.4 V
-XMSB  BIAS RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: bias lines off
-XMSLD LD   RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamped: limit mirror off (pull-up off). Not G2: a 2 V step of G2 through CC kicks OUT up by tens of mV before the clamp holds
+XRCG  VDDL CG   VSS sky130_fd_pr__res_high_po w=0.35 l=200              $ 200 kOhm: clamp on by default (11 uA while released)
+XCCG  VDDL CG   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                    $ 1 pF against ~0.25 pF of native gates: CG follows a rising VDDL at once (V2)
+* native clamp (V2): with VDDA and VNEG absent, VDDL rising from 0 in 0.3 us pulls the p-well up through
+* the 35 pF to the n-well (~160 uA); no enhancement device has gate drive below VDDL ~0.6 V, a native
+* conducts from Vgs = 0 (20 uA a unit at Vgs 0.3 V, ss -40 C). Body at VNEG: the native sits in its own
+* pocket of the deep n-well (no p-well implant), so that VPW = -0.55 V forward-biases no junction;
+* released (gate and body at VNEG, source VPW >= -0.55 V) it leaks <= 2.4 nA a unit at ff_hot.
+XMCN1 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN2 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN3 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN4 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN5 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN6 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN7 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN8 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN9 OUT  CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN10 OUT CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN11 OUT CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN12 OUT CG   VSS  VNEG sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* AG (VNEG..VDDA) is high while VDDA is good (NG = 0), whatever REL_N: the amplifier stays biased and
+* running while clamped, its pull-up already at its bound and its tail at its operating point, so that
+* at release only the clamps let go and the output moves at once, up or down (L7).
+XMAG  AG   NG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VDDA good: AG to VDDA (off with NG = VDDL: Vsg <= 0.2 V below 1.6 V)
+XMAGN AG   NG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ VDDA not good: AG to VNEG
+XRAG  AG   VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: AG at VNEG (amplifier off) by default
+XMSB  BIAS AG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VDDA not good: bias lines off
+XMSLD LD   AG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VDDA not good: limit mirror off (pull-up off)
+* second clamp, gate CGA in the VDDA domain: holds OUT while VDDL is absent and VDDA is up (V3), where
+* CG (driven from VDDL) cannot; with VDDA absent CGA stays near 0 V and the natives alone hold (V2).
+XMCAP CGA  RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamped (RG low): CGA to VDDA
+XMCAN CGA  RG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ released (RG high): CGA to VNEG
+XMPRE G2   RG   D2   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamped (RG low): G2 tied to D2 and to the replica XMPRD, so the first stage's whole 20 uA tail flows in
+XMPRS PS   RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ... three diodes at one Vsg: XML1, XML2 (W/L 2 each) and XMPRD (W/L 36), ~0.5 uA a square as in the driver at
+XMPRD G2   G2   PS   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ its 100 uA: G2 preset to the driver's balance at every corner; released, PS floats and XMPRD is off (L7)
+XMPRN G2   CGA  D2   D2   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nMOS half of the G2-D2 switch (CGA = VDDA while clamped), body on D2 in its own p-well: at ss -40 C the pMOS alone (body at VDDA, Vsb ~1.1 V) did not conduct and G2 sat 0.34 V above its balance
+XMCLB OUT  CGA  VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp B, ~0.15 kOhm at Vgs 1.8 V
 
 .ends sw_amp_pw
