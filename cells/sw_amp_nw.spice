@@ -31,22 +31,26 @@
 XMB0   BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ BIAS diode, 10 uA; L=2 for matching
 XMB1   NB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 10 uA into the nMOS reference
 XMN0   NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ nMOS reference unit, W/L 10
-XMT1   TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ main tail unit 1 (10 uA)
-XMT2   TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ main tail unit 2 (10 uA): 20 uA, slew 20 uA / 7 pF = 2.9 V/us
 XMFT   FT NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ forward edge tail, 5 uA
-XMRT   RT NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ reverse edge tail, 5 uA
+XMRT   RT NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ reverse edge tail, 20 uA: G2C slews 6 V/us into 3.2 pF, so the edge catches a 2.2 V/us rise within ~30 mV (L3)
 XMUR   NDS NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up reference, 10 uA into NDS
 
-* ---- main first stage: nMOS pair (CM = SP: ~0.9 V at tt, ~0.55 V at ss -40 C where the tail starves), long pMOS load mirror ----
-XMI1   G2A INP TAIL VSS sky130_fd_pr__nfet_01v8 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ 150 um2 (R1); L=2 for gain, W/L 37 for low Vgs at ss -40 C
-XMI2   D2 INM TAIL VSS sky130_fd_pr__nfet_01v8 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ matched to XMI1
-XML2   D2 D2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ load diode, L=8 long mirror; W/L 4 (pfet_01v8 |Vt| ~1 V)
-XML1   G2A D2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ load mirror output
-
+* ---- main first stage: lvt pMOS pair from VDDA (CM = SP: ~0.9 V at tt, ~0.55 V at ss -40 C), nMOS mirror load ----
+* An nMOS pair needs SP > Vgs + Vdsat, which SP ~0.55 V at ss -40 C does not give (doc/notes/amp-nw-input-cm-ss.md);
+* the pMOS pair's tail sits at SP + |Vgs| (~1.2 V at ss -40 C, ~1.45 V at tt and ff 125 C), inside VDDA at every corner,
+* and its drains sit on the nMOS mirror, at the level the nMOS main driver's gate needs.
+XMT1   TAIL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ main tail unit 1 (10 uA, mirror of XMB0)
+XMT2   TAIL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ main tail unit 2
+XMT3   TAIL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ main tail unit 3
+XMT4   TAIL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ main tail unit 4: 40 uA, gm of the pMOS pair near the old nMOS pair's x2; slew 40 uA / 10 pF = 4 V/us
+XMI1   G2A INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ 150 um2 (R1); lvt: |Vgs| ~0.65 V at ss -40 C; body on its own tail (own well)
+XMI2   D2  INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ matched to XMI1, into the diode: INP up -> less into G2A, more mirrored out of it -> G2A falls -> OUT rises
+XML2   D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58   $ load diode, 20 uA: W/L 11 gives the current density of XMMAIN at ~110 uA (W/L 60), so G2A at balance is the level the driver needs
+XML1   G2A D2 VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58   $ load mirror output
 * ---- output stage ----
 XMMAIN OUT G2A Y VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ main driver, ~110 uA; wide for gm (output pole with 50 pF)
 XMLIM  Y G2B VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ forward-edge driver in series: switch (G2B = VDDA) in range; W/L 40 keeps its drop small
-XMRD   OUT G2C VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ reverse-edge driver in parallel: off (G2C = 0) in range
+XMRD   OUT G2C VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ reverse-edge driver in parallel: ~2 uA at its floor (G2C at VFR) in range
 XMG2L  VSS VSS G2A G2A sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ G2A ceiling ~1.0 V (|Vgs| of pfet_01v8 at L = 1; body on G2A): while the forward edge holds, G2A no longer winds up to VDDA, so a reverse step starts ~0.3 us sooner; off (G2A ~0.6 V) in range
 XMNDS  NDS NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up diode, 10 uA, in NWX
 XMS1   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA: 11 units = 110 uA, 2.2 V/us into 50 pF; W/L 40: Vdsat ~0.1 V; L=2 for output resistance (loop gain)
@@ -83,12 +87,22 @@ XMFNM2 G2B FM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 p
 * ---- reverse edge amplifier: SENSE * 24/37 against VREFF, symmetric OTA into G2C ----
 XMR1   RA SD RT VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ SD (SENSE * 24/37) side, 80 um2; its current is sourced into G2C
 XMR2   RB VREFF RT VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ VREFF side, matched; its current is sunk from G2C
-XMRPA  RA RA VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ diode, drains far above the pair's source at every corner
-XMRPA2 G2C RA VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 1:1 into the output
-XMRPB  RB RB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ diode
-XMRPB2 RM RB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 1:1 into the nMOS mirror
+XMRPA  RA RA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ diode, drains far above the pair's source at every corner
+XMRPA2 G2C RA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1:1 into the output
+XMRPB  RB RB VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ diode
+XMRPB2 RM RB VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1:1 into the nMOS mirror
 XMRNM  RM RM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ nMOS mirror diode
 XMRNM2 G2C RM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1:1 out of the output: output swings rail to rail
+* G2C floor (L3): the reverse OTA sinks G2C towards VSS whenever SENSE is below the edge; a follower holds
+* G2C at VFR instead, the gate voltage at which XMRD carries ~2 uA (just under its threshold), so that the
+* edge driver is 0.15 to 0.2 V from its full current, not 0.6 V, when the output reaches the edge (released
+* into a reverse ask, or a reverse step while enabled). Replica chain: 2 uA into MFR1 (the follower's density)
+* on MFR2 (XMRD's W/L): VGF = Vgs(MFR1) + Vgs(MFR2); the follower at the OTA's full sink (20 uA, 10x the
+* density of MFR1 x 10 its W) sits Vgs(MFR1) under VGF, so G2C = VFR.
+XMFLB  VGF BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 uA (1/5 of XMB0)
+XMFR1  VGF VGF VFR VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ follower replica, 1 uA/sq
+XMFR2  VFR VFR VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ XMRD replica (same W/L): XMRD at VFR carries ~2 uA
+XMFF   VDDA VGF G2C VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ floor follower: 20 uA at 1 uA/sq, off once the OTA lifts G2C
 * SENSE divider, 13 units over 24 (~48.5 kOhm each, 0.9 uA): edge at 37/24 VREFF = 1.565 V
 XRDT1 SENSE RDT1 VSS sky130_fd_pr__res_high_po w=1 l=150
 XRDT2 RDT1 RDT2 VSS sky130_fd_pr__res_high_po w=1 l=150
@@ -202,9 +216,48 @@ XMD3  OKR  DO   VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 XMNGP NG   OKR  VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NG = not OKR, 0..VDDL
 XMNGN NG   OKR  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- n-well at max(VDDA, VDDL) ----
-XMWA   NWX VDDL VDDA NWX sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NWX = VDDA while VDDA > VDDL
-XMWB   NWX VDDA VDDL NWX sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NWX = VDDL while VDDA is absent
+* ---- switched n-well NWX = max(VDDA, VDDL) (L1, V4) ----
+* A comparator of VDDA against VDDL, supplied from NWX itself, selects the switch: XMSWA (VDDA) once VDDA
+* exceeds VDDL by ~15 mV, XMSWL (VDDL) once VDDA falls ~15 mV under VDDL (about 30 mV of hysteresis, set by
+* resistor ratios: XRWH is shorted while VDDL is selected). It needs no VDDA-good signal and never turns
+* XMSWA on while VDDA is below VDDL, so NWX never feeds a dead VDDA. The cross-coupled pair XMWA/XMWB
+* starts NWX while only one supply is up and the comparator has no supply yet.
+XMWA   NWX VDDL VDDA NWX sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ start-up: NWX = VDDA while VDDA exceeds VDDL by |Vtp| (VDDL absent); lvt and wide: NWX follows a 0.3 us ramp from ~0.6 V
+XMWB   NWX VDDA VDDL NWX sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ start-up: NWX = VDDL while VDDL exceeds VDDA by |Vtp| (VDDA absent); neither conducts towards the lower supply
+XMSWA  NWX SWA VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ NWX = VDDA when selected (~100 Ohm: NWX carries the comparator, ~50 uA, and the pull-up gate's 10 uA while clamped: ~5 mV)
+XMSWL  NWX SWL VDDL NWX sky130_fd_pr__pfet_01v8 w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ NWX = VDDL when selected
+* inputs: 2/3 of each supply (0.93 to 1.26 V, inside the nMOS pair's range at ss -40 C). R = 50 kOhm units;
+* WA = VDDA*(4R + XRWH)/(6R + XRWH), XRWH = 0.257 R (shorted: 2/3); WL = VDDL*(4R + 0.128 R)/(6R + 0.128 R):
+* a ratio +-1.07 % apart, +-15 mV of VDDA - VDDL at 1.4 V
+XRWA1  VDDA RWA1 VSS sky130_fd_pr__res_high_po w=0.35 l=50                  $ ~5.7 uA from VDDA; 68 kOhm at WA: a few ns of lag on a ramp
+XRWA2  RWA1 WA   VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRWA3  WA   RWA3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRWA4  RWA3 RWA4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRWA5  RWA4 RWA5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRWA6  RWA5 RWH  VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRWH   RWH  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=12.85               $ 0.257 R: the hysteresis
+XMWH   RWH  SWA  VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ shorts XRWH while VDDL is selected (SWA high); ~0.25 kOhm, 2 % of XRWH
+XRWL1  VDDL RWL1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRWL2  RWL1 WL   VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRWL3  WL   RWL3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRWL4  RWL3 RWL4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRWL5  RWL4 RWL5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRWL6  RWL5 RWL7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRWL7  RWL7 VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=6.43                $ half of XRWH: WL centred between the two VDDA ratios
+* own bias from NWX: ~4 uA reference; five-transistor OTA (30 uA) and a pMOS second stage matched to its load
+XRWQ   NWX  WQ   VSS sky130_fd_pr__res_high_po w=0.35 l=200                 $ ~200 kOhm: ~4 uA
+XMWQ   WQ   WQ   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ reference diode
+XMWT   WT   WQ   VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ pair tail ~30 uA: decides within ~10 ns of the trip on a 1.2 V/us VDDA
+XMWS   WO   WQ   VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ second-stage sink ~15 uA = half the tail: no systematic offset
+XMW1   XA   WA   WT  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ VDDA side; short: little capacitance on XA
+XMW2   XL   WL   WT  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ VDDL side, matched
+XMWLL  XL   XL   NWX NWX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load diode; lvt: XA, XL stay above the pair's need at NWX 1.4 V, ss -40 C
+XMWLA  XA   XL   NWX NWX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load mirror: XA falls as VDDA rises
+XMWO   WO   XA   NWX NWX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second stage, the diode's density: WO high while VDDA is the higher
+XMWI1P SWA  WO   NWX NWX sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ SWA = not WO: low (XMSWA on) while VDDA is the higher
+XMWI1N SWA  WO   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMWI2P SWL  SWA  NWX NWX sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ SWL = WO: low (XMSWL on) while VDDL is the higher
+XMWI2N SWL  SWA  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- clamp and power-down ----
 XMIRP  RELB REL VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ REL inverter
@@ -215,12 +268,33 @@ XMCR   CGN RELB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XMCK   CGN NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ VDDA not good (NG = VDDL, Vgs 1.4 V): CGN low in ~20 ns; not faster, since the clamp's gate-drain capacitance kicks OUT down by ~1 kOhm * C * dV/dt before its channel forms
 XRCG   CGN  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: clamp on by default (1.8 uA while released)
 XMCL   OUT CGN VDDL NWX sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ clamp to VDDL, ~0.2 kOhm at Vsg 1.4 V
+* native clamp (V2, L10): conducts from VDDL ~0 up, where no enhancement device has gate drive. Its gate CNG
+* is pulled up to VDDL by XRCN and pulled down only by the release (CGN high, which needs REL and VDDA good):
+* without VDDA, and while clamped, it is a follower from VDDL (about 0.1 V under VDDL at 1 mA, body effect
+* included), which carries the 233 uA of VDDL's 0.3 us ramp into 50 pF behind 1 kOhm with the pMOS clamp.
+XMNC1  VDDL CNG OUT VSS sky130_fd_pr__nfet_03v3_nvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ 0.26 to 1.5 mA at Vgs 0.17 V (ss -40 C to ff 125 C, both units)
+XMNC2  VDDL CNG OUT VSS sky130_fd_pr__nfet_03v3_nvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ second unit
+XRCN   VDDL CNG  VSS sky130_fd_pr__res_high_po w=0.35 l=400                $ ~400 kOhm pull-up (3.5 uA while released); the gate also follows VDDL through its own Cgd and Cgs
+XMCND  CNG  CGN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ released: gate to VSS (Vgs -1 V and below: off)
+* HOLD: the output stage's gates held at VSS while clamped with the bias off (BIAS_EN = 0, or VDDA absent).
+* Without it, the Miller capacitors couple VDDL's ramp on OUT (4.7 V/us, ~50 uA) into G2A, G2B and G2C,
+* which float (VDDA absent) or sit on NB and VFR with no bias current, and the drivers draw ~0.5 mA
+* against the clamp. HOLD = NOR(CGN, BON), from NWX, so it works without VDDA; BON is high while XMB0
+* carries the bias current (then PDH presets G2A, G2B to NB and the floor holds G2C instead).
+XMBO   BON  BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 uA mirror of XMB0 while the bias runs
+XRBO   BON  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=1000               $ ~1 MOhm: BON ~1 V with the bias, 0 without
+XMHP1  HM   CGN  NWX NWX sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ NOR pull-up, series: weak, so that BON ~1 V wins
+XMHP2  HOLD BON  HM  NWX sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHN1  HOLD CGN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN2  HOLD BON  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHA   G2A  HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ ~2 kOhm: G2A < 0.1 V against 50 uA of Miller current
+XMHB   G2B  HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHC   G2C  HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPDP  PDH CGN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ PDH = not CGN: high while clamped; weak (~40 ns into the three switch gates) so that the clamp holds OUT before the drivers' gates jump (their Miller capacitors would kick OUT down)
 XMPDN  PDH CGN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSGA  G2A PDH NB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: main driver preset to NB (~60 uA, W/L 6x the reference), near its operating point at release
+XMSGA  G2A PDH D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: G2A tied to the load diode D2: the first stage's 40 uA splits over two equal diodes, so G2A = Vgs(20 uA, W/L 11) and the main driver sits at its own operating point (~110 uA, XMMAIN's density); nothing is pushed into NB
 XMSGB  G2B PDH NB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: forward driver preset to NB (a ~40 uA bound, under the 110 uA pull-up: no dive), so the pull-down meets the pull-up at release
-XMSGC  G2C PDH VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: reverse driver off
-XMPUO  NDS CGN VDDA NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clamped: pull-up off
+XMPUO  NDS OKR NWX NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ VDDA not good (OKR = 0): pull-up gate to NWX (>= VDDA), off, so that a VDDA under OUT is never fed through it; from NWX, not VDDA, so that with VDDA absent it is no path NWX -> NDS -> VDDA. With VDDA good the pull-up runs at its operating point from BIAS_EN on, also while clamped (~70 uA into the clamp until release), so that it carries its 110 uA at release
 XMNP   NDS VDDA NWX NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ VDDA absent: pull-up gate to NWX, no path VNW -> VDDA
 
 .ends sw_amp_nw
