@@ -29,11 +29,13 @@
 
 * ---- bias: 10 uA units ----
 XMB0   BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ BIAS diode, 10 uA; L=2 for matching
-XMB1   NB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 10 uA into the nMOS reference
-XMN0   NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ nMOS reference unit, W/L 10
-XMFT   FT NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ forward edge tail, 5 uA
+XMB1   NB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 20 uA into the nMOS reference: NB (2.9 pF of tail gates) settles ~0.1 us after the bias, before the release
+XMN0   NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ nMOS reference, W/L 20 at 20 uA (the density of the 10 uA W/L 10 unit)
+XMFT   FT NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ forward edge tail, 40 uA: G2B slews 20 V/us into 2 pF, so the limiter opens within ~0.1 us of a release inside the range (L6) and closes as the output reaches the edge from above
 XMRT   RT NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ reverse edge tail, 20 uA: G2C slews 6 V/us into 3.2 pF, so the edge catches a 2.2 V/us rise within ~30 mV (L3)
-XMUR   NDS NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up reference, 10 uA into NDS
+XMBB   NBB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 20 uA into the G2B preset diode
+XMNBB  NBB NBB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ G2B preset: XMLIM (W/L 40) at this Vgs bounds the pull-down to ~115 uA, the pull-up's 110 uA: no step at release; its own diode, so that G2B's 4.5 pF does not load NB
+XMUR   NDS NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ pull-up reference, 20 uA into NDS: NDS (~3 pF) reaches its level ~0.1 us after NB, before the release
 
 * ---- main first stage: lvt pMOS pair from VDDA (CM = SP: ~0.9 V at tt, ~0.55 V at ss -40 C), nMOS mirror load ----
 * An nMOS pair needs SP > Vgs + Vdsat, which SP ~0.55 V at ss -40 C does not give (doc/notes/amp-nw-input-cm-ss.md);
@@ -52,45 +54,47 @@ XMMAIN OUT G2A Y VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58
 XMLIM  Y G2B VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ forward-edge driver in series: switch (G2B = VDDA) in range; W/L 40 keeps its drop small
 XMRD   OUT G2C VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ reverse-edge driver in parallel: ~2 uA at its floor (G2C at VFR) in range
 XMG2L  VSS VSS G2A G2A sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ G2A ceiling ~1.0 V (|Vgs| of pfet_01v8 at L = 1; body on G2A): while the forward edge holds, G2A no longer winds up to VDDA, so a reverse step starts ~0.3 us sooner; off (G2A ~0.6 V) in range
-XMNDS  NDS NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up diode, 10 uA, in NWX
-XMS1   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA: 11 units = 110 uA, 2.2 V/us into 50 pF; W/L 40: Vdsat ~0.1 V; L=2 for output resistance (loop gain)
-XMS2   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA
-XMS3   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA
-XMS4   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA
-XMS5   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA
-XMS6   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA
-XMS7   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA
-XMS8   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA
-XMS9   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA
-XMS10  OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA
-XMS11  OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ pull-up unit 10 uA
+XMG2BL VSS VSS G2B G2B sky130_fd_pr__pfet_01v8 w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58   $ G2B ceiling (|Vgs| of a wide short pfet_01v8 at the OTA's 40 uA, ~1.1 V at tt): XMLIM is still a switch there, and the edge amplifier has ~0.35 V to move when the output reaches the forward edge from above (own-shift wake dip: 0.918 V at W/L 4/1, 1.006 V here, nw_wake tt); ~0.3 V above G2B's operating point, so its leakage moves the edge by ~2 mV
+XMNDS  NDS NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up diode unit 1, 10 uA, in NWX
+XMNDS2 NDS NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up diode unit 2 (20 uA in two units)
+XMS1   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA: 11 units = 110 uA, 2.2 V/us into 50 pF; W/L 20, L = 1: 20 um2 of gate a unit (~2.5 pF on NDS in all), so that NDS is at its level when the clamp lets go (at L = 2, W = 80 it was 17 pF and 1 us at 10 uA)
+XMS2   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
+XMS3   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
+XMS4   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
+XMS5   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
+XMS6   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
+XMS7   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
+XMS8   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
+XMS9   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
+XMS10  OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
+XMS11  OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
 
 * ---- Miller compensation, one capacitor per first stage, and RF pole cancellation ----
 XRZ    G2A  CZ   VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~5 kOhm nulling resistor
 XCC    CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=59 l=59                     $ 7.0 pF: main GBW ~5 MHz
 XRZB   G2B  CZB  VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~5 kOhm nulling resistor
-XCCB   CZB  OUT  sky130_fd_pr__cap_mim_m3_1 w=45 l=45                     $ 4 pF: forward edge loop crossover ~1.5 MHz
+XCCB   CZB  OUT  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                     $ 1 pF: with the 40 uA tail the edge amplifier moves G2B ~4x faster than at 4 pF and 5 uA, so it catches the output at the edge from above (own-shift wake dip); its loop keeps 60+ deg (loop bench)
 XRZC   G2C  CZC  VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~5 kOhm nulling resistor
 XCCC   CZC  OUT  sky130_fd_pr__cap_mim_m3_1 w=40 l=40                     $ 3.2 pF: reverse edge loop (feedback 24/37)
-XCF    INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=12 l=12                    $ 0.29 pF across RF: cancels the SM node pole
+XCF    INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=7 l=7                      $ ~0.1 pF across RF (1 MOhm): its zero meets the SM pole (R1||RF with the pair's ~0.5 pF); 0.29 pF put the zero at 0.55 MHz, under the crossover, and left a 0.3 us settling tail
 
 * ---- forward edge amplifier: SENSE against VREFF, symmetric OTA into G2B ----
 XMF1   FA SENSE FT VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ SENSE side, 80 um2; its current is sourced into G2B
 XMF2   FB VREFF FT VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ VREFF side, matched; its current is sunk from G2B
-XMFPA  FA FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ diode, drains far above the pair's source at every corner
-XMFPA2 G2B FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 1:1 into the output
-XMFPB  FB FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ diode
-XMFPB2 FM FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 1:1 into the nMOS mirror
+XMFPA  FA FA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ diode; lvt (Vsg ~0.7 V): the pair keeps its drain headroom down to VDDA ~1.5 V, where the VDDA-good detector re-clamps (pfet_01v8's ~1.1 V let the edge sag 20 mV as VDDA fell through 1.65 V)
+XMFPA2 G2B FA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 1:1 into the output
+XMFPB  FB FB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ diode
+XMFPB2 FM FB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 1:1 into the nMOS mirror
 XMFNM  FM FM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ nMOS mirror diode
 XMFNM2 G2B FM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1:1 out of the output: output swings rail to rail
 
 * ---- reverse edge amplifier: SENSE * 24/37 against VREFF, symmetric OTA into G2C ----
 XMR1   RA SD RT VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ SD (SENSE * 24/37) side, 80 um2; its current is sourced into G2C
 XMR2   RB VREFF RT VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ VREFF side, matched; its current is sunk from G2C
-XMRPA  RA RA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ diode, drains far above the pair's source at every corner
-XMRPA2 G2C RA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1:1 into the output
-XMRPB  RB RB VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ diode
-XMRPB2 RM RB VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1:1 into the nMOS mirror
+XMRPA  RA RA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ diode, drains far above the pair's source at every corner
+XMRPA2 G2C RA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1:1 into the output
+XMRPB  RB RB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ diode
+XMRPB2 RM RB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1:1 into the nMOS mirror
 XMRNM  RM RM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ nMOS mirror diode
 XMRNM2 G2C RM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1:1 out of the output: output swings rail to rail
 * G2C floor (L3): the reverse OTA sinks G2C towards VSS whenever SENSE is below the edge; a follower holds
@@ -141,7 +145,7 @@ XRDB21 RDB20 RDB21 VSS sky130_fd_pr__res_high_po w=1 l=150
 XRDB22 RDB21 RDB22 VSS sky130_fd_pr__res_high_po w=1 l=150
 XRDB23 RDB22 RDB23 VSS sky130_fd_pr__res_high_po w=1 l=150
 XRDB24 RDB23 VSS VSS sky130_fd_pr__res_high_po w=1 l=150
-XCDT   SENSE SD sky130_fd_pr__cap_mim_m3_1 w=30 l=30                     $ 1.8 pF: divider flat in frequency (ratio 24:13 with the pair's gate)
+XCDT   SENSE SD sky130_fd_pr__cap_mim_m3_1 w=37 l=37                     $ 2.7 pF: the divider's fast ratio meets its resistive 24/37 with XCDB, the pair's gate and the resistors' own distributed capacitance (1.8 pF: the edge sat 30 mV high, settling over ~1.2 us, and VNW reached 1.60 V; 3.2 pF: 2 mV low; doc/notes/amp-nw-reverse-divider.md)
 XCDB   SD   VSS  sky130_fd_pr__cap_mim_m3_1 w=18 l=18                    $ 0.65 pF, plus ~0.4 pF of gate
 
 * VREFF: 11 units from VDDL, 29 units to VSS (~4.85 kOhm each, 7.2 uA): 29/40 VDDL = 1.015 V; 39 kOhm source
@@ -263,7 +267,9 @@ XMWI2N SWL  SWA  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XMIRP  RELB REL VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ REL inverter
 XMIRN  RELB REL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCGU  CGU RELB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ release asked (REL = 1) ...
-XMOK   CGN NG CGU VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ ... and VDDA good (NG = 0): only then CGN rises; off with NG = VDDL (Vsg <= 0.2 V below 1.6 V)
+XMOK   CGR NG CGU VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ ... and VDDA good (NG = 0): only then CGN rises; off with NG = VDDL (Vsg <= 0.2 V below 1.6 V)
+XRCGR  CGR  CGN  VSS sky130_fd_pr__res_high_po w=0.35 l=200             $ ~200 kOhm: the release is slow (CGN with XCGN: ~0.16 us), the clamp fast (XMCR, XMCK act on CGN itself); the presets end ~0.15 us after REL, when sw_bias, NB, NBB and the drivers' gates have settled (at REL they were still rising: VNW stepped up 0.1 V at release)
+XCGN   CGN  VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16                    $ 0.5 pF
 XMCR   CGN RELB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ REL = 0: CGN actively low
 XMCK   CGN NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ VDDA not good (NG = VDDL, Vgs 1.4 V): CGN low in ~20 ns; not faster, since the clamp's gate-drain capacitance kicks OUT down by ~1 kOhm * C * dV/dt before its channel forms
 XRCG   CGN  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=1000             $ 1 MOhm: clamp on by default (1.8 uA while released)
@@ -293,7 +299,7 @@ XMHC   G2C  HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMPDP  PDH CGN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ PDH = not CGN: high while clamped; weak (~40 ns into the three switch gates) so that the clamp holds OUT before the drivers' gates jump (their Miller capacitors would kick OUT down)
 XMPDN  PDH CGN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSGA  G2A PDH D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: G2A tied to the load diode D2: the first stage's 40 uA splits over two equal diodes, so G2A = Vgs(20 uA, W/L 11) and the main driver sits at its own operating point (~110 uA, XMMAIN's density); nothing is pushed into NB
-XMSGB  G2B PDH NB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: forward driver preset to NB (a ~40 uA bound, under the 110 uA pull-up: no dive), so the pull-down meets the pull-up at release
+XMSGB  G2B PDH NBB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: forward driver preset to NB (a ~40 uA bound, under the 110 uA pull-up: no dive), so the pull-down meets the pull-up at release
 XMPUO  NDS OKR NWX NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ VDDA not good (OKR = 0): pull-up gate to NWX (>= VDDA), off, so that a VDDA under OUT is never fed through it; from NWX, not VDDA, so that with VDDA absent it is no path NWX -> NDS -> VDDA. With VDDA good the pull-up runs at its operating point from BIAS_EN on, also while clamped (~70 uA into the clamp until release), so that it carries its 110 uA at release
 XMNP   NDS VDDA NWX NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ VDDA absent: pull-up gate to NWX, no path VNW -> VDDA
 
