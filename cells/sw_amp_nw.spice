@@ -81,20 +81,20 @@ XCF    INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=7 l=7                      $ ~0.1
 * ---- forward edge amplifier: SENSE against VREFF, symmetric OTA into G2B ----
 XMF1   FA SENSE FT VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ SENSE side, 80 um2; its current is sourced into G2B
 XMF2   FB VREFF FT VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ VREFF side, matched; its current is sunk from G2B
-XMFPA  FA FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ diode, drains far above the pair's source at every corner
-XMFPA2 G2B FA VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 1:1 into the output
-XMFPB  FB FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ diode
-XMFPB2 FM FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 1:1 into the nMOS mirror
+XMFPA  FA FA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ diode; lvt (Vsg ~0.7 V): the pair keeps its drain headroom down to VDDA ~1.5 V, where the VDDA-good detector re-clamps (pfet_01v8's ~1.1 V let the edge sag 20 mV as VDDA fell through 1.65 V)
+XMFPA2 G2B FA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 1:1 into the output
+XMFPB  FB FB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ diode
+XMFPB2 FM FB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 1:1 into the nMOS mirror
 XMFNM  FM FM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ nMOS mirror diode
 XMFNM2 G2B FM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1:1 out of the output: output swings rail to rail
 
 * ---- reverse edge amplifier: SENSE * 24/37 against VREFF, symmetric OTA into G2C ----
 XMR1   RA SD RT VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ SD (SENSE * 24/37) side, 80 um2; its current is sourced into G2C
 XMR2   RB VREFF RT VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ VREFF side, matched; its current is sunk from G2C
-XMRPA  RA RA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ diode, drains far above the pair's source at every corner
-XMRPA2 G2C RA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1:1 into the output
-XMRPB  RB RB VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ diode
-XMRPB2 RM RB VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1:1 into the nMOS mirror
+XMRPA  RA RA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ diode, drains far above the pair's source at every corner
+XMRPA2 G2C RA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1:1 into the output
+XMRPB  RB RB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ diode
+XMRPB2 RM RB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1:1 into the nMOS mirror
 XMRNM  RM RM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ nMOS mirror diode
 XMRNM2 G2C RM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1:1 out of the output: output swings rail to rail
 * G2C floor (L3): the reverse OTA sinks G2C towards VSS whenever SENSE is below the edge; a follower holds
