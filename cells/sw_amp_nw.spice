@@ -11,17 +11,23 @@
 * Forward edge: SENSE against VREFF = 29/40 VDDL (equal pair, symmetric OTA): while SENSE > VREFF
 *   G2B sits at VDDA and XMLIM is a switch; below it the edge amplifier holds SENSE = VREFF with its
 *   own loop gain, so the edge does not move with Vt, temperature or how far the equation asks.
+* Main first stage: lvt pMOS pair from VDDA (input common mode SP ~0.55 V at ss -40 C), nMOS mirror (L6).
 * Reverse edge: SENSE * 24/37 (divider RD) against the same VREFF: edge 37/24 * 29/40 VDDL = 1.565 V;
-*   G2C at VSS (XMRD off) until SENSE reaches it.
-* Devices whose drain is on VNW (XMS1..11, XMNDS, XMCL, XMNP) sit in the n-well NWX = max(VDDA, VDDL).
-* Clamp: XMCL ties OUT to VDDL unless CGN is high. CGN is pulled to VSS by RCG and pulled up only
-*   through XMCGU (REL = 1) in series with XMOK (VDDA good). VDDA good is decided by a comparator that
-*   runs from VDDL alone (VA = 7/11 VDDA against VREFF: 1.595 V at VDDL 1.4), so it answers within tens
-*   of ns on a rising or a falling VDDA and says "not good" (NG = VDDL) whenever VDDA is absent.
-*   XMCR (REL = 0) and XMCK (NG) pull CGN low actively. While clamped (CGN low) PDH ties G2A and G2B to
-*   NB (a preset near their operating points, so that the pull-down meets the pull-up at release) and
-*   G2C to VSS, and XMPUO turns the pull-up off; the bias stays on from BIAS_EN, so that NB is settled
-*   when the clamp lets go. Without VDDA, XMNP ties NDS to NWX.
+*   G2C rests on a floor (follower XMFF from the replica chain XMFR1/XMFR2) where XMRD carries ~2 uA,
+*   so the edge driver is close to conduction whenever the output reaches the edge (L3).
+* Devices whose drain is on VNW (XMS1..11, XMNDS, XMCL, XMNP) sit in the n-well NWX = max(VDDA, VDDL),
+*   selected by a comparator of VDDA against VDDL with ~30 mV of hysteresis, supplied from NWX, with
+*   a cross-coupled start-up pair for one supply alone (L1, V4).
+* Clamp: XMCL (pMOS) and XMNC1/2 (native nMOS followers from VDDL, gate CNG pulled up to VDDL by XRCN and
+*   pulled down only by the release) tie OUT to VDDL unless CGN is high; the native conducts from VDDL
+*   ~0 V up, where no enhancement device has gate drive (V2, L10). CGN is pulled to VSS by RCG and pulled
+*   up only through XMCGU (REL = 1) in series with XMOK (VDDA good). VDDA good is decided by a comparator
+*   that runs from VDDL alone (VA = 7/11 VDDA against VREFF: 1.595 V at VDDL 1.4) and says "not good"
+*   (NG = VDDL) whenever VDDA is absent. XMCR (REL = 0) and XMCK (NG) pull CGN low actively. While
+*   clamped PDH presets G2A (on the load diode D2) and G2B (on its own diode); HOLD holds G2A, G2B, G2C at
+*   VSS while clamped with the bias off or VDDA absent (the Miller capacitors would otherwise couple
+*   VDDL's ramp into them). The pull-up gate NDS is tied to NWX (off) while VDDA is not good (XMPUO),
+*   and runs at its operating point from BIAS_EN on once VDDA is good. Without VDDA, XMNP ties NDS to NWX.
 * BIAS: 10 uA sink from sw_bias into the diode XMB0.
 * Junction areas: ad = as = 0.29*w, pd = ps = 2*(w + 0.29), single finger.
 
@@ -258,10 +264,10 @@ XMW2   XL   WL   WT  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 XMWLL  XL   XL   NWX NWX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load diode; lvt: XA, XL stay above the pair's need at NWX 1.4 V, ss -40 C
 XMWLA  XA   XL   NWX NWX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load mirror: XA falls as VDDA rises
 XMWO   WO   XA   NWX NWX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second stage, the diode's density: WO high while VDDA is the higher
-XMWI1P SWA  WO   NWX NWX sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ SWA = not WO: low (XMSWA on) while VDDA is the higher
-XMWI1N SWA  WO   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMWI2P SWL  SWA  NWX NWX sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ SWL = WO: low (XMSWL on) while VDDL is the higher
-XMWI2N SWL  SWA  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMWI1P SWA  WO   NWX NWX sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ SWA = not WO: low (XMSWA on) while VDDA is the higher; pull-down 4x the pull-up: each switch turns on faster than it turns off, so the well is not left floating at a change-over (a gap of ~30 ns let its load pull NWX 0.5 V down); a weaker pull-up (W/L 1) could not lift SWA at ss -40 C
+XMWI1N SWA  WO   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWI2P SWL  SWA  NWX NWX sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ SWL = WO: low (XMSWL on) while VDDL is the higher; skewed as above, its low threshold turns XMSWL on while SWA is still rising
+XMWI2N SWL  SWA  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- clamp and power-down ----
 XMIRP  RELB REL VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ REL inverter
@@ -299,7 +305,7 @@ XMHC   G2C  HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMPDP  PDH CGN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ PDH = not CGN: high while clamped; weak (~40 ns into the three switch gates) so that the clamp holds OUT before the drivers' gates jump (their Miller capacitors would kick OUT down)
 XMPDN  PDH CGN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSGA  G2A PDH D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: G2A tied to the load diode D2: the first stage's 40 uA splits over two equal diodes, so G2A = Vgs(20 uA, W/L 11) and the main driver sits at its own operating point (~110 uA, XMMAIN's density); nothing is pushed into NB
-XMSGB  G2B PDH NBB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: forward driver preset to NB (a ~40 uA bound, under the 110 uA pull-up: no dive), so the pull-down meets the pull-up at release
+XMSGB  G2B PDH NBB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: forward driver preset to NBB (a ~115 uA bound, the pull-up's 110 uA), so the pull-down meets the pull-up at release
 XMPUO  NDS OKR NWX NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ VDDA not good (OKR = 0): pull-up gate to NWX (>= VDDA), off, so that a VDDA under OUT is never fed through it; from NWX, not VDDA, so that with VDDA absent it is no path NWX -> NDS -> VDDA. With VDDA good the pull-up runs at its operating point from BIAS_EN on, also while clamped (~70 uA into the clamp until release), so that it carries its 110 uA at release
 XMNP   NDS VDDA NWX NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ VDDA absent: pull-up gate to NWX, no path VNW -> VDDA
 

@@ -15,6 +15,11 @@ corner; scratch copy v4, loop deck sw_loop_v4_tt): at tt the
 mid-range loop gain fell from 69.9 to 66.3 dB and the crossover from 0.82 to 0.60 MHz (the
 pMOS pair's lower gm at 10 uA), so it was not kept; the ss -40 C run was not made.
 
-**Fix.** Open. At ss -40 C the n-well rides its forward edge, held by the edge amplifier
-(loop gain 87 dB there), and the eq row is met (19.7 mV); the mid-range loop gain of 70 dB
-is not. Candidates: a level-shifted input (the network sets SP), or a low-Vt input pair.
+**Fix.** The lvt pMOS pair from VDDA with a 40 uA tail (four 10 uA units of XMB0's mirror)
+and an nMOS mirror load sized so that G2A at balance is the main driver's gate level. Release
+deck `signoff sim benches/design/amp_nw.toml nw_wake --corner ss_cold` (the main loop woken
+inside the range, y = +50 mV): settled within 10 mV 1.31 us after EN; the reverse hold at 4.3
+to 4.5 us 1.564 V (nwell_rbb, at least 1.55 V). Loop bench at tt: pm_nw_mid 74.7 deg, DC loop
+gain 61.3 dB (69.8 dB with the nMOS pair and L = 2 pull-up units).
+
+**Status.** In cells/sw_amp_nw.spice; the eq row with this pair is in the block's report.
