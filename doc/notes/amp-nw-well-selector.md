@@ -30,3 +30,13 @@ change-over with the skewed drivers: see the block's report (run after this note
 supplies (case c before 0.4 us: up to 0.25 V while max(VDDA, VDDL) < 1.40 V) remains: below
 about 1 V of NWX the comparator has no supply, and the start-up pair XMWA/XMWB conducts only
 where the supplies differ by |Vtp| of pfet_01v8_lvt.
+
+**Later runs.** Skewed drivers first as a W/L 0.5/0.5 pull-up: at ss_cold SWA stuck at 0.3 V and NWX
+followed a falling VDDA down to 0.95 V (`nw_ramp --corner ss_cold`); the pull-up is W/L 1/0.15 again
+with a W/L 4/0.15 pull-down. With that, case c at tt still fell to 1.03 V for ~5 ns at the change-over
+(NWX bare, ~70 uA of load), so XCNWX (~5 pF) holds it: `nw_ramp` at tt / ss_cold / ff_hot then gives
+worst |NWX - max| of 39.7 / 42.0 / 33.3 mV in case a (VDDA slow, VDDL up) and 12.8 / 30.6 / 8.5 mV in
+case b (VDDA first), from max(VDDA, VDDL) >= 1.0 V; case c's change-over 71.5 mV at ff_hot. The cap
+slows NWX where neither the comparator nor the start-up pair acts: in case c's simultaneous 0.3 us
+ramp NWX lags by up to 0.63 V (tt) and 0.79 V (ss_cold) while max(VDDA, VDDL) is under ~1.4 to
+1.6 V. Open: a start-up path for equal ramps that never conducts towards the lower supply.
