@@ -37,7 +37,7 @@
 XMB0   BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ BIAS diode, 10 uA; L=2 for matching
 XMB1   NB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 20 uA into the nMOS reference: NB (2.9 pF of tail gates) settles ~0.1 us after the bias, before the release
 XMN0   NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ nMOS reference, W/L 20 at 20 uA (the density of the 10 uA W/L 10 unit)
-XMFT   FT NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ forward edge tail, 20 uA: G2B slews 40 V/us into 0.5 pF, so the limiter opens within ~0.1 us of a release inside the range (L6) and closes as the output reaches the edge from above
+XMFT   FT NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ forward edge tail, 40 uA: G2B slews 40 V/us into 1 pF, so the limiter opens within ~0.1 us of a release inside the range (L6: 2.13 us at ff_hot with 20 uA and 0.5 pF, 1.79 us here) and closes as the output reaches the edge from above
 XMRT   RT NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ reverse edge tail, 10 uA: with G2C held at its floor (near XMRD's threshold) the edge catches a 2.2 V/us rise within ~10 mV (L3); 20 uA cost 36 uW of the power budget
 XMBB   NBB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 10 uA into the G2B preset diode (G2B: ~1.7 pF with XCCB at 0.5 pF)
 XMNBB  NBB NBB VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58   $ G2B preset: XMLIM (W/L 40) at this Vgs bounds the pull-down to ~115 uA, the pull-up's 110 uA: no step at release; its own diode, so that G2B does not load NB
@@ -79,7 +79,7 @@ XMS11  OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 XRZ    G2A  CZ   VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~5 kOhm nulling resistor
 XCC    CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=59 l=59                     $ 7.0 pF: main GBW ~5 MHz
 XRZB   G2B  CZB  VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~5 kOhm nulling resistor
-XCCB   CZB  OUT  sky130_fd_pr__cap_mim_m3_1 w=16 l=16                     $ 0.5 pF: gm/C of the 20 uA pair as with 40 uA and 1 pF (own-shift wake dip), half the current; its loop keeps 60+ deg (loop bench)
+XCCB   CZB  OUT  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                     $ 1 pF: with the 40 uA tail the edge amplifier moves G2B ~4x faster than at 4 pF and 5 uA, so it catches the output at the edge from above (own-shift wake dip); its loop keeps 60+ deg (loop bench)
 XRZC   G2C  CZC  VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~5 kOhm nulling resistor
 XCCC   CZC  OUT  sky130_fd_pr__cap_mim_m3_1 w=40 l=40                     $ 3.2 pF: reverse edge loop (feedback 24/37)
 XCF    INM  SENSE sky130_fd_pr__cap_mim_m3_1 w=7 l=7                      $ ~0.1 pF across RF (1 MOhm): its zero meets the SM pole (R1||RF with the pair's ~0.5 pF); 0.29 pF put the zero at 0.55 MHz, under the crossover, and left a 0.3 us settling tail
@@ -237,29 +237,29 @@ XMWB   NWX VDDA VDDL NWX sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 p
 XMSWA  NWX SWA VDDA NWX sky130_fd_pr__pfet_01v8 w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ NWX = VDDA when selected (~100 Ohm: NWX carries the comparator, ~50 uA, and the pull-up gate's 10 uA while clamped: ~5 mV)
 XMSWL  NWX SWL VDDL NWX sky130_fd_pr__pfet_01v8 w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ NWX = VDDL when selected
 XCNWX  NWX  VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50                    $ ~5 pF: holds NWX through the few ns of a change-over, when neither switch is fully on (the well's ~70 uA load pulled a bare NWX down 0.37 V); 100 Ohm switches still follow a supply within 1 ns
-* inputs: 2/3 of each supply (0.93 to 1.26 V, inside the nMOS pair's range at ss -40 C). R = 50 kOhm units;
+* inputs: 2/3 of each supply (0.93 to 1.26 V, inside the nMOS pair's range at ss -40 C). R = 100 kOhm units (~2.9 uA from VDDA, ~2.3 uA from VDDL);
 * WA = VDDA*(4R + XRWH)/(6R + XRWH), XRWH = 0.257 R (shorted: 2/3); WL = VDDL*(4R + 0.128 R)/(6R + 0.128 R):
 * a ratio +-1.07 % apart, +-15 mV of VDDA - VDDL at 1.4 V
-XRWA1  VDDA RWA1 VSS sky130_fd_pr__res_high_po w=0.35 l=50                  $ ~5.7 uA from VDDA; 68 kOhm at WA: a few ns of lag on a ramp
-XRWA2  RWA1 WA   VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRWA3  WA   RWA3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRWA4  RWA3 RWA4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRWA5  RWA4 RWA5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRWA6  RWA5 RWH  VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRWH   RWH  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=12.85               $ 0.257 R: the hysteresis
+XRWA1  VDDA RWA1 VSS sky130_fd_pr__res_high_po w=0.35 l=100                  $ 136 kOhm at WA: ~10 ns of lag on a ramp
+XRWA2  RWA1 WA   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRWA3  WA   RWA3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRWA4  RWA3 RWA4 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRWA5  RWA4 RWA5 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRWA6  RWA5 RWH  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRWH   RWH  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=25.7                $ 0.257 R: the hysteresis
 XMWH   RWH  SWA  VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ shorts XRWH while VDDL is selected (SWA high); ~0.25 kOhm, 2 % of XRWH
-XRWL1  VDDL RWL1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRWL2  RWL1 WL   VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRWL3  WL   RWL3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRWL4  RWL3 RWL4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRWL5  RWL4 RWL5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRWL6  RWL5 RWL7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRWL7  RWL7 VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=6.43                $ half of XRWH: WL centred between the two VDDA ratios
+XRWL1  VDDL RWL1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRWL2  RWL1 WL   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRWL3  WL   RWL3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRWL4  RWL3 RWL4 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRWL5  RWL4 RWL5 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRWL6  RWL5 RWL7 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRWL7  RWL7 VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=12.86               $ half of XRWH: WL centred between the two VDDA ratios
 * own bias from NWX: ~4 uA reference; five-transistor OTA (30 uA) and a pMOS second stage matched to its load
-XRWQ   NWX  WQ   VSS sky130_fd_pr__res_high_po w=0.35 l=200                 $ ~200 kOhm: ~4 uA
+XRWQ   NWX  WQ   VSS sky130_fd_pr__res_high_po w=0.35 l=400                 $ ~400 kOhm: ~2 uA (tail ~6 uA, sink ~3 uA: power)
 XMWQ   WQ   WQ   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ reference diode
-XMWT   WT   WQ   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ pair tail ~12 uA: decides within ~30 ns of the trip, against supply ramps of us
-XMWS   WO   WQ   VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ second-stage sink ~6 uA = half the tail: no systematic offset
+XMWT   WT   WQ   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ pair tail ~6 uA: decides within ~60 ns of the trip, against supply ramps of us
+XMWS   WO   WQ   VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ second-stage sink ~3 uA = half the tail: no systematic offset
 XMW1   XA   WA   WT  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ VDDA side; short: little capacitance on XA
 XMW2   XL   WL   WT  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ VDDL side, matched
 XMWLL  XL   XL   NWX NWX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load diode; lvt: XA, XL stay above the pair's need at NWX 1.4 V, ss -40 C
@@ -273,12 +273,11 @@ XMWI2N SWL  SWA  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * ---- clamp and power-down ----
 XMIRP  RELB REL VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ REL inverter
 XMIRN  RELB REL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VDDL valid for the release: VLB (VDDA domain) is high while VDDL is under ~1 V (an lvt and an nMOS threshold at tt,
-* ~1.2 V at ss -40 C): the release path opens only with VDDL up, and VLB pulls CGN low (clamped to VDDL)
+* VDDL present for the release: VLB (VDDA domain) is high while VDDL is under one nMOS threshold (the
+* timing of a valid VDDL is the top's VDDL-good detector's): the release path opens only with VDDL up, and VLB pulls CGN low (clamped to VDDL)
 * during a VDDL outage with VDDA up, where the VDDL-domain detector has no supply and reads "VDDA good".
 XRVL   VDDA VLB  VSS sky130_fd_pr__res_high_po w=0.35 l=1000              $ ~1 MOhm pull-up: 1.8 uA while VDDL is up
-XMVL1  VLB  VDDL VLS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: on once VDDL exceeds its Vt (with body effect) + Vgs(XMVL2)
-XMVL2  VLS  VLS  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ diode: the threshold raised by one nMOS Vgs
+XMVL1  VLB  VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ on once VDDL exceeds its threshold (~0.5 V at tt, ~0.7 V at ss -40 C; with an lvt and a diode in series it was ~1.4 V at ss -40 C and held the clamp at VDDL 1.4 V)
 XMVLP  CGU2 VLB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ in series with the release path: on while VDDL is up (VLB low)
 XMVLN  CGN  VLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ VDDL down (VLB high): CGN low, clamped
 XMCGU  CGU RELB CGU2 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ release asked (REL = 1) ...
