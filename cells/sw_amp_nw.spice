@@ -273,11 +273,14 @@ XMWI2N SWL  SWA  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * ---- clamp and power-down ----
 XMIRP  RELB REL VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ REL inverter
 XMIRN  RELB REL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VDDL present for the release: VLB (VDDA domain) is high while VDDL is under one nMOS threshold (the
-* timing of a valid VDDL is the top's VDDL-good detector's): the release path opens only with VDDL up, and VLB pulls CGN low (clamped to VDDL)
+* VDDL present for the release: VLB (VDDA domain) goes high at once when VDDL falls under ~0.8 V and low
+* ~0.5 us after VDDL is back (range case 1: released at VDDL 0.7 V while VREFF lagged, VNW fell to 0.27 V
+* with VDDL at 1.4 V; the timing of a valid VDDL before REL is the top's VDDL-good detector's): the release path opens only with VDDL up, and VLB pulls CGN low (clamped to VDDL)
 * during a VDDL outage with VDDA up, where the VDDL-domain detector has no supply and reads "VDDA good".
 XRVL   VDDA VLB  VSS sky130_fd_pr__res_high_po w=0.35 l=1000              $ ~1 MOhm pull-up: 1.8 uA while VDDL is up
-XMVL1  VLB  VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ on once VDDL exceeds its threshold (~0.5 V at tt, ~0.7 V at ss -40 C; with an lvt and a diode in series it was ~1.4 V at ss -40 C and held the clamp at VDDL 1.4 V)
+XMVL1  VLB  VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ weak (~8 uA at VDDL 1.4, tt): VLB comes down through XCVL ~0.5 us after VDDL is up, so that VREFF (0.15 us behind VDDL) has settled when the release can start
+XCVL   VLB  VSS  sky130_fd_pr__cap_mim_m3_1 w=45 l=45                    $ 4 pF: the delay
+XMVLU  VLB  VDDL VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ fast: VLB up within ~0.1 us once VDDL falls under VDDA - |Vtp| (~0.8 V), so a VDDL outage clamps at once
 XMVLP  CGU2 VLB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ in series with the release path: on while VDDL is up (VLB low)
 XMVLN  CGN  VLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ VDDL down (VLB high): CGN low, clamped
 XMCGU  CGU RELB CGU2 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ release asked (REL = 1) ...

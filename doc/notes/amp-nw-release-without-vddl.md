@@ -16,6 +16,16 @@ threshold (~0.5 V at tt, ~0.7 V at ss -40 C): nw_wake releases at every corner. 
 with the lvt-and-diode version (range_tt2, cases 1 to 3 before it was stopped): case 2 0.997 V,
 case 3 1.007 V, case 1 still 0.271 V.
 
-**Status.** Case 1 is open: the deck build/dbg_r1 (range.sp's case 1 alone with the amplifier's
-nodes recorded) is not kept; what it showed is in the block's report. The timing of a valid
+**Second failure.** The same range case 1 with the one-threshold VLB (range_tt3: 0.272 V;
+case 1 alone with the amplifier's nodes recorded, a copy of range.sp's run deck not kept): at the
+VDDL outage VLB clamps at once and VNW follows VDDL down and back up (0.68 V at VDDL 0.93 V);
+REL stays high through the outage, so at VDDL ~0.7 V VLB let the release start, CGN rose, and
+the forward edge, on VREFF still at 0.29 V (VREFF lags VDDL by ~0.15 us), pulled VNW down to
+0.235 V while VDDL reached 1.4 V.
+
+**Second fix.** VLB rises at once (XMVLU, pMOS from VDDA with its gate on VDDL: on under
+~0.8 V of VDDL) and falls slowly (XMVL1 W/L 0.5/8 into XCVL 4 pF: ~0.5 us after VDDL is back),
+so the release waits for VREFF. Result: range at tt in the block's report.
+
+**Status.** The timing of a valid
 VDDL (a few us before REL) belongs to the top's VDDL-good detector.
