@@ -60,7 +60,7 @@ XMMAIN OUT G2A Y VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58
 XMLIM  Y G2B VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ forward-edge driver in series: switch (G2B = VDDA) in range; W/L 40 keeps its drop small
 XMRD   OUT G2C VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ reverse-edge driver in parallel: ~2 uA at its floor (G2C at VFR) in range
 XMG2L  VSS VSS G2A G2A sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ G2A ceiling ~1.0 V (|Vgs| of pfet_01v8 at L = 1; body on G2A): while the forward edge holds, G2A no longer winds up to VDDA, so a reverse step starts ~0.3 us sooner; off (G2A ~0.6 V) in range
-XMG2BL VSS VSS G2B G2B sky130_fd_pr__pfet_01v8 w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58   $ G2B ceiling (|Vgs| of a wide short pfet_01v8 at the OTA's 40 uA, ~1.1 V at tt): XMLIM is still a switch there, and the edge amplifier has ~0.35 V to move when the output reaches the forward edge from above (own-shift wake dip: 0.918 V at W/L 4/1, 1.006 V here, nw_wake tt); ~0.3 V above G2B's operating point, so its leakage moves the edge by ~2 mV
+XMG2BL VSS VSS G2B G2B sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ G2B ceiling (|Vgs| of pfet_01v8 at the OTA's 40 uA, ~1.25 V at tt): XMLIM a switch below it at every corner, and the edge amplifier has ~0.5 V to move when the output reaches the forward edge from above. W/L 100/0.35 (~1.1 V) cut the own-shift wake dip (1.006 V against ~0.97 V at tt) but sat at G2B's level at ff 125 C, so XMLIM no longer switched and eq_nwell reached 63 mV there (doc/notes/amp-nw-own-wake-dip.md)
 XMNDS  NDS NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up diode unit 1, 10 uA, in NWX
 XMNDS2 NDS NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up diode unit 2 (20 uA in two units)
 XMS1   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA: 11 units = 110 uA, 2.2 V/us into 50 pF; W/L 20, L = 1: 20 um2 of gate a unit (~2.5 pF on NDS in all), so that NDS is at its level when the clamp lets go (at L = 2, W = 80 it was 17 pF and 1 us at 10 uA)
