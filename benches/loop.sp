@@ -28,8 +28,8 @@ Bvtp0 VTP0S 0 V = v(REPP) + {xt}
 Rtp0 VTP0S VTP0 1k
 * p-well channel, its amplifier's OUT and SENSE apart
 Xsn VSN B_SN VDDA 0 sw_sense_n
-Xqn VSN VTN0 SMN RXAN RXBN TAPN NRNN B_QN VDDA 0 sw_square_n
-Xnn VSN VTN0 SPN SMN FBP 0 RXAN RXBN TAPN NRNN VDDL sw_net_pw
+Xqn VSN VTN0 SMN RXAN RXBN B_QN VDDL VDDA 0 sw_square_n
+Xnn VSN VTN0 SPN SMN FBP 0 RXAN RXBN sw_net_pw
 Xan SPN SMN OUTP FBP B_APW REL_N VDDL VDDA 0 VNEG sw_amp_pw
 Lbp OUTP FBP 1T
 Cbp FBP INJ 1T
@@ -37,8 +37,8 @@ Rlp OUTP PWL 1k
 Clp PWL 0 {cl}
 * n-well channel likewise
 Xsp VSP B_SP VDDL 0 sw_sense_p
-Xqp VTP0 VSP SMP RXAP RXBP TAPP NRNP B_QP VDDA 0 sw_square_p
-Xnp VSP VTP0 SPP SMP FBN VDDL RXAP RXBP TAPP NRNP 0 sw_net_nw
+Xqp VTP0 VSP SMP RXAP RXBP B_QP VDDL VDDA 0 sw_square_p
+Xnp VSP VTP0 SPP SMP FBN VDDL RXAP RXBP sw_net_nw
 Xap SPP SMP OUTN FBN B_ANW REL VDDL VDDA 0 sw_amp_nw
 Lbn OUTN FBN 1T
 Cbn FBN INJ 1T

@@ -10,9 +10,7 @@ Vvtn0 VTN0 0 1
 Vout OUT 0 0
 Vrxb RXB 0 0
 Vrxa RXA 0 0.1
-Vddl VDDL 0 {vddl}
-Vnrn NRN 0 0.35
-Xnet VSN VTN0 SP SM OUT 0 RXA RXB TAP NRN VDDL sw_net_pw
+Xnet VSN VTN0 SP SM OUT 0 RXA RXB sw_net_pw
 .csparam cs_a1n={a1n}
 .control
 op
@@ -21,8 +19,6 @@ let a1_ref = v(SM)/(1 - v(SM))
 let e_sense = abs(a1_sense - cs_a1n)
 let e_ref = abs(a1_ref - cs_a1n)
 let a1_err_pct = 100*(e_sense*(e_sense ge e_ref) + e_ref*(e_ref gt e_sense))/cs_a1n
-let k_div = v(TAP)/v(VDDL)
-let rn_kohm = 0.35/abs(i(Vnrn))/1000
-print a1_sense a1_ref a1_err_pct k_div rn_kohm
+print a1_sense a1_ref a1_err_pct
 .endc
 .end

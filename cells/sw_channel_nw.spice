@@ -9,8 +9,8 @@
 * C_w*: estimated wire loads of the nets that leave a block (as in sw_channel_pw).
 .subckt sw_channel_nw VTP0 VNW BIAS_S BIAS_Q BIAS_A REL VDDL VDDA VSS
 Xsense VSP BIAS_S VDDL VSS sw_sense_p
-Xsq VTP0 VSP SM RXA RXB TAP NRN BIAS_Q VDDA VSS sw_square_p
-Xnet VSP VTP0 SP SM VNW VDDL RXA RXB TAP NRN VSS sw_net_nw
+Xsq VTP0 VSP SM RXA RXB BIAS_Q VDDL VDDA VSS sw_square_p
+Xnet VSP VTP0 SP SM VNW VDDL RXA RXB sw_net_nw
 Xamp SP SM VNW VNW BIAS_A REL VDDL VDDA VSS sw_amp_nw
 C_wvsp VSP VSS 15f
 C_wvtp0 VTP0 VSS 20f
@@ -18,7 +18,5 @@ C_wsp SP VSS 4f
 C_wsm SM VSS 6f
 C_wrxa RXA VSS 6f
 C_wrxb RXB VSS 6f
-C_wtap TAP VSS 6f
-C_wnrn NRN VSS 6f
 C_wvnw VNW VSS 20f
 .ends sw_channel_nw

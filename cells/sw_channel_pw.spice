@@ -8,8 +8,8 @@
 * metal 1-2 over the routes that the floor plan gives each net, plus pin loads).
 .subckt sw_channel_pw VTN0 VPW BIAS_S BIAS_Q BIAS_A REL_N VDDL VDDA VSS VNEG
 Xsense VSN BIAS_S VDDA VSS sw_sense_n
-Xsq VSN VTN0 SM RXA RXB TAP NRN BIAS_Q VDDA VSS sw_square_n
-Xnet VSN VTN0 SP SM VPW VSS RXA RXB TAP NRN VDDL sw_net_pw
+Xsq VSN VTN0 SM RXA RXB BIAS_Q VDDL VDDA VSS sw_square_n
+Xnet VSN VTN0 SP SM VPW VSS RXA RXB sw_net_pw
 Xamp SP SM VPW VPW BIAS_A REL_N VDDL VDDA VSS VNEG sw_amp_pw
 * VSN runs from the sensor array to the squarer and the network: about 150 um.
 C_wvsn VSN VSS 15f
@@ -21,9 +21,6 @@ C_wsm SM VSS 6f
 * RX pins: about 60 um each between squarer and network.
 C_wrxa RXA VSS 6f
 C_wrxb RXB VSS 6f
-* divider tap and RN pins: about 60 um each between squarer and network.
-C_wtap TAP VSS 6f
-C_wnrn NRN VSS 6f
 * VPW from the amplifier's output stage to the pin: about 100 um of wide metal.
 C_wvpw VPW VSS 20f
 .ends sw_channel_pw

@@ -12,9 +12,7 @@ For the pMOS the body variable is mirrored: v = VS - VB (positive = forward bias
 
 Networks (identical res_high_po units, each its own instance):
     A1 = RF/R1, R1 + RF >= 1 MOhm, RF = whole units + one fractional unit,
-    RX = sqrt(RF*G/A2), G = squarer.gain(kind, vddl) in 1/A (Isq = G*Ix^2),
-    the squarer's RN (NRN to VSS) and its k*VDDL divider (VDDL, TAP, VSS) in the counts of
-    model/squarer.py: A2 goes as RF*RN/RX^2, so all of them are units of one array.
+    RX = sqrt(RF*G/A2), G = squarer.gain(kind, vddl) in 1/A (Isq = G*Ix^2).
 
 Run from the project root: python3 model/fit.py. It writes model/fitted.json,
 cells/sw_net_pw.spice and cells/sw_net_nw.spice (generated files).
@@ -316,7 +314,8 @@ def law(shift: float, a1: float, a2: float) -> float:
 
 # ---------------------------------------------------------------- networks
 
-def _squarer_module():
+def squarer_gain(kind: str, vddl: float) -> float:
+    """G (1/A) of the squarer from model/squarer.py; missing module or bad value fails."""
     path = ROOT / "model" / "squarer.py"
     if not path.is_file():
         raise FitError(f"model/squarer.py not found ({path}): RX = sqrt(RF*G/A2) needs the "
@@ -326,24 +325,6 @@ def _squarer_module():
         import squarer  # noqa: PLC0415
     finally:
         sys.path.pop(0)
-    return squarer
-
-
-def squarer_counts() -> dict[str, int]:
-    """The squarer's resistor counts in the network: RN, divider top and bottom (units)."""
-    squarer = _squarer_module()
-    counts = {}
-    for key, attr in (("rn", "N_RN"), ("div_top", "DIV_TOP"), ("div_bot", "DIV_BOT")):
-        value = getattr(squarer, attr, None)
-        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-            raise FitError(f"model/squarer.py: {attr} = {value!r} is not a positive whole count of units")
-        counts[key] = value
-    return counts
-
-
-def squarer_gain(kind: str, vddl: float) -> float:
-    """G (1/A) of the squarer from model/squarer.py; missing module or bad value fails."""
-    squarer = _squarer_module()
     if not hasattr(squarer, "gain"):
         raise FitError("model/squarer.py has no gain(kind, vddl)")
     g = float(squarer.gain(kind, vddl))
@@ -405,15 +386,15 @@ def _chain(prefix: str, a: str, b: str, whole: int, l_frac: float, body: str) ->
 
 def network_cell(kind: str, net: dict) -> str:
     if kind == "n":
-        name, ports = "sw_net_pw", "VSN VTN0 SP SM OUT VSS RXA RXB TAP NRN VDDL"
+        name, ports = "sw_net_pw", "VSN VTN0 SP SM OUT VSS RXA RXB"
         sense, ref, rail, body = "VSN", "VTN0", "VSS", "VSS"
         note = ["* VPW = (RF/R1)(VSN - VTN0) - RF*Isq; resistor bodies on VSS (substrate)."]
     else:
-        name, ports = "sw_net_nw", "VSP VTP0 SP SM OUT VDDL RXA RXB TAP NRN VSS"
+        name, ports = "sw_net_nw", "VSP VTP0 SP SM OUT VDDL RXA RXB"
         sense, ref, rail, body = "VSP", "VTP0", "VDDL", "VDDL"
         note = ["* VNW = VDDL - (RF/R1)(VTP0 - VSP) + RF*Isq.",
-                "* Resistor bodies on VDDL: the array sits on an n-well tied to VDDL."]
-    sq = net["squarer"]
+                "* Resistor bodies on VDDL: the array sits on an n-well tied to VDDL",
+                "* (the cell's fixed ports carry no VSS)."]
     frac = (f" + one of l = {net['rf_frac_l_um']:g} um" if net["rf_frac_l_um"] else "")
     xfrac = (f" + one of l = {net['rx_frac_l_um']:g} um" if net["rx_frac_l_um"] else "")
     lines = [f"* {name}: {GENERATED}.",
@@ -425,8 +406,6 @@ def network_cell(kind: str, net: dict) -> str:
              f"* R1 + RF = {(net['r1_ohm'] + net['rf_ohm']) / 1e6:.4f} MOhm at tt, 125 C;"
              f" RX = {net['rx_units']} units{xfrac} = {net['rx_ohm'] / 1e3:.2f} kOhm"
              f" (sqrt(RF*G/A2), G = {net['g_per_a']:.6g} /A).",
-             f"* The squarer's RN = {sq['rn']} units and its divider ({sq['div_top']} + {sq['div_bot']} units,"
-             " VDDL to VSS) are units of the same array.",
              f".subckt {name} {ports}",
              "* R1, sensor side",
              *_chain("R1S", sense, "SP", net["r1_units"], 0.0, body),
@@ -438,11 +417,6 @@ def network_cell(kind: str, net: dict) -> str:
              *_chain("RFF", "SM", "OUT", net["rf_units"], net["rf_frac_l_um"], body),
              "* RX, squarer input scaling",
              *_chain("RX", "RXA", "RXB", net["rx_units"], net["rx_frac_l_um"], body),
-             f"* the squarer's k*VDDL divider, k = {sq['div_bot']}/{sq['div_top'] + sq['div_bot']}",
-             *_chain("RDT", "VDDL", "TAP", sq["div_top"], 0.0, body),
-             *_chain("RDB", "TAP", "VSS", sq["div_bot"], 0.0, body),
-             "* the squarer's RN: IN = k*VDDL/RN",
-             *_chain("RN", "NRN", "VSS", sq["rn"], 0.0, body),
              f".ends {name}", ""]
     return "\n".join(lines)
 
@@ -451,23 +425,20 @@ def measure_networks(cells: dict[str, str], temp: float = FIT_TEMP) -> dict[str,
     """Simulate the written network cells: R1 and RF of both halves, and RX."""
     deck = "* sumwell fit: network check\n" + header(FIT_PROCESS, temp)
     for kind, text in cells.items():
+        rail = "0" if kind == "n" else "vddl"
         deck += text.replace(".subckt", "*\n.subckt", 1) + "\n"
         deck += (f"v{kind}s {kind}s 0 1.0\nv{kind}p {kind}p 0 0.5\nv{kind}r {kind}r 0 1.0\n"
-                 f"v{kind}m {kind}m 0 0.5\nv{kind}o {kind}o 0 0\nv{kind}a {kind}a 0 1.0\nv{kind}b {kind}b 0 0\n"
-                 f"v{kind}l {kind}l 0 {VDDL}\nv{kind}n {kind}n 0 1.0\n")
-        if kind == "n":
-            ports = f"{kind}s {kind}r {kind}p {kind}m {kind}o 0 {kind}a {kind}b {kind}t {kind}n {kind}l"
-        else:
-            ports = f"{kind}s {kind}r {kind}p {kind}m {kind}o {kind}l {kind}a {kind}b {kind}t {kind}n 0"
+                 f"v{kind}m {kind}m 0 0.5\nv{kind}o {kind}o 0 0\nv{kind}a {kind}a 0 1.0\nv{kind}b {kind}b 0 0\n")
+        if kind == "p":
+            deck += f"vddl vddl 0 {VDDL}\n"
+        ports = f"{kind}s {kind}r {kind}p {kind}m {kind}o {rail} {kind}a {kind}b"
         deck += f"X{kind} {ports} {SENSOR[kind]['net']}\n"
     names = []
     ctrl = ".control\nset numdgt=12\nop\n"
     for kind in cells:
         ctrl += (f"let fit_{kind}_r1s = 0.5/(-i(v{kind}s))\nlet fit_{kind}_r1r = 0.5/(-i(v{kind}r))\n"
-                 f"let fit_{kind}_rff = 0.5/i(v{kind}o)\nlet fit_{kind}_rx = 1/(-i(v{kind}a))\n"
-                 f"let fit_{kind}_rn = 1/(-i(v{kind}n))\nlet fit_{kind}_k = v({kind}t)/{VDDL}\n")
-        names += [f"fit_{kind}_r1s", f"fit_{kind}_r1r", f"fit_{kind}_rff", f"fit_{kind}_rx",
-                  f"fit_{kind}_rn", f"fit_{kind}_k"]
+                 f"let fit_{kind}_rff = 0.5/i(v{kind}o)\nlet fit_{kind}_rx = 1/(-i(v{kind}a))\n")
+        names += [f"fit_{kind}_r1s", f"fit_{kind}_r1r", f"fit_{kind}_rff", f"fit_{kind}_rx"]
     ctrl += "print " + " ".join(names) + "\n.endc\n.end\n"
     log, _ = run_ngspice(deck + ctrl)
     return parse_scalars(log, names)
@@ -550,14 +521,12 @@ def run(out_root: Path = ROOT, res: dict | None = None) -> dict:
     """The full fit: writes model/fitted.json and the two network cells under out_root.
     res: a fit_all() result to reuse (tests); by default the fit runs here."""
     gains = {kind: squarer_gain(kind, VDDL) for kind in ("n", "p")}
-    counts = squarer_counts()
     res = res or fit_all()
     cells, nets = {}, {}
     for kind in ("n", "p"):
         k = res["kinds"][kind]
         net = choose_network(k["fit"], res["r_unit"], res["res_a"], res["res_b"], gains[kind])
         net["a1_fit"] = k["fit"]["a1"]
-        net["squarer"] = counts
         nets[kind] = net
         cells[kind] = network_cell(kind, net)
     meas = measure_networks(cells)
@@ -566,13 +535,7 @@ def run(out_root: Path = ROOT, res: dict | None = None) -> dict:
         a1 = nets[kind]["a1_fit"]
         if abs(rff / r1r / a1 - 1) > A1_TOL or abs(r1s / r1r - 1) > 1e-6:
             raise FitError(f"{kind} network simulates A1 = {rff / r1r:.5f} against {a1:.5f}")
-        rn, kdiv = meas[f"fit_{kind}_rn"], meas[f"fit_{kind}_k"]
-        k_want = counts["div_bot"] / (counts["div_top"] + counts["div_bot"])
-        if abs(rn / (counts["rn"] * res["r_unit"]) - 1) > 1e-3 or abs(kdiv / k_want - 1) > 1e-3:
-            raise FitError(f"{kind} network simulates RN = {rn:.5g} ohm, k = {kdiv:.5f} against "
-                           f"{counts['rn']} units and k = {k_want:.5f}")
-        nets[kind]["sim"] = {"r1_ohm": r1r, "rf_ohm": rff, "rx_ohm": rx, "a1": rff / r1r,
-                             "rn_ohm": rn, "k": kdiv}
+        nets[kind]["sim"] = {"r1_ohm": r1r, "rf_ohm": rff, "rx_ohm": rx, "a1": rff / r1r}
     data = fitted_values(res)
     for kind, well in (("n", "pw"), ("p", "nw")):
         net = nets[kind]
@@ -582,9 +545,7 @@ def run(out_root: Path = ROOT, res: dict | None = None) -> dict:
             "rx_frac_l_um": net["rx_frac_l_um"], "r1_ohm": fmt(net["sim"]["r1_ohm"]),
             "rf_ohm": fmt(net["sim"]["rf_ohm"]), "rx_ohm": fmt(net["sim"]["rx_ohm"]),
             "rx_ohm_target": fmt(net["rx_ohm_target"]), "a1_net": fmt(net["sim"]["a1"]),
-            "g_per_a": fmt(net["g_per_a"]), "rn_units": counts["rn"],
-            "div_top_units": counts["div_top"], "div_bot_units": counts["div_bot"],
-            "rn_ohm": fmt(net["sim"]["rn_ohm"]), "k_div": fmt(net["sim"]["k"])}
+            "g_per_a": fmt(net["g_per_a"])}
     # the shift that the controller sees at tt, 27 C: the match bench sets its references by it
     for kind, key in (("n", "xn_tt27_v"), ("p", "yp_tt27_v")):
         data[kind][key] = fmt(vt_shift(kind, "tt", 27.0, data))

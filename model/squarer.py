@@ -16,27 +16,19 @@ G depends on the resistor RN and on VDDL only (R4 of the design review). In the 
 RF * IOUT = A2 * x^2 with A2 = RF * G / RX^2 = K * RF * RN / (2 * k * VDDL * RX^2): a ratio of
 res_high_po units over VDDL. The fit chooses RX = sqrt(RF * G / A2).
 
-RN and the divider (DIV_TOP units from VDDL to the tap, DIV_BOT units from the tap to VSS)
-are units of the networks' resistor (res_high_po w = 0.69 um, l = 200 um) and sit in the
-network cells sw_net_pw / sw_net_nw, which model/fit.py writes from the counts here, so that
-RN, RF and RX are drawn in one interdigitated array. gain() takes the unit's value in ohms;
-the fit passes the value it measured at its own process and temperature.
-
-IN is about 0.3 uA (N_RN = 12) and K = 1/4: with the fit's RX = sqrt(RF*G/A2),
-J/(4*IN) = x/(2*RX*IN) reaches 0.78 at the p-well's forward range edge (x = 0.087 V) and
-0.93 at that edge plus 20 %, below the quad's limit of 1 (L5). There the pedestal 2*IN is
-1.6 times the term J^2/(8*IN) (6.6 times in the first cut: N_RN = 4, K = 1/3, 0.39).
+RN is written in the cell as N_RN units of the networks' resistor unit (res_high_po
+w = 0.69 um, l = 200 um). gain() takes the unit's value in ohms; the fit passes the value it
+measured at its own process and temperature, so that RN, RF and RX are counted in one unit.
 """
 
 import math
 
-# The counts of the cells (cells/sw_square_n.spice, cells/sw_square_p.spice) and of the
-# squarer's part of the networks (cells/sw_net_pw.spice, cells/sw_net_nw.spice)
-K_OUT = 1.0 / 4.0       # output mirror: four diode units, one output unit
+# The cells' own counts (cells/sw_square_n.spice, cells/sw_square_p.spice)
+K_OUT = 1.0 / 3.0       # output mirror: three diode units, one output unit
 SHUNT_COPY = 1.0        # shunt copies into the core: 1:1, so J = 2 * SHUNT_COPY * Ix
 DIV_TOP = 6             # divider units VDDL-TAP
 DIV_BOT = 2             # divider units TAP-VSS
-N_RN = 12               # RN in units
+N_RN = 4                # RN in units
 
 # res_high_po w = 0.69 um, l = 200 um at tt, 125 C (the fit's point), ngspice op of one unit
 # with 1 V across it: 100518 ohm (94721 ohm at tt, 27 C).
@@ -69,17 +61,6 @@ def gain(kind: str, vddl: float = 1.4, r_unit: float = R_UNIT_TT125) -> float:
     _check(vddl, r_unit)
     j_per_ix = 2.0 * SHUNT_COPY
     return K_OUT * j_per_ix ** 2 / (8.0 * in_current(vddl, r_unit))
-
-
-def drive(x: float, rx: float, vddl: float = 1.4, r_unit: float = R_UNIT_TT125) -> float:
-    """J/(4*IN) for an input difference x (V) across RX (ohm): x/(2*RX*IN). The quad's
-    law holds up to 1, where one of its halves turns off; the pedestal 2*IN over the term
-    J^2/(8*IN) is 1/drive^2."""
-    if not (math.isfinite(rx) and rx > 0):
-        raise SquarerError(f"RX = {rx}: not a positive resistance")
-    if not math.isfinite(x):
-        raise SquarerError(f"x = {x}: not a number")
-    return 2.0 * SHUNT_COPY * abs(x) / rx / (4.0 * in_current(vddl, r_unit))
 
 
 def isq(kind: str, x: float, rx: float, vddl: float = 1.4, r_unit: float = R_UNIT_TT125) -> float:

@@ -140,39 +140,3 @@ def test_slow_die_gets_forward_bias(fitted_run):
     assert fit.equation("p", y, vddl=1.4, fitted=values) < 1.4
     # and a fast die the other way
     assert fit.vt_shift("n", "ff", 125, fitted=values) < -0.005
-
-
-
-# ---------------------------------------------------------------- the squarer's part of the networks
-
-def test_squarer_counts_known_answer():
-    assert fit.squarer_counts() == {"rn": 12, "div_top": 6, "div_bot": 2}
-
-
-@pytest.mark.parametrize("attr, value", [("N_RN", 0), ("N_RN", 2.5), ("DIV_TOP", "6"), ("DIV_BOT", None),
-                                         ("N_RN", True)])
-def test_garbled_squarer_count_fails(monkeypatch, attr, value):
-    squarer = fit._squarer_module()
-    monkeypatch.setattr(squarer, attr, value)
-    with pytest.raises(fit.FitError, match=attr):
-        fit.squarer_counts()
-
-
-def test_network_cell_carries_rn_and_divider():
-    r_unit, res_a = 100e3, 500.0
-    res_b = (r_unit - res_a) / fit.RES_L
-    net = fit.choose_network({"a1": 2.5, "a2": 4.0}, r_unit, res_a, res_b, 25000.0)
-    net["a1_fit"] = 2.5
-    net["squarer"] = {"rn": 5, "div_top": 3, "div_bot": 1}
-    for kind, name, ports in (("n", "sw_net_pw", "VSN VTN0 SP SM OUT VSS RXA RXB TAP NRN VDDL"),
-                              ("p", "sw_net_nw", "VSP VTP0 SP SM OUT VDDL RXA RXB TAP NRN VSS")):
-        text = fit.network_cell(kind, net)
-        assert f".subckt {name} {ports}\n" in text
-        lines = text.splitlines()
-        rn = [l for l in lines if l.startswith("XRN")]
-        top = [l for l in lines if l.startswith("XRDT")]
-        bot = [l for l in lines if l.startswith("XRDB")]
-        assert (len(rn), len(top), len(bot)) == (5, 3, 1)
-        assert rn[0].split()[1] == "NRN" and rn[-1].split()[2] == "VSS"
-        assert top[0].split()[1] == "VDDL" and top[-1].split()[2] == "TAP"
-        assert bot[0].split()[1] == "TAP" and bot[-1].split()[2] == "VSS"

@@ -8,19 +8,19 @@ import squarer
 
 
 def test_known_answer_n():
-    # K = 1/4, RN = 12 units of 100 kOhm, k = 1/4, VDDL = 1.4 V:
-    # IN = 0.35 V / 1.2 MOhm = 0.29167 uA; G = (1/4) * 4 / (8 * 0.29167 uA) = 428571 1/A
+    # K = 1/3, RN = 4 units of 100 kOhm, k = 1/4, VDDL = 1.4 V:
+    # IN = 0.35 V / 400 kOhm = 0.875 uA; G = (1/3) * 4 / (8 * 0.875 uA) = 190476 1/A
     g = squarer.gain("n", 1.4, r_unit=100e3)
-    assert g == pytest.approx(428571.43, rel=1e-6)
+    assert g == pytest.approx(190476.19, rel=1e-6)
     # a factor of 2 (the J = 2 Ix copy, or 4*IN for 8*IN) would be far outside this
-    assert 0.99 * 428571 < g < 1.01 * 428571
+    assert 0.99 * 190476 < g < 1.01 * 190476
 
 
 def test_p_equals_n_and_default_unit():
     assert squarer.gain("p") == pytest.approx(squarer.gain("n"), rel=1e-12)
     # default unit is the fit's point (tt, 125 C)
     assert squarer.gain("n") == pytest.approx(
-        squarer.K_OUT * 4 / (8 * 0.25 * 1.4 / (12 * squarer.R_UNIT_TT125)), rel=1e-12)
+        squarer.K_OUT * 4 / (8 * 0.25 * 1.4 / (4 * squarer.R_UNIT_TT125)), rel=1e-12)
 
 
 def test_gain_inverse_in_vddl_and_resistor_ratio():
@@ -40,19 +40,7 @@ def test_isq_is_even_and_squared():
 
 
 def test_in_current():
-    assert squarer.in_current(1.4, r_unit=100e3) == pytest.approx(0.35 / 1.2e6, rel=1e-9)
-
-
-def test_drive_known_answer():
-    # x = 0.1 V across 200 kOhm: Ix = 0.5 uA, J = 1 uA; 4*IN = 1.1667 uA: J/(4*IN) = 0.857
-    assert squarer.drive(0.1, 200e3, 1.4, r_unit=100e3) == pytest.approx(0.857142857, rel=1e-6)
-    assert squarer.drive(-0.1, 200e3, 1.4, r_unit=100e3) == pytest.approx(0.857142857, rel=1e-6)
-    # twice the drive with half the RX, and the pedestal over the term is 1/drive^2
-    assert squarer.drive(0.1, 100e3, 1.4, r_unit=100e3) == pytest.approx(1.714285714, rel=1e-6)
-    with pytest.raises(squarer.SquarerError):
-        squarer.drive(0.1, -1.0)
-    with pytest.raises(squarer.SquarerError):
-        squarer.drive(math.nan, 200e3)
+    assert squarer.in_current(1.4, r_unit=100e3) == pytest.approx(0.875e-6, rel=1e-9)
 
 
 @pytest.mark.parametrize("kind", ["x", "N", "", None, "pw"])
