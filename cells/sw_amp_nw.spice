@@ -7,7 +7,7 @@
 *   pull-down OUT -> XMMAIN (main, gate G2A) -> Y -> XMLIM (forward edge, gate G2B) -> VSS, in series:
 *             the pull-down follows whichever of the two asks less (a hard minimum);
 *   XMRD (reverse edge, gate G2C) OUT -> VSS in parallel: the pull-down is at least what it asks;
-*   pull-up   VDDA -> XMS1..11 (fixed 110 uA, mirror of NDS) -> OUT.
+*   pull-up   VDDA -> XMS1..10 (fixed 100 uA, mirror of NDS) -> OUT.
 * Forward edge: SENSE against VREFF = 29/40 VDDL (equal pair, symmetric OTA): while SENSE > VREFF
 *   G2B sits at VDDA and XMLIM is a switch; below it the edge amplifier holds SENSE = VREFF with its
 *   own loop gain, so the edge does not move with Vt, temperature or how far the equation asks.
@@ -15,7 +15,7 @@
 * Reverse edge: SENSE * 24/37 (divider RD) against the same VREFF: edge 37/24 * 29/40 VDDL = 1.565 V;
 *   G2C rests on a floor (follower XMFF from the replica chain XMFR1/XMFR2) where XMRD carries ~2 uA,
 *   so the edge driver is close to conduction whenever the output reaches the edge (L3).
-* Devices whose drain is on VNW (XMS1..11, XMNDS, XMCL, XMNP) sit in the n-well NWX = max(VDDA, VDDL),
+* Devices whose drain is on VNW (XMS1..10, XMNDS, XMCL, XMNP) sit in the n-well NWX = max(VDDA, VDDL),
 *   selected by a comparator of VDDA against VDDL with ~30 mV of hysteresis, supplied from NWX, with
 *   a cross-coupled start-up pair for one supply alone (L1, V4).
 * Clamp: XMCL (pMOS) and XMNC1/2 (native nMOS followers from VDDL, gate CNG pulled up to VDDL by XRCN and
@@ -35,13 +35,13 @@
 
 * ---- bias: 10 uA units ----
 XMB0   BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ BIAS diode, 10 uA; L=2 for matching
-XMB1   NB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 20 uA into the nMOS reference: NB (2.9 pF of tail gates) settles ~0.1 us after the bias, before the release
-XMN0   NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ nMOS reference, W/L 20 at 20 uA (the density of the 10 uA W/L 10 unit)
+XMB1   NB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 10 uA into the nMOS reference: NB (~2.4 pF of tail gates) settles ~0.2 us after the bias, before the release (20 uA cost 18 uW of the power budget)
+XMN0   NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ nMOS reference, W/L 10 at 10 uA (1 uA a square, the tails' density)
 XMFT   FT NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ forward edge tail, 40 uA: G2B slews 40 V/us into 1 pF, so the limiter opens within ~0.1 us of a release inside the range (L6: 2.13 us at ff_hot with 20 uA and 0.5 pF, 1.79 us here) and closes as the output reaches the edge from above
 XMRT   RT NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ reverse edge tail, 10 uA: with G2C held at its floor (near XMRD's threshold) the edge catches a 2.2 V/us rise within ~10 mV (L3); 20 uA cost 36 uW of the power budget
-XMBB   NBB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 10 uA into the G2B preset diode (G2B: ~1.7 pF with XCCB at 0.5 pF)
-XMNBB  NBB NBB VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58   $ G2B preset: XMLIM (W/L 40) at this Vgs bounds the pull-down to ~115 uA, the pull-up's 110 uA: no step at release; its own diode, so that G2B does not load NB
-XMUR   NDS NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ pull-up reference, 20 uA into NDS: NDS (~3 pF) reaches its level ~0.1 us after NB, before the release
+XMBB   NBB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 5 uA into the G2B preset diode (G2B: ~1.7 pF, preset through XMSGB while clamped; 10 uA cost 9 uW)
+XMNBB  NBB NBB VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ G2B preset (5 uA at W/L 1.9): XMLIM (W/L 40) at this Vgs bounds the pull-down to ~105 uA, the pull-up's 100 uA: no step at release; its own diode, so that G2B does not load NB
+XMUR   NDS NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up reference, 10 uA into NDS: NDS (~3 pF) reaches its level ~0.2 us after NB, before the release (20 uA cost 18 uW)
 
 * ---- main first stage: lvt pMOS pair from VDDA (CM = SP: ~0.9 V at tt, ~0.55 V at ss -40 C), nMOS mirror load ----
 * An nMOS pair needs SP > Vgs + Vdsat, which SP ~0.55 V at ss -40 C does not give (doc/notes/amp-nw-input-cm-ss.md);
@@ -49,21 +49,19 @@ XMUR   NDS NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 
 * and its drains sit on the nMOS mirror, at the level the nMOS main driver's gate needs.
 XMT1   TAIL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ main tail unit 1 (10 uA, mirror of XMB0)
 XMT2   TAIL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ main tail unit 2
-XMT3   TAIL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ main tail unit 3
-XMT4   TAIL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ main tail unit 4: 40 uA, gm of the pMOS pair near the old nMOS pair's x2; slew 40 uA / 10 pF = 4 V/us
+XMT3   TAIL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ main tail unit 3: 30 uA; slew 30 uA / 6 pF = 5 V/us (a fourth unit cost 18 uW of the power budget)
 XMI1   G2A INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ 150 um2 (R1); lvt: |Vgs| ~0.65 V at ss -40 C; body on its own tail (own well)
 XMI2   D2  INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ matched to XMI1, into the diode: INP up -> less into G2A, more mirrored out of it -> G2A falls -> OUT rises
-XML2   D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58   $ load diode, 20 uA: W/L 11 gives the current density of XMMAIN at ~110 uA (W/L 60), so G2A at balance is the level the driver needs
-XML1   G2A D2 VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58   $ load mirror output
+XML2   D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ load diode, 15 uA: W/L 9 gives the current density of XMMAIN at ~100 uA (W/L 60), so G2A at balance is the level the driver needs
+XML1   G2A D2 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ load mirror output
 * ---- output stage ----
-XMMAIN OUT G2A Y VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ main driver, ~110 uA; wide for gm (output pole with 50 pF)
+XMMAIN OUT G2A Y VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58   $ main driver, ~100 uA; wide for gm (output pole with 50 pF)
 XMLIM  Y G2B VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ forward-edge driver in series: switch (G2B = VDDA) in range; W/L 40 keeps its drop small
 XMRD   OUT G2C VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ reverse-edge driver in parallel: ~2 uA at its floor (G2C at VFR) in range
 XMG2L  VSS VSS G2A G2A sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ G2A ceiling ~1.0 V (|Vgs| of pfet_01v8 at L = 1; body on G2A): while the forward edge holds, G2A no longer winds up to VDDA, so a reverse step starts ~0.3 us sooner; off (G2A ~0.6 V) in range
 XMG2BL VSS VSS G2B G2B sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ G2B ceiling (|Vgs| of pfet_01v8 at the OTA's 40 uA, ~1.25 V at tt): XMLIM a switch below it at every corner, and the edge amplifier has ~0.5 V to move when the output reaches the forward edge from above. W/L 100/0.35 (~1.1 V) cut the own-shift wake dip (1.006 V against ~0.97 V at tt) but sat at G2B's level at ff 125 C, so XMLIM no longer switched and eq_nwell reached 63 mV there (doc/notes/amp-nw-own-wake-dip.md)
-XMNDS  NDS NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up diode unit 1, 10 uA, in NWX
-XMNDS2 NDS NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up diode unit 2 (20 uA in two units)
-XMS1   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA: 11 units = 110 uA, 2.2 V/us into 50 pF; W/L 20, L = 1: 20 um2 of gate a unit (~2.5 pF on NDS in all), so that NDS is at its level when the clamp lets go (at L = 2, W = 80 it was 17 pF and 1 us at 10 uA)
+XMNDS  NDS NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up diode, one unit at 10 uA, in NWX
+XMS1   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA: 10 units = 100 uA, 2.0 V/us into 50 pF (11 cost 18 uW); W/L 20, L = 1: 20 um2 of gate a unit (~2.5 pF on NDS in all), so that NDS is at its level when the clamp lets go (at L = 2, W = 80 it was 17 pF and 1 us at 10 uA)
 XMS2   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
 XMS3   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
 XMS4   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
@@ -73,11 +71,10 @@ XMS7   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 XMS8   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
 XMS9   OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
 XMS10  OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
-XMS11  OUT NDS VDDA NWX sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pull-up unit 10 uA
 
 * ---- Miller compensation, one capacitor per first stage, and RF pole cancellation ----
 XRZ    G2A  CZ   VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~5 kOhm nulling resistor
-XCC    CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=59 l=59                     $ 7.0 pF: main GBW ~5 MHz
+XCC    CZ   OUT  sky130_fd_pr__cap_mim_m3_1 w=55 l=55                     $ 6.1 pF: main GBW ~5 MHz with the 30 uA pair
 XRZB   G2B  CZB  VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~5 kOhm nulling resistor
 XCCB   CZB  OUT  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                     $ 1 pF: with the 40 uA tail the edge amplifier moves G2B ~4x faster than at 4 pF and 5 uA, so it catches the output at the edge from above (own-shift wake dip); its loop keeps 60+ deg (loop bench)
 XRZC   G2C  CZC  VSS sky130_fd_pr__res_high_po w=1 l=14                   $ ~5 kOhm nulling resistor
@@ -315,8 +312,8 @@ XMHB   G2B  HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMHC   G2C  HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPDP  PDH CGN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ PDH = not CGN: high while clamped; weak (~40 ns into the three switch gates) so that the clamp holds OUT before the drivers' gates jump (their Miller capacitors would kick OUT down)
 XMPDN  PDH CGN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSGA  G2A PDH D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: G2A tied to the load diode D2: the first stage's 40 uA splits over two equal diodes, so G2A = Vgs(20 uA, W/L 11) and the main driver sits at its own operating point (~110 uA, XMMAIN's density); nothing is pushed into NB
-XMSGB  G2B PDH NBB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: forward driver preset to NBB (a ~115 uA bound, the pull-up's 110 uA), so the pull-down meets the pull-up at release
+XMSGA  G2A PDH D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: G2A tied to the load diode D2: the first stage's 30 uA splits over two equal diodes, so G2A = Vgs(15 uA, W/L 9) and the main driver sits at its own operating point (~110 uA, XMMAIN's density); nothing is pushed into NB
+XMSGB  G2B PDH NBB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: forward driver preset to NBB (a ~105 uA bound, the pull-up's 100 uA), so the pull-down meets the pull-up at release
 XMPUO  NDS OKR NWX NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ VDDA not good (OKR = 0): pull-up gate to NWX (>= VDDA), off, so that a VDDA under OUT is never fed through it; from NWX, not VDDA, so that with VDDA absent it is no path NWX -> NDS -> VDDA. With VDDA good the pull-up runs at its operating point from BIAS_EN on, also while clamped (~70 uA into the clamp until release), so that it carries its 110 uA at release
 XMNP   NDS VDDA NWX NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ VDDA absent: pull-up gate to NWX, no path VNW -> VDDA
 

@@ -1,5 +1,7 @@
 """benches/settle.py: the wake bench's settling time."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -140,3 +142,12 @@ def test_an_unsettled_well_loses_only_its_own_figure(tmp_path, capsys, monkeypat
     assert "pwell_settle_us" not in out and "pwell_settle_us_1" in out
     assert float(out["nwell_settle_us"]) == pytest.approx(TAU * np.log(30) * 1e6, rel=0.005)
     assert "case 2, pwell" in captured.err
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.mark.parametrize("name", ["wake_header.csv", "wake_nan.csv", "wake_four_columns.csv"])
+def test_written_bad_records_fail(name):
+    with pytest.raises(settle.SettleError):
+        settle.read_record(str(CASES / name), columns=8)

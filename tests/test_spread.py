@@ -1,5 +1,7 @@
 """benches/spread.py: the spread ratio and the header's process swap."""
 
+from pathlib import Path
+
 import pytest
 
 import spread
@@ -86,3 +88,16 @@ def test_the_main_deck_takes_its_step_from_tmax():
         spread.uses_step("* deck\n.tran 0.1n 40n\n.end\n")
     with pytest.raises(spread.SpreadError):
         spread.uses_step("* deck\n.tran 5p 40n 0 {tmax}\n.tran 5p 40n 0 {tmax}\n")
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_ring_logs_as_ngspice_writes_them():
+    ok = (CASES / "ring_meas_ok.log").read_text()
+    assert spread.figures(ok, ["vpw_v", "ring_mhz"]) == {"vpw_v": pytest.approx(0.1853018),
+                                                         "ring_mhz": pytest.approx(241.25)}
+    failed = (CASES / "ring_meas_failed.log").read_text()
+    assert spread.figures(failed, ["vnw_v"]) == {"vnw_v": pytest.approx(1.412)}
+    with pytest.raises(spread.SpreadError):
+        spread.figures(failed, ["vpw_v", "ring_mhz"])

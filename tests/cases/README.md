@@ -1,0 +1,11 @@
+# Test cases
+
+Inputs written for the tests of the project's measurements (not from elsewhere; files from
+elsewhere would go in `tests/fixtures/`, and there are none). Each is small and hand-written.
+
+- `wake_header.csv`, `wake_nan.csv`, `wake_four_columns.csv`: wake records that
+  `benches/settle.py` must refuse (a text header line, a NaN sample, four columns where the
+  wake bench writes eight); tests/test_settle.py.
+- `ring_meas_ok.log`, `ring_meas_failed.log`: ngspice logs of a ring run, one with every
+  figure and one whose frequency measurement failed, which `benches/spread.py` must refuse;
+  tests/test_spread.py.
