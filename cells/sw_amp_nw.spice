@@ -314,6 +314,7 @@ XMPDP  PDH CGN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1
 XMPDN  PDH CGN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSGA  G2A PDH D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: G2A tied to the load diode D2: the first stage's 30 uA splits over two equal diodes, so G2A = Vgs(15 uA, W/L 9) and the main driver sits at its own operating point (~110 uA, XMMAIN's density); nothing is pushed into NB
 XMSGB  G2B PDH NBB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: forward driver preset to NBB (a ~105 uA bound, the pull-up's 100 uA), so the pull-down meets the pull-up at release
+XMSGC  G2C PDH VFR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clamped: reverse driver's gate on its floor VFR, so that the reverse edge amplifier (which reads a lagging VREFF as an output far beyond the edge while VDDL returns) does not pull OUT against the clamp
 XMPUO  NDS OKR NWX NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ VDDA not good (OKR = 0): pull-up gate to NWX (>= VDDA), off, so that a VDDA under OUT is never fed through it; from NWX, not VDDA, so that with VDDA absent it is no path NWX -> NDS -> VDDA. With VDDA good the pull-up runs at its operating point from BIAS_EN on, also while clamped (~70 uA into the clamp until release), so that it carries its 110 uA at release
 XMNP   NDS VDDA NWX NWX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ VDDA absent: pull-up gate to NWX, no path VNW -> VDDA
 
