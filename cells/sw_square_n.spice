@@ -68,6 +68,11 @@ XMQA S1 QA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4
 XMQB S1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR1 S2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR2 S2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dummies of the drawn cell (layout/sw_square_n.py): one at each end of the core row and one
+* opposite M3C, so the quad and its pedestal copies are mirror-symmetric; all terminals on VSS
+XDC0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDC1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDC2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 IN turned round into S1; the remainder (the square) flows in the output diode
 XPD0 S2 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD1 S2 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -95,6 +100,10 @@ XRN0 NRN rn1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
 XRN1 rn1 rn2 VSS sky130_fd_pr__res_high_po w=0.69 l=200
 XRN2 rn2 rn3 VSS sky130_fd_pr__res_high_po w=0.69 l=200
 XRN3 rn3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=200
+* dummies of the drawn cell (layout/sw_square_n.py): one unit at each end of the resistor
+* array, both ends on VSS
+XRD0 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=200
+XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=200
 * OTA: pfet pair (input near 0.35 V), nfet mirror load; + input TAP, - input NRN
 XOA XA TAP TL TL sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XOB OG NRN TL TL sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
