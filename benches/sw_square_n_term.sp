@@ -9,7 +9,10 @@
 * The equation is counted from the corner's own resistors: RN and RX are replicas of the same
 * kit units (4 units with k*VDDL across; a second sw_net_pw's RX with 0.1 V across).
 * Figures: iout_<pt>_na (IOUT at x = -80, -40, +45, +90 mV, the p-well range edges and halfway),
-* err_<pt>_pct (|IOUT - equation| / equation there), term_err_pct (the largest of the four).
+* ieq_<pt>_na (the equation there), err_<pt>_pct (|IOUT - equation| / equation there),
+* term_err_pct (the largest of the four); iout_0_na (IOUT at x = 0, where the equation is 0) and
+* the drains of the quad's diodes and their copies at x = 0 (qa_v, nr_v: M1CA, M3C; s1_v: MQA,
+* MQB; s2_v: MR1, MR2), whose differences set the pedestal's residue.
 .include ../model/fitted.spice
 .include ../cells/sw_net_pw.spice
 .param xin=0
@@ -48,6 +51,10 @@ let iout_na = 1e9*iout
 let ieq_na = 1e9*ieq
 let err = 100*abs(iout - ieq)/(ieq + 1e-15)
 meas dc iout_0_na find iout_na at=0
+meas dc qa_v find v(xdut.qa) at=0
+meas dc nr_v find v(xdut.nr) at=0
+meas dc s1_v find v(xdut.s1) at=0
+meas dc s2_v find v(xdut.s2) at=0
 meas dc iout_m80_na find iout_na at=-0.08
 meas dc ieq_m80_na find ieq_na at=-0.08
 meas dc iout_m40_na find iout_na at=-0.04
