@@ -22,7 +22,8 @@ MQB at S1 = 1.39 V and 1.17 V, the M3 copies MR1 and MR2 at S2 = 0.41 V and 0.80
 the residue is negative, and the output diode, which cannot carry a negative current, clamps
 it to zero: a dead band (IOUT 0.001 nA at x = 0, 3.1 nA against 18.0 nA at x = -40 mV).
 
-**Fix.** Open, in the squarer's schematic, not in its layout: the pedestal copies (and the
-reference M3 copies) at one VDS, as the architecture asks ("cascode the pedestal copies at one
-VDS", L5). The reworked cell of 8e1a8fa did so and was taken out for its slow wake
-(doc/notes/squarer-rework-wake-tail.md).
+**Fix.** Open, in the squarer's schematic, not in its layout: the quad's diodes and their
+copies at one drain voltage (the architecture's L5). Cascoding the copies at a low gate put
+them in triode at the range edge (doc/notes/squarer-pedestal-cascode-triode.md); the reworked
+cell of 8e1a8fa kept them uncascoded and brought S2 towards S1 with a wide, short turn-round
+diode (w=16 l=2), and was taken out for its slow wake (doc/notes/squarer-rework-wake-tail.md).
