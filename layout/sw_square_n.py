@@ -52,7 +52,7 @@ CORE = [
     ("nsub", "VSS", ["tap", "XDC0", "XMR1", "XMQA"]),
     ("niso", "QA", ["tap", "XM2CA"]),
     ("nsub", "VSS", ["tap", "XM1CA", "XM3C"]),
-    ("niso", "NR", ["tap", "XM4C"]),
+    ("niso", "NR", ["tap", "XM4C", "tap"]),
     ("nsub", "VSS", ["XDC1", "XM1CB", "tap"]),
     ("niso", "QB", ["XM2CB", "tap"]),
     ("nsub", "VSS", ["XMQB", "XMR2", "XDC2", "tap"]),
