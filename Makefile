@@ -5,6 +5,7 @@
 #   make fit      the fit and its generated files (model/fitted.*, cells/sw_net_*.spice)
 #   make crossings  each block's shortest bench at the specification's crossings (runs/crossings.md)
 #   make ring-step  the spread bench at 5 ps and again at 2.5 ps, at 125 C (runs/ring_step.md)
+#   make spread-edges  the spread ratio with the wells at the output ranges' edges (runs/spread_edges.md)
 #   make layout   the drawn cells' GDS (build/gds/), from their klayout.db scripts in layout/
 #   make venv     the Python environment of the scripts and tests (build/venv, from requirements.txt)
 SHELL := /bin/bash
@@ -19,7 +20,7 @@ CONFIG := signoff/sumwell.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := sw_net_pw sw_square_n
 
-.PHONY: main build seq fit plots test signoff pytest clean ring-step crossings venv layout layout-png refit
+.PHONY: main build seq fit plots test signoff pytest clean ring-step spread-edges crossings venv layout layout-png refit
 main: seq venv
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
 	@awk -F' *= *' '/^(vpw_v|vnw_v|eqn_v|eqp_v|tgn|tgp|xn_mv|yp_mv|errpw_mv|errnw_mv|ring_mhz) /{v[$$1]=$$2+0} \
@@ -85,24 +86,47 @@ ring-step: seq venv
 	    echo '```'; echo; \
 	  done; } > runs/ring_step.md; cat runs/ring_step.md
 
+# The output ranges' own bound on the spread (architecture, "Spread"): benches/spread.py --edges at
+# each sign-off corner's supplies and 125 C, the three corners at once; failures are kept too.
+spread-edges: seq venv layout
+	@mkdir -p build/spread_edges
+	@for corner in tt ss_cold ff_hot; do \
+	  ( signoff sim benches/records.toml spread_edges --corner $$corner --at temp=125 --out build/spread_edges/$$corner -j 1 2>&1 \
+	      | grep -E "^spread_edges|rror" || echo "spread_edges $$corner: no figures (the run failed)" ) > build/spread_edges/$$corner.txt & \
+	done; wait
+	@{ echo "# Spread ratio with the wells at the output ranges' edges"; echo; \
+	  echo "Written by \`make spread-edges\` (Makefile) on $$(date -u +%Y-%m-%d): \`signoff sim benches/records.toml spread_edges --corner C --at temp=125\`,"; \
+	  echo "which runs benches/spread.py --edges: the spread row's six ring frequencies (sumwell and the rails, at ss, tt, ff),"; \
+	  echo "then the ring at ss with both wells at their forward edges (VPW +0.4 V, VNW VDDL - 0.4 V) and at ff at their reverse"; \
+	  echo "edges (VPW -0.5 V, VNW VDDL + 0.15 V), held by bench sources. edge_ratio is the spread ratio with those in place of"; \
+	  echo "sumwell's wells: the lowest that a controller held to the output ranges can reach, against the stretch row's 0.4."; echo; \
+	  for corner in tt ss_cold ff_hot; do \
+	    echo "## $$corner"; echo; echo '```'; cat build/spread_edges/$$corner.txt; echo '```'; echo; \
+	  done; } > runs/spread_edges.md; cat runs/spread_edges.md
+
 # The crossings that the specification's ranges allow (benches/records.toml's corners, and
 # ss_cold): each block's shortest bench once, outside CI: eq (the two channels in DC: sensors,
-# squarers, networks, amplifiers), loop (each amplifier's loop gain) and wake_mm without mismatch
-# (the whole circuit with its sequencer, level shifters and bias from EN). The record keeps every
+# squarers, networks, amplifiers), loop (each amplifier's loop gain) and wake (its three cases:
+# the whole circuit with its sequencer, level shifters and bias from EN). The record keeps every
 # row line that signoff printed, failures too.
 CROSSINGS := ss_cold ff_hot_lowv ss_cold_rclow ff_hot_rchigh
-crossings: seq venv
+crossings: seq venv layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  ( for bench in eq loop wake; do \
+	      signoff sim benches/records.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench -j 1 2>&1 \
+	        | grep -E "^($$bench |row )" || echo "$$bench $$corner: no figures (the run failed; see build/crossings/$$corner/$$bench)"; \
+	    done > build/crossings/$$corner.txt ) & \
+	done; wait
 	@{ echo "# Crossings"; echo; \
 	  echo "Written by \`make crossings\` (Makefile) on $$(date -u +%Y-%m-%d): \`signoff sim benches/records.toml BENCH --corner C\`"; \
-	  echo "for BENCH in eq, loop, wake_mm (--samples 0) and C in $(CROSSINGS) (benches/records.toml: ff_hot_lowv is ff,"; \
-	  echo "125 C, VDDA 1.71 V, VNEG -0.76 V; ss_cold_rclow is ss transistors, -40 C, low supplies with low res and cap;"; \
-	  echo "ff_hot_rchigh is ff, 125 C, high supplies with high res and cap). Schematic, estimated wire loads."; echo; \
+	  echo "for BENCH in eq, loop and wake and C in $(CROSSINGS) (benches/records.toml: ss_cold is the sign-off corner,"; \
+	  echo "ss, -40 C, low supplies with high res and cap; ff_hot_lowv is ff, 125 C, VDDA 1.71 V, VNEG -0.76 V;"; \
+	  echo "ss_cold_rclow is ss transistors, -40 C, low supplies with low res and cap; ff_hot_rchigh is ff, 125 C,"; \
+	  echo "high supplies with high res and cap), the four corners at once, one thread each. The drawn cells as"; \
+	  echo "their extraction, the rest schematic with estimated wire loads. Every row line is printed, met or missed."; echo; \
 	  for corner in $(CROSSINGS); do \
-	    echo "## $$corner"; echo; echo '```'; \
-	    for bench in eq loop wake_mm; do \
-	      signoff sim benches/records.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner/$$bench -j 1 2>&1 \
-	        | grep -E "^($$bench |row )" || echo "$$bench $$corner: no figures (the run failed; see build/crossings/$$corner/$$bench)"; \
-	    done; echo '```'; echo; \
+	    echo "## $$corner"; echo; echo '```'; cat build/crossings/$$corner.txt; echo '```'; echo; \
 	  done; } > runs/crossings.md; cat runs/crossings.md
 
 # signoff and pytest both run even when the other fails; make test fails if either does

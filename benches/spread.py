@@ -16,8 +16,12 @@ the crossings snap to the grid and the ring reads 2.5 to 8 % slow). Prints
 
 and the six frequencies. With --halve it runs every deck again at half the step and
 prints step_change_pct, the largest change of any of the six frequencies (the record of
-`make ring-step`, runs/ring_step.md). Works in $SIGNOFF_DIR; any failed simulation or
-unparsed figure exits non-zero.
+`make ring-step`, runs/ring_step.md). With --edges it also runs the ring at ss and ff with
+its wells held by bench sources at the output ranges' edges (ss: VPW +0.4 V, VNW VDDL - 0.4 V,
+the most forward; ff: VPW -0.5 V, VNW VDDL + 0.15 V, the most reverse) and prints
+edge_ratio, the same ratio with those in place of sumwell's: the lowest any controller held to
+the output ranges can reach (the record of `make spread-edges`, runs/spread_edges.md). Works in
+$SIGNOFF_DIR; any failed simulation or unparsed figure exits non-zero.
 """
 
 import argparse
@@ -105,6 +109,53 @@ Xring REN RING VDDR 0 PWL NWL ring15
 """
 
 
+# The output ranges (the specification's): VPW -0.5 to +0.4 V; VNW from VDDL - 0.4 V (forward)
+# to 1.55 V at VDDL 1.4 V (reverse, VDDL + 0.15 V).
+PW_FORWARD, PW_REVERSE = 0.4, -0.5
+NW_FORWARD, NW_REVERSE = -0.4, 0.15
+
+EDGES = """* spread: the ring with its wells at the output ranges' edges, process {process}
+.include "{header}"
+.include "{kit}"
+.include "{root}/benches/ring.spice"
+Vddr VDDR 0 {{vddl}}
+Vpw PWL 0 {vpw}
+Vnw NWL 0 {{vddl{vnw:+g}}}
+Vren RENS 0 PWL(0 0 2n 0 3n {{vddl}})
+Rren RENS REN 200
+Xring REN RING VDDR 0 PWL NWL ring15
+.param tmax={tmax}
+.tran 5p 40n 0 {{tmax}}
+.meas tran ring_t1 when v(RING)={{vddl/2}} rise=2 from=4n
+.meas tran ring_t2 when v(RING)={{vddl/2}} rise=6 from=4n
+.meas tran ring_mhz param='4/(ring_t2-ring_t1)/1e6'
+.end
+"""
+
+
+def edge_wells(process):
+    """(VPW, VNW - VDDL) at the range edge that pulls this process toward typical."""
+    if process == "ss":
+        return PW_FORWARD, NW_FORWARD
+    if process == "ff":
+        return PW_REVERSE, NW_REVERSE
+    raise SpreadError(f"no range edge pulls process {process!r} toward typical")
+
+
+def run_edges(folder, header, kit, tmax):
+    """{process: MHz} of the ring at ss and ff with the wells at their range edges."""
+    frequencies = {}
+    for process in ("ss", "ff"):
+        copy = folder / f"header_{process}.spice"
+        copy.write_text(with_process(header, process))
+        vpw, vnw = edge_wells(process)
+        deck = folder / f"edges_{process}.sp"
+        deck.write_text(EDGES.format(process=process, header=copy, kit=kit, root=ROOT, tmax=tmax, vpw=vpw, vnw=vnw))
+        frequencies[process] = figures(simulate(deck, folder), ["ring_mhz"])["ring_mhz"]
+        print(f"edges_{process}_ring_mhz = {frequencies[process]:.6g}")
+    return frequencies
+
+
 def uses_step(deck):
     """Whether the deck's one .tran line takes its maximum step from {tmax}; else SpreadError."""
     found = re.findall(r"(?im)^\.tran\s.*$", deck)
@@ -164,6 +215,7 @@ def ratio_of(frequencies):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--halve", action="store_true", help="run again at half the step and print step_change_pct")
+    parser.add_argument("--edges", action="store_true", help="also the ring with its wells at the range edges: edge_ratio")
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -178,6 +230,11 @@ def main(argv=None):
             raise SpreadError(f"no kit cells at {kit}")
         coarse = run_all(folder, header, netlist, kit, STEP)
         print(f"ratio = {ratio_of(coarse):.5f}")
+        if args.edges:
+            edges = run_edges(folder, header, kit, STEP)
+            at_rails = {process: coarse[("rails", process)] for process in PROCESSES}
+            with_edges = {"ss": edges["ss"], "tt": at_rails["tt"], "ff": edges["ff"]}
+            print(f"edge_ratio = {spread_ratio(with_edges, at_rails):.5f}")
         if args.halve:
             half = f"{float(STEP[:-1]) / 2:g}p"
             fine = run_all(folder, header, netlist, kit, half, tag="_half")

@@ -101,3 +101,20 @@ def test_ring_logs_as_ngspice_writes_them():
     assert spread.figures(failed, ["vnw_v"]) == {"vnw_v": pytest.approx(1.412)}
     with pytest.raises(spread.SpreadError):
         spread.figures(failed, ["vpw_v", "ring_mhz"])
+
+
+def test_edge_wells_pull_each_process_toward_typical():
+    # ss is slow: forward bias (VPW up, VNW under VDDL); ff is fast: reverse bias
+    assert spread.edge_wells("ss") == (0.4, -0.4)
+    assert spread.edge_wells("ff") == (-0.5, 0.15)
+    assert spread.edge_wells("ss") != spread.edge_wells("ff")
+    with pytest.raises(spread.SpreadError):
+        spread.edge_wells("tt")
+
+
+def test_edges_deck_holds_the_wells_it_is_given():
+    deck = spread.EDGES.format(process="ff", header="h", kit="k", root="r", tmax="5p", vpw=-0.5, vnw=0.15)
+    assert "Vpw PWL 0 -0.5\n" in deck and "Vnw NWL 0 {vddl+0.15}\n" in deck
+    deck = spread.EDGES.format(process="ss", header="h", kit="k", root="r", tmax="5p", vpw=0.4, vnw=-0.4)
+    assert "Vpw PWL 0 0.4\n" in deck and "Vnw NWL 0 {vddl-0.4}\n" in deck
+    assert spread.uses_step(deck)
