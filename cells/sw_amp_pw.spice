@@ -28,8 +28,8 @@
 
 * ---- bias: 10 uA units ----
 XMB0  BIAS BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ BIAS diode, 10 uA; L=2 for mirror matching
-XMB1  NB   BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 10 uA into the nMOS reference
-XMN0  NB   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ nMOS reference unit; W/L 20 keeps Vdsat ~0.1 V
+XMB1  NB   BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 5 uA into the nMOS reference (VDDA to VNEG: 10 uA cost 13 uW more)
+XMN0  NB   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ nMOS reference, half a tail unit at half its current (the units' density, Vdsat ~0.1 V)
 XMT1  TAIL NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit 1 (10 uA)
 XMT2  TAIL NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit 2 (10 uA): 20 uA tail for slew
 XMFT1 FT   NB   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ forward limiter tail unit 1 (10 uA)
