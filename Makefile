@@ -17,7 +17,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG := signoff/sumwell.toml
 # the Python that has the klayout module (the machine gives it as PYTHON_EXE)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN := sw_net_pw
+DRAWN := sw_net_pw sw_amp_pw
 
 .PHONY: main build seq fit plots test signoff pytest clean ring-step crossings venv layout layout-png refit
 main: seq venv

@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+"""sw_amp_pw drawn: the p-well summing amplifier, from the kit's layers.
+
+    $PYTHON_EXE layout/sw_amp_pw.py [OUT.gds]        (default build/gds/sw_amp_pw.gds)
+
+Devices and sizes are those of cells/sw_amp_pw.spice, drawn as vertical fingers. The cell is a
+stack of bands, each a few rows of fingers with a channel of metal-2 tracks above it (and below
+it for the resistor arrays): every source, drain and gate strap of a row rises on its own
+metal-1 stub to its net's track in the channel; a net met in more than one channel, and every
+port, has a metal-3 trunk in the bus at the cell's right edge, where the port is labelled.
+
+Matching, as the architecture asks: the input pair XMI1/XMI2 as a 2 x 2 common centroid (two
+rows, A B over B A, each with a shorted dummy finger at both ends); the load mirror XML1/XML2
+interdigitated A B B A; the limit mirror XMLD in the middle of XMLIM1..4, the sink diode XMNDS in
+the middle of XMS1..12, and the BIAS and NB mirrors one interdigitated array each; the divider
+units of each chain interleaved in one array with a dummy unit (both ends on VSS) at each end.
+
+Wells: every g5v0d10v5 nMOS sits in a p-well pocket (a hole in the n-well) inside one deep
+n-well whose n-well is tied to VDDA; each pocket is ringed by a P+ tap on its body net (VNEG,
+TAIL, FT, D2), each pMOS row by an N+ tap on its body. The pMOS with a body of their own (RT,
+G2, VDDL) stand in n-well islands outside the deep n-well. The thick-oxide marker (HVI) covers
+the deep n-well and the islands whole; the 1.8 V detector and the poly resistors lie outside
+it, on the substrate (VSS), ringed by P+ taps on VSS.
+"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "sw_amp_pw"
+PORTS = "INP INM OUT SENSE BIAS REL_N VDDL VDDA VSS VNEG".split()
+
+# layers (GDS layer, datatype)
+DNWELL, NWELL, DIFF, TAP, POLY = (64, 18), (64, 20), (65, 20), (65, 44), (66, 20)
+NSDM, PSDM, NPC, HVI, LVTN = (93, 44), (94, 20), (95, 20), (75, 20), (125, 44)
+POLYRES, RPM = (66, 13), (86, 20)
+LICON, LI, MCON, M1, VIA1, M2 = (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+VIA2, M3, VIA3, M4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+M3_LABEL, M3_PIN = (70, 5), (70, 16)
+
+SD = 0.61           # source/drain stripe between gates (0.22 um from the contact to the gate)
+RING = 0.41         # tap ring width
+TRACK = 0.5         # metal-2 track pitch (0.32 wide)
+TRUNK = 0.8         # metal-3 trunk pitch (0.4 wide)
+
+
+def um(value):
+    return int(round(value * 200)) * 5
+
+
+class Canvas:
+    """Boxes in micrometres into one cell, with an offset."""
+
+    def __init__(self, layout, cell, dx=0.0, dy=0.0):
+        self.layout, self.cell, self.dx, self.dy = layout, cell, dx, dy
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.layout.layer(*layer)).insert(
+            db.Box(um(x1 + self.dx), um(y1 + self.dy), um(x2 + self.dx), um(y2 + self.dy)))
+
+    def region(self, layer, region):
+        self.cell.shapes(self.layout.layer(*layer)).insert(region.moved(um(self.dx), um(self.dy)))
+
+    def label(self, net, x, y):
+        self.box(M3_PIN, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.cell.shapes(self.layout.layer(*M3_LABEL)).insert(
+            db.Text(net, db.Trans(db.Vector(um(x + self.dx), um(y + self.dy)))))
+
+
+def rbox(x1, y1, x2, y2):
+    return db.Region(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+def contacts(c, x, y1, y2, cut, pitch, layer):
+    """A column of square cuts of size cut centred on x, spread over y1..y2."""
+    n = max(1, int((y2 - y1 - cut) / pitch) + 1)
+    y0 = (y1 + y2) / 2 - ((n - 1) * pitch + cut) / 2
+    for k in range(n):
+        c.box(layer, x - cut / 2, y0 + k * pitch, x + cut / 2, y0 + k * pitch + cut)
+
+
+# ---------------------------------------------------------------- transistor rows
+
+class Seg:
+    """One diffusion of fingers: stripes = [sd, gate, sd, gate, ..., sd] as net names."""
+
+    def __init__(self, wf, l, stripes, native=False):
+        self.wf, self.l, self.stripes, self.native = wf, l, stripes, native
+
+
+def mirror(wf, l, src, gate, drains, dummy=None):
+    """An interdigitated array: drains is the sequence of drain nets, each drain stripe between
+    two fingers, sources shared; dummy (a net) adds a shorted finger at each end."""
+    stripes = [src]
+    for d in drains:
+        stripes += [gate, d, gate, src]
+    if dummy:
+        stripes = [src, dummy] + stripes + [dummy, src]
+    return Seg(wf, l, stripes)
+
+
+def single(wf, l, d, g, s, nf=1):
+    """nf fingers of one device, drains and sources alternating."""
+    stripes = [s]
+    for k in range(nf):
+        stripes += [g, d if k % 2 == 0 else s]
+    return Seg(wf, l, stripes)
+
+
+def pair(ga, da, gb, db_):
+    """One row of the input pair's 2 x 2 common centroid: half of A (4 fingers) beside half of
+    B, the tail shared, a dummy finger with all its terminals on TAIL at each end."""
+    return Seg(15, 1.5, ["TAIL", "TAIL"] + ["TAIL", ga, da, ga] * 2 + ["TAIL", gb, db_, gb] * 2 + ["TAIL", "TAIL", "TAIL"])
+
+
+def draw_row(c, x0, kind, body, segs, mv=True):
+    """Fingers of one row from x0, diffusion bottom at y = 0, a tap ring round it.
+    Returns (stubs [(x, y, net)], bbox of the ring (x1, y1, x2, y2))."""
+    stubs = []
+    top = max(s.wf for s in segs)
+    x = x0 + 0.7 + RING
+    diff_x1 = x
+    implant = NSDM if kind == "n" else PSDM
+    for seg in segs:
+        wf, l = seg.wf, seg.l
+        sd = max(SD, 0.9 - l)
+        xs = x
+        straps = []       # (net, x1, x2, contact x)
+        for k, net in enumerate(seg.stripes):
+            if k % 2 == 0:    # source/drain stripe
+                xc = x + sd / 2
+                contacts(c, xc, 0.12, wf - 0.12, 0.17, 0.34, LICON)
+                ly1, ly2 = (0.045, wf - 0.045) if wf < 0.5 else (0.04, wf - 0.04)
+                c.box(LI, xc - 0.165, ly1, xc + 0.165, ly2)
+                contacts(c, xc, ly1 + 0.03, ly2 - 0.03, 0.17, 0.36, MCON)
+                c.box(M1, xc - 0.145, ly1, xc + 0.145, ly2)
+                stubs.append((xc, ly1, net))
+                x += sd
+            else:             # gate
+                c.box(POLY, x, -0.25, x + l, wf + 0.775)
+                if straps and straps[-1][0] == net and abs(straps[-1][2] - (x - sd)) < 1e-6:
+                    straps[-1][2] = x + l
+                else:
+                    straps.append([net, x, x + l])
+                x += l
+        for net, s1, s2 in straps:
+            # contact at the gate nearest the strap's middle
+            gates = [xs + sum((sd if k % 2 == 0 else l) for k in range(i)) for i in range(len(seg.stripes)) if i % 2 == 1]
+            gates = [g for g in gates if s1 - 1e-6 <= g <= s2]
+            g = gates[len(gates) // 2] + l / 2
+            c.box(POLY, min(s1, g - 0.165), wf + 0.325, max(s2, g + 0.165), wf + 0.775)
+            c.box(LICON, g - 0.085, wf + 0.465, g + 0.085, wf + 0.635)
+            c.box(NPC, g - 0.185, wf + 0.365, g + 0.185, wf + 0.735)
+            c.box(LI, g - 0.165, wf + 0.385, g + 0.165, wf + 0.715)
+            c.box(MCON, g - 0.085, wf + 0.465, g + 0.085, wf + 0.635)
+            c.box(M1, g - 0.145, wf + 0.405, g + 0.145, wf + 0.695)
+            stubs.append((g, wf + 0.405, net))
+        c.box(DIFF, xs, 0, x, wf)
+        if seg.native:
+            c.box(LVTN, xs - 0.3, -0.4, x + 0.3, wf + 0.3)
+        x += 1.0
+    diff_x2 = x - 1.0
+    c.box(implant, diff_x1 - 0.125, -0.125, diff_x2 + 0.125, top + 0.125)
+    # tap ring
+    rx1, rx2 = diff_x1 - 0.7 - RING, diff_x2 + 0.7 + RING
+    ry1, ry2 = -0.7 - RING, top + 1.2 + RING
+    tap_implant = PSDM if kind == "n" else NSDM
+    for bx1, by1, bx2, by2 in ((rx1, ry1, rx2, ry1 + RING), (rx1, ry2 - RING, rx2, ry2),
+                               (rx1, ry1, rx1 + RING, ry2), (rx2 - RING, ry1, rx2, ry2)):
+        c.box(TAP, bx1, by1, bx2, by2)
+        c.box(LI, bx1, by1, bx2, by2)
+    c.box(tap_implant, rx1 - 0.125, ry1 - 0.125, rx2 + 0.125, ry1 + RING + 0.125)
+    c.box(tap_implant, rx1 - 0.125, ry2 - RING - 0.125, rx2 + 0.125, ry2 + 0.125)
+    c.box(tap_implant, rx1 - 0.125, ry1 - 0.125, rx1 + RING + 0.125, ry2 + 0.125)
+    c.box(tap_implant, rx2 - RING - 0.125, ry1 - 0.125, rx2 + 0.125, ry2 + 0.125)
+    for xc in (rx1 + RING / 2, rx2 - RING / 2):
+        contacts(c, xc, ry1 + 0.12, ry2 - 0.12, 0.17, 0.34, LICON)
+        contacts(c, xc, ry1 + 0.06, ry2 - 0.06, 0.17, 0.36, MCON)
+        c.box(M1, xc - 0.145, ry1, xc + 0.145, ry2)
+    for xc in (rx1 + 0.7, rx2 - 0.7):
+        pass
+    contacts_h(c, rx1 + RING + 0.3, rx2 - RING - 0.3, ry1 + RING / 2)
+    contacts_h(c, rx1 + RING + 0.3, rx2 - RING - 0.3, ry2 - RING / 2)
+    stubs.append((rx1 + RING / 2, ry2 - 0.3, body))
+    return stubs, (rx1, ry1, rx2, ry2)
+
+
+def contacts_h(c, x1, x2, y):
+    n = max(1, int((x2 - x1 - 0.17) / 0.34) + 1)
+    x0 = (x1 + x2) / 2 - ((n - 1) * 0.34 + 0.17) / 2
+    for k in range(n):
+        c.box(LICON, x0 + k * 0.34, y - 0.085, x0 + k * 0.34 + 0.17, y + 0.085)
+
+
+# ---------------------------------------------------------------- bands
+
+class Band:
+    """Rows side by side. Each row: (kind, body, segs, well) with well one of
+    'pocket' (p-well hole in the deep n-well), 'dnw_n' (pMOS in the deep n-well's n-well),
+    'island' (pMOS in an n-well of its own), 'sub' (nMOS on the substrate), 'lv_n' (1.8 V pMOS
+    n-well). Drawn at local y = 0."""
+
+    def __init__(self, name, rows, gap=3.0):
+        self.name, self.rows, self.gap = name, rows, gap
+
+
+def draw_band(c, band, x0=0.0):
+    stubs, boxes = [], []
+    x = x0
+    for kind, body, segs, well in band.rows:
+        s, bb = draw_row(c, x, kind, body, segs)
+        stubs += s
+        boxes.append((well, bb))
+        x = bb[2] + band.gap
+    return stubs, boxes
+
+
+# ---------------------------------------------------------------- the cell
+
+def bands():
+    """The sections, bottom to top."""
+    pocket, dnw = "pocket", "dnw_n"
+    return [
+        # bias: NB mirror (nMOS, VNEG) and the pair's 2 x 2 common centroid (TAIL)
+        Band("nb_mirror", [
+            ("n", "VNEG", [mirror(10, 2, "VNEG", "NB", ["TAIL", "FT", "TAIL", "FT", "NB", "FT", "TAIL", "FT", "TAIL"])], pocket),
+        ]),
+        Band("pair_a", [
+            ("n", "TAIL", [pair("INP", "G2", "INM", "D2")], pocket),
+        ]),
+        Band("pair_b", [
+            ("n", "TAIL", [pair("INM", "D2", "INP", "G2")], pocket),
+        ]),
+        # BIAS mirror (pMOS, VDDA) and the load mirror
+        Band("bias_mirror", [
+            ("p", "VDDA", [mirror(5, 2, "VDDA", "BIAS", ["OUT", "OUT", "RT", "NB", "BIAS", "LD", "BIAS", "RT", "OUT", "OUT"])], dnw),
+            ("p", "VDDA", [mirror(4, 8, "VDDA", "D2", ["D2", "G2", "G2", "D2"])], dnw),
+        ]),
+    ]
+
+
+def draw(out):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(CELL)
+    c = Canvas(layout, top)
+
+    y = 0.0
+    channels = []         # (y of first track, {net: y}, [(x, y_from, net)])
+    dnw_boxes = []        # ring boxes by well kind, absolute
+    x_right = 0.0
+    for band in bands():
+        sub = Canvas(layout, top, 0.0, y + 1.2)
+        stubs, boxes = draw_band(sub, band)
+        stubs = [(x, yy + y + 1.2, net) for x, yy, net in stubs]
+        boxes = [(well, (b[0], b[1] + y + 1.2, b[2], b[3] + y + 1.2)) for well, b in boxes]
+        dnw_boxes += boxes
+        x_right = max([x_right] + [b[2] for _, b in boxes])
+        ring_top = max(b[3] for _, b in boxes)
+        nets = sorted({net for _, _, net in stubs})
+        chan_y = ring_top + 1.0
+        tracks = {net: chan_y + k * TRACK for k, net in enumerate(nets)}
+        channels.append((tracks, stubs))
+        y = chan_y + len(nets) * TRACK + 1.0
+
+    # wells: one deep n-well round every row of the deep n-well, pockets as holes in its n-well
+    inner = [b for well, b in dnw_boxes if well in ("pocket", "dnw_n")]
+    if inner:
+        dx1 = min(b[0] for b in inner) - 2.0
+        dy1 = min(b[1] for b in inner) - 2.0
+        dx2 = max(b[2] for b in inner) + 2.0
+        dy2 = max(b[3] for b in inner) + 2.0
+        c.box(DNWELL, dx1, dy1, dx2, dy2)
+        nwell = rbox(dx1 - 0.4, dy1 - 0.4, dx2 + 0.4, dy2 + 0.4)
+        for well, b in dnw_boxes:
+            if well == "pocket":
+                nwell -= rbox(b[0] - 0.6, b[1] - 0.6, b[2] + 0.6, b[3] + 0.6)
+        c.region(NWELL, nwell)
+        c.box(HVI, dx1 - 1.0, dy1 - 1.0, dx2 + 1.0, dy2 + 1.0)
+
+    # channels: stubs up to their tracks; nets in more than one channel or ports go to trunks
+    count = {}
+    for tracks, _ in channels:
+        for net in tracks:
+            count[net] = count.get(net, 0) + 1
+    trunk_nets = sorted(net for net in count if count[net] > 1 or net in PORTS)
+    x_bus = x_right + 3.0
+    trunk_x = {net: x_bus + k * TRUNK for k, net in enumerate(trunk_nets)}
+    trunk_y = {}
+    for tracks, stubs in channels:
+        for net, yt in tracks.items():
+            xs = [x for x, _, n in stubs if n == net]
+            x1, x2 = min(xs) - 0.16, max(xs) + 0.16
+            if net in trunk_x:
+                x2 = trunk_x[net] + 0.2
+                c.box(VIA2, trunk_x[net] - 0.1, yt - 0.1, trunk_x[net] + 0.1, yt + 0.1)
+                lo, hi = trunk_y.get(net, (yt, yt))
+                trunk_y[net] = (min(lo, yt), max(hi, yt))
+            c.box(M2, x1, yt - 0.16, x2, yt + 0.16)
+        for x, y0, net in stubs:
+            yt = tracks[net]
+            c.box(M1, x - 0.145, y0, x + 0.145, yt + 0.16)
+            c.box(VIA1, x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
+    y_top = y
+    for net, xt in trunk_x.items():
+        lo, hi = trunk_y[net]
+        if net in PORTS:
+            hi = y_top + 1.0
+            c.label(net, xt, hi - 0.3)
+        c.box(M3, xt - 0.2, lo - 0.2, xt + 0.2, hi + 0.2)
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+
+
+def main(argv):
+    out = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "gds" / f"{CELL}.gds"
+    draw(out)
+    print(f"{CELL}: written to {out}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
