@@ -204,8 +204,8 @@ class Band:
     'island' (pMOS in an n-well of its own), 'sub' (nMOS on the substrate), 'lv_n' (1.8 V pMOS
     n-well). Drawn at local y = 0."""
 
-    def __init__(self, name, rows, gap=3.0):
-        self.name, self.rows, self.gap = name, rows, gap
+    def __init__(self, name, rows, gap=3.0, before=0.0):
+        self.name, self.rows, self.gap, self.before = name, rows, gap, before
 
 
 def draw_band(c, band, x0=0.0):
@@ -223,7 +223,7 @@ def draw_band(c, band, x0=0.0):
 
 def bands():
     """The sections, bottom to top."""
-    pocket, dnw = "pocket", "dnw_n"
+    pocket, dnw, island = "pocket", "dnw_n", "island"
     return [
         # bias: NB mirror (nMOS, VNEG) and the pair's 2 x 2 common centroid (TAIL)
         Band("nb_mirror", [
@@ -240,6 +240,51 @@ def bands():
             ("p", "VDDA", [mirror(5, 2, "VDDA", "BIAS", ["OUT", "OUT", "RT", "NB", "BIAS", "LD", "BIAS", "RT", "OUT", "OUT"])], dnw),
             ("p", "VDDA", [mirror(4, 8, "VDDA", "D2", ["D2", "G2", "G2", "D2"])], dnw),
         ]),
+        # output stage: limit mirror and driver (pMOS), sink mirror (nMOS)
+        Band("limit_mirror", [
+            ("p", "VDDA", [mirror(12, 1, "VDDA", "LD", ["X"] * 10 + ["LD"] + ["X"] * 10)], dnw),
+        ]),
+        Band("driver", [
+            ("p", "VDDA", [single(20, 1, "OUT", "G2", "X", nf=10), single(9, 1, "G2", "G2", "PS", nf=4)], dnw),
+        ]),
+        Band("sink_mirror", [
+            ("n", "VNEG", [mirror(10, 1, "VNEG", "NDS", ["OUT"] * 6 + ["NDS"] + ["OUT"] * 6)], pocket),
+        ]),
+        # limiters: forward pair (FT), reverse pair in its own n-well (RT, below), switches
+        Band("forward_pair", [
+            ("n", "FT", [single(20, 2, "VDDA", "SENSE", "FS1", nf=4), single(20, 2, "LD", "VREFF", "FS2", nf=4)], pocket),
+            ("n", "D2", [Seg(4, 0.5, ["G2", "CGA", "D2"])], pocket),
+        ]),
+        Band("switches_p", [
+            ("p", "VDDA", [single(10, 0.5, "PS", "RG", "VDDA", nf=2), Seg(10, 0.5, ["G2", "RG", "D2"]),
+                           Seg(2, 0.5, ["RG", "REL_N", "OKS"]), Seg(4, 0.5, ["OKS", "NG", "VDDA"]),
+                           Seg(2, 0.5, ["AG", "NG", "VDDA"]), Seg(4, 0.5, ["BIAS", "AG", "VDDA", "AG", "LD"]),
+                           Seg(4, 0.5, ["CGA", "RG", "VDDA"])], dnw),
+        ]),
+        # clamp: switches and clamp B (VNEG pocket), natives in a pocket of their own
+        Band("switches_n", [
+            ("n", "VNEG", [Seg(0.42, 4, ["RG", "NG", "VNEG", "REL_N", "RG"]), Seg(0.42, 4, ["AG", "NG", "VNEG"]),
+                           Seg(4, 0.5, ["CG", "RG", "VNEG", "RG", "CGA"]), single(12.5, 0.5, "OUT", "CGA", "VSS", nf=4)], pocket),
+        ]),
+        Band("natives", [
+            ("n", "VNEG", [Seg(10, 0.9, single(10, 0.9, "OUT", "CG", "VSS", nf=12).stripes, native=True)], pocket),
+        ]),
+        # pMOS with bodies of their own: n-well islands out of the deep n-well
+        Band("islands", [
+            ("p", "RT", [Seg(10, 2, ["RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS",
+                                     "RT", "VSS", "NDS", "VSS", "RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS", "RT"])], island),
+            ("p", "G2", [Seg(4, 1, ["G2", "D2", "VNEG"])], island),
+            ("p", "VDDL", [Seg(10, 0.5, ["CG", "RG", "VDDL"])], island),
+        ], before=5.0),
+        # VDDA-good detector, 1.8 V: nMOS on the substrate, pMOS in a VDDL n-well
+        Band("detector", [
+            ("n", "VSS", [mirror(1, 2, "VSS", "NQ", ["DT", "NQ", "DT", "OKR", "DT"]),
+                          Seg(2, 1, ["DO", "VA", "DT", "RA14", "DG", "RA14", "DT", "VA", "DO"]),
+                          Seg(0.5, 0.15, ["NG", "OKR", "VSS"])], "sub"),
+            ("p", "VDDL", [Seg(2, 1, ["DG", "DG", "VDDL", "DG", "DO", "DG", "VDDL", "DG", "DG"], native=True),
+                           Seg(2, 1, ["OKR", "DO", "VDDL", "DO", "OKR"], native=True),
+                           Seg(1, 0.15, ["NG", "OKR", "VDDL"])], "lv_n"),
+        ], before=3.0),
     ]
 
 
@@ -254,6 +299,7 @@ def draw(out):
     dnw_boxes = []        # ring boxes by well kind, absolute
     x_right = 0.0
     for band in bands():
+        y += band.before
         sub = Canvas(layout, top, 0.0, y + 1.2)
         stubs, boxes = draw_band(sub, band)
         stubs = [(x, yy + y + 1.2, net) for x, yy, net in stubs]
@@ -281,6 +327,11 @@ def draw(out):
                 nwell -= rbox(b[0] - 0.6, b[1] - 0.6, b[2] + 0.6, b[3] + 0.6)
         c.region(NWELL, nwell)
         c.box(HVI, dx1 - 1.0, dy1 - 1.0, dx2 + 1.0, dy2 + 1.0)
+    for well, b in dnw_boxes:
+        if well in ("island", "lv_n"):
+            c.box(NWELL, b[0] - 0.4, b[1] - 0.4, b[2] + 0.4, b[3] + 0.4)
+        if well == "island":
+            c.box(HVI, b[0] - 1.0, b[1] - 1.0, b[2] + 1.0, b[3] + 1.0)
 
     # channels: stubs up to their tracks; nets in more than one channel or ports go to trunks
     count = {}
