@@ -23,6 +23,7 @@ the deep n-well and the islands whole; the 1.8 V detector and the poly resistors
 it, on the substrate (VSS), ringed by P+ taps on VSS.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -138,7 +139,7 @@ def draw_row(c, x0, kind, body, segs, mv=True):
                 c.box(LI, xc - 0.165, ly1, xc + 0.165, ly2)
                 contacts(c, xc, ly1 + 0.03, ly2 - 0.03, 0.17, 0.36, MCON)
                 c.box(M1, xc - 0.145, ly1, xc + 0.145, ly2)
-                stubs.append((xc, ly1, net))
+                stubs.append((xc, ly1, net, 1, M1))
                 x += sd
             else:             # gate
                 c.box(POLY, x, -0.25, x + l, wf + 0.775)
@@ -158,35 +159,34 @@ def draw_row(c, x0, kind, body, segs, mv=True):
             c.box(LI, g - 0.165, wf + 0.385, g + 0.165, wf + 0.715)
             c.box(MCON, g - 0.085, wf + 0.465, g + 0.085, wf + 0.635)
             c.box(M1, g - 0.145, wf + 0.405, g + 0.145, wf + 0.695)
-            stubs.append((g, wf + 0.405, net))
+            stubs.append((g, wf + 0.405, net, 1, M1))
         c.box(DIFF, xs, 0, x, wf)
         if seg.native:
             c.box(LVTN, xs - 0.3, -0.4, x + 0.3, wf + 0.3)
         x += 1.0
     diff_x2 = x - 1.0
     c.box(implant, diff_x1 - 0.125, -0.125, diff_x2 + 0.125, top + 0.125)
-    # tap ring
     rx1, rx2 = diff_x1 - 0.7 - RING, diff_x2 + 0.7 + RING
     ry1, ry2 = -0.7 - RING, top + 1.2 + RING
-    tap_implant = PSDM if kind == "n" else NSDM
+    ring(c, rx1, ry1, rx2, ry2, PSDM if kind == "n" else NSDM)
+    stubs.append((rx1 + RING / 2, ry2 - 0.3, body, 1, M1))
+    return stubs, (rx1, ry1, rx2, ry2)
+
+
+def ring(c, rx1, ry1, rx2, ry2, implant):
+    """A tap ring: tap and li all round, metal 1 and its contacts on the two sides only, so that
+    stubs cross the top and bottom on metal 1."""
     for bx1, by1, bx2, by2 in ((rx1, ry1, rx2, ry1 + RING), (rx1, ry2 - RING, rx2, ry2),
                                (rx1, ry1, rx1 + RING, ry2), (rx2 - RING, ry1, rx2, ry2)):
         c.box(TAP, bx1, by1, bx2, by2)
         c.box(LI, bx1, by1, bx2, by2)
-    c.box(tap_implant, rx1 - 0.125, ry1 - 0.125, rx2 + 0.125, ry1 + RING + 0.125)
-    c.box(tap_implant, rx1 - 0.125, ry2 - RING - 0.125, rx2 + 0.125, ry2 + 0.125)
-    c.box(tap_implant, rx1 - 0.125, ry1 - 0.125, rx1 + RING + 0.125, ry2 + 0.125)
-    c.box(tap_implant, rx2 - RING - 0.125, ry1 - 0.125, rx2 + 0.125, ry2 + 0.125)
+        c.box(implant, bx1 - 0.125, by1 - 0.125, bx2 + 0.125, by2 + 0.125)
     for xc in (rx1 + RING / 2, rx2 - RING / 2):
         contacts(c, xc, ry1 + 0.12, ry2 - 0.12, 0.17, 0.34, LICON)
         contacts(c, xc, ry1 + 0.06, ry2 - 0.06, 0.17, 0.36, MCON)
         c.box(M1, xc - 0.145, ry1, xc + 0.145, ry2)
-    for xc in (rx1 + 0.7, rx2 - 0.7):
-        pass
     contacts_h(c, rx1 + RING + 0.3, rx2 - RING - 0.3, ry1 + RING / 2)
     contacts_h(c, rx1 + RING + 0.3, rx2 - RING - 0.3, ry2 - RING / 2)
-    stubs.append((rx1 + RING / 2, ry2 - 0.3, body))
-    return stubs, (rx1, ry1, rx2, ry2)
 
 
 def contacts_h(c, x1, x2, y):
@@ -208,11 +208,81 @@ class Band:
         self.name, self.rows, self.gap, self.before = name, rows, gap, before
 
 
+def draw_resistors(c, x0, units):
+    """res_high_po units side by side from x0, each a vertical poly stripe centred on y = 0 with
+    a 0.19 x 2.0 um contact slot in each head (as in sw_net_pw), a P+ tap ring on VSS round the
+    array. units: [(top net, bottom net, l, w)]. Top heads rise to the channel above, bottom
+    heads drop to the channel below."""
+    stubs = []
+    length = max(u[2] for u in units)
+    head = 2.1
+    x = x0 + RING + 1.5 + 0.29
+    first = x
+    for top_net, bottom_net, l, w in units:
+        xc = x + w / 2
+        c.box(POLY, x, -l / 2 - head, x + w, l / 2 + head)
+        c.box(POLYRES, x, -l / 2, x + w, l / 2)
+        for sign, net in ((1, top_net), (-1, bottom_net)):
+            ya, yb = sorted((sign * l / 2, sign * (l / 2 + head)))
+            lo = ya + 0.02 if sign > 0 else yb - 2.02
+            c.box(LICON, xc - 0.095, lo, xc + 0.095, lo + 2.0)
+            c.box(LI, x, ya - 0.06 if sign > 0 else ya, x + w, yb if sign > 0 else yb + 0.06)
+            for row in range(6):
+                yr = (ya + 0.035 + row * 0.36) if sign > 0 else (yb - 0.035 - 0.17 - row * 0.36)
+                c.box(MCON, xc - 0.085, yr, xc + 0.085, yr + 0.17)
+            c.box(M1, xc - 0.145, ya - 0.035 if sign > 0 else ya, xc + 0.145, yb if sign > 0 else yb + 0.035)
+            stubs.append((xc, yb - 0.3 if sign > 0 else ya + 0.3, net, sign, M1))
+        last = x + w
+        x += w + 1.0
+    c.box(RPM, first - 0.29, -length / 2 - 2.3, last + 0.29, length / 2 + 2.3)
+    c.box(NPC, first - 0.095, -length / 2 - 2.195, last + 0.095, length / 2 + 2.195)
+    c.box(PSDM, first - 0.11, -length / 2 - 2.21, last + 0.11, length / 2 + 2.21)
+    rx1, rx2 = x0, last + 0.29 + 1.5 + RING
+    ry1, ry2 = -length / 2 - 2.3 - 1.5 - RING, length / 2 + 2.3 + 1.5 + RING
+    ring(c, rx1, ry1, rx2, ry2, PSDM)
+    stubs.append((rx1 + RING / 2, ry2 - 0.3, "VSS", 1, M1))
+    return stubs, (rx1, ry1, rx2, ry2)
+
+
+def draw_caps(c, x0, caps):
+    """cap_mim_m3_1 side by side from x0, bottoms at y = 0: metal-3 bottom plate 0.5 um round
+    the capm, the top plate's via3 array under a metal-4 plate, which leaves on the right to a
+    metal-3 pad 1.3 um clear of the bottom plate. Both plates drop to the channel below.
+    caps: [(top net, bottom net, w, l)]."""
+    stubs = []
+    x = x0
+    for top_net, bottom_net, w, l in caps:
+        c.box(CAPM, x, 0, x + w, l)
+        c.box(M3, x - 0.5, -0.5, x + w + 0.5, l + 0.5)
+        c.box(M4, x, 0, x + w, l)
+        n = int((w - 1.0 - 0.2) / 0.6) + 1
+        m = int((l - 1.0 - 0.2) / 0.6) + 1
+        for i in range(n):
+            for j in range(m):
+                vx, vy = x + 0.5 + i * 0.6, 0.5 + j * 0.6
+                c.box(VIA3, vx, vy, vx + 0.2, vy + 0.2)
+        c.box(M4, x + w - 1.0, 0.1, x + w + 2.4, 0.7)
+        c.box(M3, x + w + 1.8, 0.1, x + w + 2.4, 0.7)
+        c.box(VIA3, x + w + 2.0, 0.3, x + w + 2.2, 0.5)
+        stubs.append((x - 0.2, -0.3, bottom_net, -1, M3))
+        stubs.append((x + w + 2.1, 0.3, top_net, -1, M3))
+        x += w + 5.0
+    return stubs, (x0 - 0.5, -0.5, x - 5.0 + 2.4, max(cap[3] for cap in caps) + 0.5)
+
+
 def draw_band(c, band, x0=0.0):
     stubs, boxes = [], []
     x = x0
-    for kind, body, segs, well in band.rows:
-        s, bb = draw_row(c, x, kind, body, segs)
+    for row in band.rows:
+        if row[0] == "res":
+            s, bb = draw_resistors(c, x, row[1])
+            well = "sub"
+        elif row[0] == "cap":
+            s, bb = draw_caps(c, x, row[1])
+            well = "none"
+        else:
+            kind, body, segs, well = row
+            s, bb = draw_row(c, x, kind, body, segs)
         stubs += s
         boxes.append((well, bb))
         x = bb[2] + band.gap
@@ -220,6 +290,45 @@ def draw_band(c, band, x0=0.0):
 
 
 # ---------------------------------------------------------------- the cell
+
+def resistors():
+    """{name: (a, b, w, l)} of the schematic's res_high_po."""
+    found = {}
+    for line in (ROOT / "cells" / f"{CELL}.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) >= 5 and words[4] == "sky130_fd_pr__res_high_po":
+            size = dict(re.findall(r"(\w+)=([\d.]+)", line))
+            found[words[0]] = (words[1], words[2], float(size["w"]), float(size["l"]))
+    return found
+
+
+def chain(names, parts=1):
+    """Units of a chain in chain order, each resistor cut in parts equal series units (the
+    joints are nets of the layout only), oriented alternately so that every joint has its two
+    heads on one side: [(chain position, (top, bottom, l, w))]."""
+    res, units = resistors(), []
+    for name in names:
+        a, b, w, l = res[name]
+        nets = [a] + [f"{name[1:]}_{k}" for k in range(1, parts)] + [b]
+        for k in range(parts):
+            units.append((nets[k], nets[k + 1], l / parts, w))
+    return [(a, b, l, w) if k % 2 == 0 else (b, a, l, w) for k, (a, b, l, w) in enumerate(units)]
+
+
+def interleave(*chains):
+    """The units of several chains spread through one array in proportion (Bresenham), longest
+    chain first, a dummy unit (both heads on VSS) at each end."""
+    chains = sorted(chains, key=len, reverse=True)
+    total = sum(len(ch) for ch in chains)
+    placed, taken = [], [0] * len(chains)
+    for k in range(total):
+        # the chain furthest behind its share goes next
+        i = min(range(len(chains)), key=lambda j: (taken[j] + 1) / len(chains[j]) if taken[j] < len(chains[j]) else 9)
+        placed.append(chains[i][taken[i]])
+        taken[i] += 1
+    dummy = ("VSS", "VSS", placed[0][2], placed[0][3])
+    return [dummy] + placed + [dummy]
+
 
 def bands():
     """The sections, bottom to top."""
@@ -285,6 +394,22 @@ def bands():
                            Seg(2, 1, ["OKR", "DO", "VDDL", "DO", "OKR"], native=True),
                            Seg(1, 0.15, ["NG", "OKR", "VDDL"])], "lv_n"),
         ], before=3.0),
+        # dividers: VREFF (29 over 11), DS (7 over 17.63), VA (3 over 4), interleaved, dummies at the ends
+        Band("div_vreff", [("res", interleave(chain([f"XRA{k}" for k in range(1, 30)]),
+                                              chain([f"XRB{k}" for k in range(1, 12)])))], before=3.0),
+        Band("div_ds", [("res", interleave(chain([f"XRD{k}" for k in range(1, 8)]),
+                                           chain([f"XRE{k}" for k in range(1, 18)])) [:-1]
+                         + [chain(["XRE17", "XRE19"])[1], ("VSS", "VSS", 63.0, 1.0)])]),
+        Band("div_va", [("res", interleave(chain([f"XRV{k}" for k in range(1, 8)]))),
+                        ("res", interleave(chain(["XRFS1"]), chain(["XRFS2"]))),
+                        ("res", interleave(chain(["XRZ"])))]),
+        # the long 0.35 um resistors, in 100 um units
+        Band("res_long", [("res", interleave(chain(["XRTP"], 10), chain(["XRR"], 10), chain(["XRAG"], 10),
+                                             chain(["XRQ"], 4), chain(["XRCG"], 2)))]),
+        # capacitors
+        Band("caps", [("cap", [(mim[0], mim[1], mim[2], mim[3]) for mim in
+                               (("CZ", "OUT", 43, 43), ("INM", "SENSE", 7, 7), ("SENSE", "DS", 34, 34),
+                                ("DS", "VSS", 16, 16), ("VDDL", "CG", 22, 22))])], before=2.0),
     ]
 
 
@@ -295,22 +420,30 @@ def draw(out):
     c = Canvas(layout, top)
 
     y = 0.0
-    channels = []         # (y of first track, {net: y}, [(x, y_from, net)])
+    channels = []         # ({net: y of its track}, [(x, y_from, net, layer)])
     dnw_boxes = []        # ring boxes by well kind, absolute
     x_right = 0.0
     for band in bands():
         y += band.before
-        sub = Canvas(layout, top, 0.0, y + 1.2)
-        stubs, boxes = draw_band(sub, band)
-        stubs = [(x, yy + y + 1.2, net) for x, yy, net in stubs]
-        boxes = [(well, (b[0], b[1] + y + 1.2, b[2], b[3] + y + 1.2)) for well, b in boxes]
-        dnw_boxes += boxes
+        sub = layout.create_cell(band.name)
+        stubs, boxes = draw_band(Canvas(layout, sub), band)
+        low = min(b[1] for _, b in boxes)
+        high = max(b[3] for _, b in boxes)
+        down = sorted({net for _, _, net, d, _ in stubs if d < 0})
+        if down:
+            channels.append(({net: y + 0.6 + k * TRACK for k, net in enumerate(down)},
+                             [(x, yy, net, layer) for x, yy, net, d, layer in stubs if d < 0]))
+            y += 0.6 + len(down) * TRACK + 0.6
+        dy = y - low
+        top.insert(db.CellInstArray(sub.cell_index(), db.Trans(db.Vector(0, um(dy)))))
+        if down:
+            channels[-1] = (channels[-1][0], [(x, yy + dy, net, layer) for x, yy, net, layer in channels[-1][1]])
+        up = [(x, yy + dy, net, layer) for x, yy, net, d, layer in stubs if d > 0]
+        dnw_boxes += [(well, (b[0], b[1] + dy, b[2], b[3] + dy)) for well, b in boxes]
         x_right = max([x_right] + [b[2] for _, b in boxes])
-        ring_top = max(b[3] for _, b in boxes)
-        nets = sorted({net for _, _, net in stubs})
-        chan_y = ring_top + 1.0
-        tracks = {net: chan_y + k * TRACK for k, net in enumerate(nets)}
-        channels.append((tracks, stubs))
+        chan_y = high + dy + 1.0
+        nets = sorted({net for _, _, net, _ in up})
+        channels.append(({net: chan_y + k * TRACK for k, net in enumerate(nets)}, up))
         y = chan_y + len(nets) * TRACK + 1.0
 
     # wells: one deep n-well round every row of the deep n-well, pockets as holes in its n-well
@@ -344,18 +477,22 @@ def draw(out):
     trunk_y = {}
     for tracks, stubs in channels:
         for net, yt in tracks.items():
-            xs = [x for x, _, n in stubs if n == net]
-            x1, x2 = min(xs) - 0.16, max(xs) + 0.16
+            xs = [x for x, _, n, _ in stubs if n == net]
+            x1, x2 = min(xs) - 0.2, max(xs) + 0.2
             if net in trunk_x:
                 x2 = trunk_x[net] + 0.2
                 c.box(VIA2, trunk_x[net] - 0.1, yt - 0.1, trunk_x[net] + 0.1, yt + 0.1)
                 lo, hi = trunk_y.get(net, (yt, yt))
                 trunk_y[net] = (min(lo, yt), max(hi, yt))
             c.box(M2, x1, yt - 0.16, x2, yt + 0.16)
-        for x, y0, net in stubs:
+        for x, y0, net, layer in stubs:
             yt = tracks[net]
-            c.box(M1, x - 0.145, y0, x + 0.145, yt + 0.16)
-            c.box(VIA1, x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
+            if layer == M1:
+                c.box(M1, x - 0.145, y0, x + 0.145, yt + (0.16 if yt > y0 else -0.16))
+                c.box(VIA1, x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
+            else:
+                c.box(M3, x - 0.2, y0, x + 0.2, yt - 0.2)
+                c.box(VIA2, x - 0.1, yt - 0.1, x + 0.1, yt + 0.1)
     y_top = y
     for net, xt in trunk_x.items():
         lo, hi = trunk_y[net]
@@ -364,6 +501,7 @@ def draw(out):
             c.label(net, xt, hi - 0.3)
         c.box(M3, xt - 0.2, lo - 0.2, xt + 0.2, hi + 0.2)
 
+    top.flatten(-1, True)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
 
