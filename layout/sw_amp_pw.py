@@ -331,85 +331,63 @@ def interleave(*chains):
 
 
 def bands():
-    """The sections, bottom to top."""
+    """The sections, bottom to top: four bands in the deep n-well, the n-well islands and the
+    1.8 V detector, the resistor arrays, the capacitors."""
     pocket, dnw, island = "pocket", "dnw_n", "island"
+    # bias: NB mirror (nMOS, VNEG), BIAS mirror and load mirror (pMOS, VDDA)
+    nb_mirror = ("n", "VNEG", [mirror(10, 2, "VNEG", "NB", ["TAIL", "FT", "TAIL", "FT", "NB", "FT", "TAIL", "FT", "TAIL"])], pocket)
+    bias_mirror = ("p", "VDDA", [mirror(5, 2, "VDDA", "BIAS", ["OUT", "OUT", "RT", "NB", "BIAS", "LD", "BIAS", "RT", "OUT", "OUT"])], dnw)
+    load_mirror = ("p", "VDDA", [mirror(4, 8, "VDDA", "D2", ["D2", "G2", "G2", "D2"])], dnw)
+    # the input pair's 2 x 2 common centroid: two rows one above the other at the same x (TAIL)
+    pair_a = ("n", "TAIL", [pair("INP", "G2", "INM", "D2")], pocket)
+    pair_b = ("n", "TAIL", [pair("INM", "D2", "INP", "G2")], pocket)
+    # output stage: limit mirror and driver (pMOS), sink mirror (nMOS)
+    limit_mirror = ("p", "VDDA", [mirror(12, 1, "VDDA", "LD", ["X"] * 10 + ["LD"] + ["X"] * 10)], dnw)
+    driver = ("p", "VDDA", [single(20, 1, "OUT", "G2", "X", nf=10), single(9, 1, "G2", "G2", "PS", nf=4)], dnw)
+    sink_mirror = ("n", "VNEG", [mirror(10, 1, "VNEG", "NDS", ["OUT"] * 6 + ["NDS"] + ["OUT"] * 6)], pocket)
+    # forward limiter pair (FT), the G2-D2 switch's nMOS (D2), switches and clamp B
+    forward_pair = ("n", "FT", [single(20, 2, "VDDA", "SENSE", "FS1", nf=4), single(20, 2, "LD", "VREFF", "FS2", nf=4)], pocket)
+    g2_switch = ("n", "D2", [Seg(4, 0.5, ["G2", "CGA", "D2"])], pocket)
+    switches_p = ("p", "VDDA", [single(10, 0.5, "PS", "RG", "VDDA", nf=2), Seg(10, 0.5, ["G2", "RG", "D2"]),
+                                Seg(2, 0.5, ["RG", "REL_N", "OKS"]), Seg(4, 0.5, ["OKS", "NG", "VDDA"]),
+                                Seg(2, 0.5, ["AG", "NG", "VDDA"]), Seg(4, 0.5, ["BIAS", "AG", "VDDA", "AG", "LD"]),
+                                Seg(4, 0.5, ["CGA", "RG", "VDDA"])], dnw)
+    switches_n = ("n", "VNEG", [Seg(0.42, 4, ["RG", "NG", "VNEG", "REL_N", "RG"]), Seg(0.42, 4, ["AG", "NG", "VNEG"]),
+                                Seg(4, 0.5, ["CG", "RG", "VNEG", "RG", "CGA"]), single(12.5, 0.5, "OUT", "CGA", "VSS", nf=4)], pocket)
+    # the native clamp in a pocket of its own (body VNEG)
+    natives = ("n", "VNEG", [Seg(10, 0.9, single(10, 0.9, "OUT", "CG", "VSS", nf=12).stripes, native=True)], pocket)
+    # pMOS with bodies of their own: the reverse pair (RT), the G2 ceiling (G2), the clamp-gate pull-up (VDDL)
+    reverse_pair = ("p", "RT", [Seg(10, 2, ["RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS",
+                                            "RT", "VSS", "NDS", "VSS", "RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS", "RT"])], island)
+    ceiling = ("p", "G2", [Seg(4, 1, ["G2", "D2", "VNEG"])], island)
+    cg_pull_up = ("p", "VDDL", [Seg(10, 0.5, ["CG", "RG", "VDDL"])], island)
+    # VDDA-good detector, 1.8 V: nMOS on the substrate, pMOS (lvt: LVTN) in a VDDL n-well
+    detector_n = ("n", "VSS", [mirror(1, 2, "VSS", "NQ", ["DT", "NQ", "DT", "OKR", "DT"]),
+                               Seg(2, 1, ["DO", "VA", "DT", "RA14", "DG", "RA14", "DT", "VA", "DO"]),
+                               Seg(0.5, 0.15, ["NG", "OKR", "VSS"])], "sub")
+    detector_p = ("p", "VDDL", [Seg(2, 1, ["DG", "DG", "VDDL", "DG", "DO", "DG", "VDDL", "DG", "DG"], native=True),
+                                Seg(2, 1, ["OKR", "DO", "VDDL", "DO", "OKR"], native=True),
+                                Seg(1, 0.15, ["NG", "OKR", "VDDL"])], "lv_n")
+    # dividers: VREFF (29 over 11), DS (7 over 17.63), VA (3 over 4), each interleaved, dummies at the ends
+    div_vreff = ("res", interleave(chain([f"XRA{k}" for k in range(1, 30)]), chain([f"XRB{k}" for k in range(1, 12)])))
+    div_ds = ("res", interleave(chain([f"XRD{k}" for k in range(1, 8)]), chain([f"XRE{k}" for k in range(1, 18)]))[:-1]
+              + [chain(["XRE17", "XRE19"])[1], ("VSS", "VSS", 63.0, 1.0)])
+    div_va = ("res", interleave(chain([f"XRV{k}" for k in range(1, 8)])))
+    degeneration = ("res", interleave(chain(["XRFS1"]), chain(["XRFS2"])))
+    nulling = ("res", interleave(chain(["XRZ"])))
+    # the long 0.35 um resistors, in 100 um units
+    res_long = ("res", interleave(chain(["XRTP"], 10), chain(["XRR"], 10), chain(["XRAG"], 10), chain(["XRQ"], 4), chain(["XRCG"], 2)))
+    caps = ("cap", [("CZ", "OUT", 43, 43), ("INM", "SENSE", 7, 7), ("SENSE", "DS", 34, 34),
+                    ("DS", "VSS", 16, 16), ("VDDL", "CG", 22, 22)])
     return [
-        # bias: NB mirror (nMOS, VNEG) and the pair's 2 x 2 common centroid (TAIL)
-        Band("nb_mirror", [
-            ("n", "VNEG", [mirror(10, 2, "VNEG", "NB", ["TAIL", "FT", "TAIL", "FT", "NB", "FT", "TAIL", "FT", "TAIL"])], pocket),
-        ]),
-        Band("pair_a", [
-            ("n", "TAIL", [pair("INP", "G2", "INM", "D2")], pocket),
-        ]),
-        Band("pair_b", [
-            ("n", "TAIL", [pair("INM", "D2", "INP", "G2")], pocket),
-        ]),
-        # BIAS mirror (pMOS, VDDA) and the load mirror
-        Band("bias_mirror", [
-            ("p", "VDDA", [mirror(5, 2, "VDDA", "BIAS", ["OUT", "OUT", "RT", "NB", "BIAS", "LD", "BIAS", "RT", "OUT", "OUT"])], dnw),
-            ("p", "VDDA", [mirror(4, 8, "VDDA", "D2", ["D2", "G2", "G2", "D2"])], dnw),
-        ]),
-        # output stage: limit mirror and driver (pMOS), sink mirror (nMOS)
-        Band("limit_mirror", [
-            ("p", "VDDA", [mirror(12, 1, "VDDA", "LD", ["X"] * 10 + ["LD"] + ["X"] * 10)], dnw),
-        ]),
-        Band("driver", [
-            ("p", "VDDA", [single(20, 1, "OUT", "G2", "X", nf=10), single(9, 1, "G2", "G2", "PS", nf=4)], dnw),
-        ]),
-        Band("sink_mirror", [
-            ("n", "VNEG", [mirror(10, 1, "VNEG", "NDS", ["OUT"] * 6 + ["NDS"] + ["OUT"] * 6)], pocket),
-        ]),
-        # limiters: forward pair (FT), reverse pair in its own n-well (RT, below), switches
-        Band("forward_pair", [
-            ("n", "FT", [single(20, 2, "VDDA", "SENSE", "FS1", nf=4), single(20, 2, "LD", "VREFF", "FS2", nf=4)], pocket),
-            ("n", "D2", [Seg(4, 0.5, ["G2", "CGA", "D2"])], pocket),
-        ]),
-        Band("switches_p", [
-            ("p", "VDDA", [single(10, 0.5, "PS", "RG", "VDDA", nf=2), Seg(10, 0.5, ["G2", "RG", "D2"]),
-                           Seg(2, 0.5, ["RG", "REL_N", "OKS"]), Seg(4, 0.5, ["OKS", "NG", "VDDA"]),
-                           Seg(2, 0.5, ["AG", "NG", "VDDA"]), Seg(4, 0.5, ["BIAS", "AG", "VDDA", "AG", "LD"]),
-                           Seg(4, 0.5, ["CGA", "RG", "VDDA"])], dnw),
-        ]),
-        # clamp: switches and clamp B (VNEG pocket), natives in a pocket of their own
-        Band("switches_n", [
-            ("n", "VNEG", [Seg(0.42, 4, ["RG", "NG", "VNEG", "REL_N", "RG"]), Seg(0.42, 4, ["AG", "NG", "VNEG"]),
-                           Seg(4, 0.5, ["CG", "RG", "VNEG", "RG", "CGA"]), single(12.5, 0.5, "OUT", "CGA", "VSS", nf=4)], pocket),
-        ]),
-        Band("natives", [
-            ("n", "VNEG", [Seg(10, 0.9, single(10, 0.9, "OUT", "CG", "VSS", nf=12).stripes, native=True)], pocket),
-        ]),
-        # pMOS with bodies of their own: n-well islands out of the deep n-well
-        Band("islands", [
-            ("p", "RT", [Seg(10, 2, ["RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS",
-                                     "RT", "VSS", "NDS", "VSS", "RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS", "RT"])], island),
-            ("p", "G2", [Seg(4, 1, ["G2", "D2", "VNEG"])], island),
-            ("p", "VDDL", [Seg(10, 0.5, ["CG", "RG", "VDDL"])], island),
-        ], before=5.0),
-        # VDDA-good detector, 1.8 V: nMOS on the substrate, pMOS in a VDDL n-well
-        Band("detector", [
-            ("n", "VSS", [mirror(1, 2, "VSS", "NQ", ["DT", "NQ", "DT", "OKR", "DT"]),
-                          Seg(2, 1, ["DO", "VA", "DT", "RA14", "DG", "RA14", "DT", "VA", "DO"]),
-                          Seg(0.5, 0.15, ["NG", "OKR", "VSS"])], "sub"),
-            ("p", "VDDL", [Seg(2, 1, ["DG", "DG", "VDDL", "DG", "DO", "DG", "VDDL", "DG", "DG"], native=True),
-                           Seg(2, 1, ["OKR", "DO", "VDDL", "DO", "OKR"], native=True),
-                           Seg(1, 0.15, ["NG", "OKR", "VDDL"])], "lv_n"),
-        ], before=3.0),
-        # dividers: VREFF (29 over 11), DS (7 over 17.63), VA (3 over 4), interleaved, dummies at the ends
-        Band("div_vreff", [("res", interleave(chain([f"XRA{k}" for k in range(1, 30)]),
-                                              chain([f"XRB{k}" for k in range(1, 12)])))], before=3.0),
-        Band("div_ds", [("res", interleave(chain([f"XRD{k}" for k in range(1, 8)]),
-                                           chain([f"XRE{k}" for k in range(1, 18)])) [:-1]
-                         + [chain(["XRE17", "XRE19"])[1], ("VSS", "VSS", 63.0, 1.0)])]),
-        Band("div_va", [("res", interleave(chain([f"XRV{k}" for k in range(1, 8)]))),
-                        ("res", interleave(chain(["XRFS1"]), chain(["XRFS2"]))),
-                        ("res", interleave(chain(["XRZ"])))]),
-        # the long 0.35 um resistors, in 100 um units
-        Band("res_long", [("res", interleave(chain(["XRTP"], 10), chain(["XRR"], 10), chain(["XRAG"], 10),
-                                             chain(["XRQ"], 4), chain(["XRCG"], 2)))]),
-        # capacitors
-        Band("caps", [("cap", [(mim[0], mim[1], mim[2], mim[3]) for mim in
-                               (("CZ", "OUT", 43, 43), ("INM", "SENSE", 7, 7), ("SENSE", "DS", 34, 34),
-                                ("DS", "VSS", 16, 16), ("VDDL", "CG", 22, 22))])], before=2.0),
+        Band("bias", [nb_mirror, sink_mirror, natives]),
+        Band("pair_a", [pair_a, limit_mirror, switches_p]),
+        Band("pair_b", [pair_b, driver, forward_pair, g2_switch, switches_n]),
+        Band("mirrors_p", [bias_mirror, load_mirror]),
+        Band("islands", [reverse_pair, ceiling, cg_pull_up, detector_n, detector_p], before=5.0),
+        Band("dividers", [div_vreff, div_ds, degeneration, nulling], before=3.0),
+        Band("long", [div_va, res_long]),
+        Band("caps", [caps], before=2.0),
     ]
 
 
@@ -459,7 +437,13 @@ def draw(out):
             if well == "pocket":
                 nwell -= rbox(b[0] - 0.6, b[1] - 0.6, b[2] + 0.6, b[3] + 0.6)
         c.region(NWELL, nwell)
-        c.box(HVI, dx1 - 1.0, dy1 - 1.0, dx2 + 1.0, dy2 + 1.0)
+        # a P+ guard ring on VSS round the deep n-well, joined to the VSS tracks that cross it
+        guard = (dx1 - 2.3 - RING, dy1 - 2.3 - RING, dx2 + 2.3 + RING, dy2 + 2.3 + RING)
+        ring(c, *guard, PSDM)
+        c.box(HVI, guard[0] - 0.6, guard[1] - 0.6, guard[2] + 0.6, guard[3] + 0.6)
+        x_right = max(x_right, guard[2])
+    else:
+        guard = None
     for well, b in dnw_boxes:
         if well in ("island", "lv_n"):
             c.box(NWELL, b[0] - 0.4, b[1] - 0.4, b[2] + 0.4, b[3] + 0.4)
@@ -485,6 +469,9 @@ def draw(out):
                 lo, hi = trunk_y.get(net, (yt, yt))
                 trunk_y[net] = (min(lo, yt), max(hi, yt))
             c.box(M2, x1, yt - 0.16, x2, yt + 0.16)
+            xg = guard[2] - RING / 2 if guard else None
+            if net == "VSS" and guard and x1 < xg < x2 and guard[1] < yt < guard[3]:
+                c.box(VIA1, xg - 0.075, yt - 0.075, xg + 0.075, yt + 0.075)
         for x, y0, net, layer in stubs:
             yt = tracks[net]
             if layer == M1:
