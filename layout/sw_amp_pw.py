@@ -10,17 +10,20 @@ metal-1 stub to its net's track in the channel; a net met in more than one chann
 port, has a metal-3 trunk in the bus at the cell's right edge, where the port is labelled.
 
 Matching, as the architecture asks: the input pair XMI1/XMI2 as a 2 x 2 common centroid (two
-rows, A B over B A, each with a shorted dummy finger at both ends); the load mirror XML1/XML2
-interdigitated A B B A; the limit mirror XMLD in the middle of XMLIM1..4, the sink diode XMNDS in
-the middle of XMS1..12, and the BIAS and NB mirrors one interdigitated array each; the divider
-units of each chain interleaved in one array with a dummy unit (both ends on VSS) at each end.
+rows, A B over B A, each with a dummy finger at both ends whose terminals are all on TAIL, so
+that LVS drops it); the load mirror XML1/XML2 interdigitated A B B A; the limit mirror XMLD in
+the middle of XMLIM1..4, the sink diode XMNDS in the middle of XMS1..12, and the BIAS and NB
+mirrors one interdigitated array each; the divider units of each chain interleaved in one array
+with a dummy unit (both ends on VSS, dropped by LVS likewise) at each end. The 0.35 um resistors
+of 200 to 1000 um are chains of 100 um units (merged in series by LVS). The MIM capacitors stand
+in a row of their own at the top, their plates dropping to their tracks on metal 3.
 
 Wells: every g5v0d10v5 nMOS sits in a p-well pocket (a hole in the n-well) inside one deep
 n-well whose n-well is tied to VDDA; each pocket is ringed by a P+ tap on its body net (VNEG,
 TAIL, FT, D2), each pMOS row by an N+ tap on its body. The pMOS with a body of their own (RT,
 G2, VDDL) stand in n-well islands outside the deep n-well. The thick-oxide marker (HVI) covers
-the deep n-well and the islands whole; the 1.8 V detector and the poly resistors lie outside
-it, on the substrate (VSS), ringed by P+ taps on VSS.
+the deep n-well, its VSS guard ring and the islands whole; the 1.8 V detector and the poly
+resistors lie outside it, on the substrate (VSS), ringed by P+ taps on VSS.
 """
 
 import re
@@ -368,11 +371,12 @@ def bands():
     detector_p = ("p", "VDDL", [Seg(2, 1, ["DG", "DG", "VDDL", "DG", "DO", "DG", "VDDL", "DG", "DG"], native=True),
                                 Seg(2, 1, ["OKR", "DO", "VDDL", "DO", "OKR"], native=True),
                                 Seg(1, 0.15, ["NG", "OKR", "VDDL"])], "lv_n")
-    # dividers: VREFF (29 over 11), DS (7 over 17.63), VA (3 over 4), each interleaved, dummies at the ends
+    # dividers: VREFF (29 over 11), DS (7 over 17.63), VA (3 over 4), each interleaved, dummies at the ends;
+    # the pair degeneration RFS1/RFS2 interleaved, the nulling resistor between dummies
     div_vreff = ("res", interleave(chain([f"XRA{k}" for k in range(1, 30)]), chain([f"XRB{k}" for k in range(1, 12)])))
     div_ds = ("res", interleave(chain([f"XRD{k}" for k in range(1, 8)]), chain([f"XRE{k}" for k in range(1, 18)]))[:-1]
               + [chain(["XRE17", "XRE19"])[1], ("VSS", "VSS", 63.0, 1.0)])
-    div_va = ("res", interleave(chain([f"XRV{k}" for k in range(1, 8)])))
+    div_va = ("res", interleave(chain([f"XRV{k}" for k in range(1, 8)], 2)))     # 150 um units as two of 75
     degeneration = ("res", interleave(chain(["XRFS1"]), chain(["XRFS2"])))
     nulling = ("res", interleave(chain(["XRZ"])))
     # the long 0.35 um resistors, in 100 um units
@@ -385,8 +389,8 @@ def bands():
         Band("pair_b", [pair_b, driver, forward_pair, g2_switch, switches_n]),
         Band("mirrors_p", [bias_mirror, load_mirror]),
         Band("islands", [reverse_pair, ceiling, cg_pull_up, detector_n, detector_p], before=5.0),
-        Band("dividers", [div_vreff, div_ds, degeneration, nulling], before=3.0),
-        Band("long", [div_va, res_long]),
+        Band("dividers", [div_vreff, div_ds], before=3.0),
+        Band("long", [div_va, degeneration, nulling, res_long]),
         Band("caps", [caps], before=2.0),
     ]
 
