@@ -43,9 +43,9 @@ XMFL2 OUT  BIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd
 XMI1  G2   INP  TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 180 um2 (R1 >= 150); W/L 80 for low Vgs at ss -40 C
 XMI2  D2   INM  TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XMI1
 XRTP  TAIL VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=1000           $ 1 MOhm: ~1 uA holds TAIL near its operating point while the bias is off, so BIAS_EN does not kick SP, SM
-XML2  D2   D2   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ load diode; L=8 long mirror (matching, ro)
+XML2  D2   D2   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ load diode, W/L 20 at 10 uA: the driver's 0.5 uA a square, so D2 sits at G2's level (no systematic offset); 320 um2 for matching
 XMCE  VNEG D2   G2   G2   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ G2 ceiling near D2 + |Vtp| (~1.25 V, tracks VDDA): driver just off, so G2 returns to its operating point in ~0.1 us after riding high; off in range (Vsg = G2 - D2 < 0.4 V)
-XML1  G2   D2   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ load mirror output
+XML1  G2   D2   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ load mirror output
 
 * ---- second stage ----
 XMMAIN OUT G2   X    VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58       $ driver, ~100 uA; wide for gm (output pole with 50 pF)
@@ -220,9 +220,7 @@ XMSLD LD   AG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 * CG (driven from VDDL) cannot; with VDDA absent CGA stays near 0 V and the natives alone hold (V2).
 XMCAP CGA  RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamped (RG low): CGA to VDDA
 XMCAN CGA  RG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ released (RG high): CGA to VNEG
-XMPRE G2   RG   D2   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamped (RG low): G2 tied to D2 and to the replica XMPRD, so the first stage's whole 20 uA tail flows in
-XMPRS PS   RG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ... three diodes at one Vsg: XML1, XML2 (W/L 2 each) and XMPRD (W/L 36), ~0.5 uA a square as in the driver at
-XMPRD G2   G2   PS   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ its 100 uA: G2 preset to the driver's balance at every corner; released, PS floats and XMPRD is off (L7)
+XMPRE G2   RG   D2   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamped (RG low): G2 tied to D2, so the first stage's whole 20 uA tail flows into the two load diodes (W/L 20 each, 0.5 uA a square as in the driver at its 100 uA): G2 preset to the driver's balance at every corner (L7)
 XMPRN G2   CGA  D2   D2   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nMOS half of the G2-D2 switch (CGA = VDDA while clamped), body on D2 in its own p-well: at ss -40 C the pMOS alone (body at VDDA, Vsb ~1.1 V) did not conduct and G2 sat 0.34 V above its balance
 XMCLB OUT  CGA  VSS  VNEG sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ clamp B, ~0.15 kOhm at Vgs 1.8 V
 
