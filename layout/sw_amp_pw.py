@@ -11,7 +11,7 @@ port, has a metal-3 trunk in the bus at the cell's right edge, where the port is
 
 Matching, as the architecture asks: the input pair XMI1/XMI2 as a 2 x 2 common centroid (two
 rows, A B over B A, each with a dummy finger at both ends whose terminals are all on TAIL, so
-that LVS drops it); the load mirror XML1/XML2 interdigitated A B B A; the limit mirror XMLD in
+that LVS drops it); the load mirror XML1/XML2 interdigitated A B B A twice; the limit mirror XMLD in
 the middle of XMLIM1..4, the sink diode XMNDS in the middle of XMS1..12, and the BIAS and NB
 mirrors one interdigitated array each; the divider units of each chain interleaved in one array
 with a dummy unit (both ends on VSS, dropped by LVS likewise) at each end. The 0.35 um resistors
@@ -340,18 +340,18 @@ def bands():
     # bias: NB mirror (nMOS, VNEG), BIAS mirror and load mirror (pMOS, VDDA)
     nb_mirror = ("n", "VNEG", [mirror(10, 2, "VNEG", "NB", ["TAIL", "FT", "TAIL", "FT", "NB", "FT", "TAIL", "FT", "TAIL"])], pocket)
     bias_mirror = ("p", "VDDA", [mirror(5, 2, "VDDA", "BIAS", ["OUT", "OUT", "RT", "NB", "BIAS", "LD", "BIAS", "RT", "OUT", "OUT"])], dnw)
-    load_mirror = ("p", "VDDA", [mirror(4, 8, "VDDA", "D2", ["D2", "G2", "G2", "D2"])], dnw)
+    load_mirror = ("p", "VDDA", [mirror(10, 4, "VDDA", "D2", ["D2", "G2", "G2", "D2"] * 2)], dnw)
     # the input pair's 2 x 2 common centroid: two rows one above the other at the same x (TAIL)
     pair_a = ("n", "TAIL", [pair("INP", "G2", "INM", "D2")], pocket)
     pair_b = ("n", "TAIL", [pair("INM", "D2", "INP", "G2")], pocket)
     # output stage: limit mirror and driver (pMOS), sink mirror (nMOS)
     limit_mirror = ("p", "VDDA", [mirror(12, 1, "VDDA", "LD", ["X"] * 10 + ["LD"] + ["X"] * 10)], dnw)
-    driver = ("p", "VDDA", [single(20, 1, "OUT", "G2", "X", nf=10), single(9, 1, "G2", "G2", "PS", nf=4)], dnw)
+    driver = ("p", "VDDA", [single(20, 1, "OUT", "G2", "X", nf=10)], dnw)
     sink_mirror = ("n", "VNEG", [mirror(10, 1, "VNEG", "NDS", ["OUT"] * 6 + ["NDS"] + ["OUT"] * 6)], pocket)
     # forward limiter pair (FT), the G2-D2 switch's nMOS (D2), switches and clamp B
     forward_pair = ("n", "FT", [single(20, 2, "VDDA", "SENSE", "FS1", nf=4), single(20, 2, "LD", "VREFF", "FS2", nf=4)], pocket)
     g2_switch = ("n", "D2", [Seg(4, 0.5, ["G2", "CGA", "D2"])], pocket)
-    switches_p = ("p", "VDDA", [single(10, 0.5, "PS", "RG", "VDDA", nf=2), Seg(10, 0.5, ["G2", "RG", "D2"]),
+    switches_p = ("p", "VDDA", [Seg(10, 0.5, ["G2", "RG", "D2"]),
                                 Seg(2, 0.5, ["RG", "REL_N", "OKS"]), Seg(4, 0.5, ["OKS", "NG", "VDDA"]),
                                 Seg(2, 0.5, ["AG", "NG", "VDDA"]), Seg(4, 0.5, ["BIAS", "AG", "VDDA", "AG", "LD"]),
                                 Seg(4, 0.5, ["CGA", "RG", "VDDA"])], dnw)
