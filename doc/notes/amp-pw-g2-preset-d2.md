@@ -34,3 +34,8 @@ ss_cold: lowest -0.023 V, settled 1.03 us from REL (what remains is SP settling 
 pw_wake / pw_wake_in, settled from REL: tt 0.61 / 1.00 us, ff_hot 1.12 / 1.22 us; at ff_hot (own
 shift, final -0.236 V) the well still passes its final value by 0.13 V on the way down (the first
 stage saturated, G2 at 1.14 V with the driver off, returns late).
+
+**Later.** With the load mirror at the driver's density (W/L 20 at 10 uA, doc/notes/amp-pw-systematic-offset.md)
+the two load diodes alone set G2 to the driver's balance, and the replica XMPRS, XMPRD was taken out;
+XMPRE and XMPRN remain. The whole-circuit wake on that cell (`signoff sim signoff/sumwell.toml wake
+--schematic --corner C`): wake_pwell 1.51 / 1.44 / 1.68 us (tt / ss_cold / ff_hot).
