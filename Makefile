@@ -21,7 +21,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := sw_net_pw sw_square_n sw_amp_pw
 
 .PHONY: main build seq fit plots test signoff pytest clean ring-step spread-edges crossings venv layout layout-png refit
-main: seq venv
+main: seq venv layout
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
 	@awk -F' *= *' '/^(vpw_v|vnw_v|eqn_v|eqp_v|tgn|tgp|xn_mv|yp_mv|errpw_mv|errnw_mv|ring_mhz) /{v[$$1]=$$2+0} \
 	  END{ if (!("errpw_mv" in v) || !("errnw_mv" in v)) { print "main: the run printed no errors (see build/main)"; exit 1 } \
@@ -64,7 +64,7 @@ build/seq/sumwell_seq.spice: rtl/sumwell_seq.sv flow/seq_synth.ys flow/seq_spice
 	$(PYTHON) flow/seq_spice.py build/seq/sumwell_seq.json $(KIT_SPICE) $@
 
 # the datasheet's transfer curves at each corner (doc/img/transfer_CORNER.png)
-plots: seq venv
+plots: seq venv layout
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) curves --corner $$corner --out build/curves_$$corner -j 1 >/dev/null && \
 	  $(PYTHON) doc/plot_curves.py build/curves_$$corner/spec/curves/$$corner $$corner doc/img/transfer_$$corner.png || exit 1; \
@@ -75,7 +75,7 @@ fit: venv
 
 # The ring's time step shown converged (design review L9): benches/spread.py --halve at each
 # sign-off corner's supplies and 125 C; the record keeps each run's figures, failures too.
-ring-step: seq venv
+ring-step: seq venv layout
 	@{ echo "# Ring time step: 5 ps against 2.5 ps"; echo; \
 	  echo "Written by \`make ring-step\` (Makefile) on $$(date -u +%Y-%m-%d): \`signoff sim benches/records.toml ring_step --corner C --at temp=125\`,"; \
 	  echo "which runs benches/spread.py --halve: the six ring frequencies of the spread row at a 5 ps maximum step,"; \
