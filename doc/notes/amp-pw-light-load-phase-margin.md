@@ -17,3 +17,9 @@ the release slew (about 1.3 V/us by hand: 100 uA / (50 pF + 20 x 1.25 pF)).
 **Not fixed.** The edge accuracy (pw_edge: 0.3825 to 0.3905 V) was kept; the light-load margin needs
 the LD pole moved up (a smaller limit mirror with a lower triode drop, or a cascoded mirror) or a
 compensation that does not load LD during slewing.
+
+**Later.** With the load mirror at the driver's density (W/L 20, doc/notes/amp-pw-systematic-offset.md)
+and the preset replica taken out, `signoff sim signoff/sumwell.toml loop --schematic` gives pm5_pwell
+45.2 / 43.9 / 43.9 deg (tt / ss_cold / ff_hot) into 5 pF and pm_pwell 69.7 / 67.7 / 68.6 deg into 50 pF,
+against 40.5 / 39.5 / 39.0 and 65.0 / 61.7 / 64.3 deg before. Still missed into 5 pF; the LD pole is
+unchanged.
