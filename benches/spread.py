@@ -90,23 +90,7 @@ SUMWELL = """* spread: sumwell's two channels on the ring's wells, process {proc
 .end
 """
 
-RAILS = """* spread: the ring with its wells at the rails, process {process}
-.include "{header}"
-.include "{kit}"
-.include "{root}/benches/ring.spice"
-Vddr VDDR 0 {{vddl}}
-Vpw PWL 0 0
-Vnw NWL 0 {{vddl}}
-Vren RENS 0 PWL(0 0 2n 0 3n {{vddl}})
-Rren RENS REN 200
-Xring REN RING VDDR 0 PWL NWL ring15
-.param tmax={tmax}
-.tran 5p 40n 0 {{tmax}}
-.meas tran ring_t1 when v(RING)={{vddl/2}} rise=2 from=4n
-.meas tran ring_t2 when v(RING)={{vddl/2}} rise=6 from=4n
-.meas tran ring_mhz param='4/(ring_t2-ring_t1)/1e6'
-.end
-"""
+RAILS_WELLS = (0, 0)   # the p-well at VSS, the n-well at VDDL
 
 
 # The output ranges (the specification's): VPW -0.5 to +0.4 V; VNW from VDDL - 0.4 V (forward)
@@ -114,12 +98,12 @@ Xring REN RING VDDR 0 PWL NWL ring15
 PW_FORWARD, PW_REVERSE = 0.4, -0.5
 NW_FORWARD, NW_REVERSE = -0.4, 0.15
 
-EDGES = """* spread: the ring with its wells at the output ranges' edges, process {process}
+WELLS = """* spread: the ring with its wells held at {what}, process {process}
 .include "{header}"
 .include "{kit}"
 .include "{root}/benches/ring.spice"
 Vddr VDDR 0 {{vddl}}
-Vpw PWL 0 {vpw}
+Vpw PWL 0 {vpw:g}
 Vnw NWL 0 {{vddl{vnw:+g}}}
 Vren RENS 0 PWL(0 0 2n 0 3n {{vddl}})
 Rren RENS REN 200
@@ -150,7 +134,8 @@ def run_edges(folder, header, kit, tmax):
         copy.write_text(with_process(header, process))
         vpw, vnw = edge_wells(process)
         deck = folder / f"edges_{process}.sp"
-        deck.write_text(EDGES.format(process=process, header=copy, kit=kit, root=ROOT, tmax=tmax, vpw=vpw, vnw=vnw))
+        deck.write_text(WELLS.format(what="the output ranges' edges", process=process, header=copy, kit=kit, root=ROOT,
+                                     tmax=tmax, vpw=vpw, vnw=vnw))
         frequencies[process] = figures(simulate(deck, folder), ["ring_mhz"])["ring_mhz"]
         print(f"edges_{process}_ring_mhz = {frequencies[process]:.6g}")
     return frequencies
@@ -195,9 +180,10 @@ def run_all(folder, header, netlist, kit, tmax, tag=""):
     for process in PROCESSES:
         copy = folder / f"header_{process}.spice"
         copy.write_text(with_process(header, process))
-        for kind, template in (("sumwell", SUMWELL), ("rails", RAILS)):
+        for kind, template in (("sumwell", SUMWELL), ("rails", WELLS)):
             deck = folder / f"{kind}_{process}{tag}.sp"
-            deck.write_text(template.format(process=process, header=copy, netlist=netlist, kit=kit, root=ROOT, tmax=tmax))
+            deck.write_text(template.format(process=process, header=copy, netlist=netlist, kit=kit, root=ROOT, tmax=tmax,
+                                            what="the rails", vpw=RAILS_WELLS[0], vnw=RAILS_WELLS[1]))
             names = ["ring_mhz", "vpw_v", "vnw_v"] if kind == "sumwell" else ["ring_mhz"]
             values = figures(simulate(deck, folder), names)
             frequencies[(kind, process)] = values["ring_mhz"]

@@ -113,8 +113,14 @@ def test_edge_wells_pull_each_process_toward_typical():
 
 
 def test_edges_deck_holds_the_wells_it_is_given():
-    deck = spread.EDGES.format(process="ff", header="h", kit="k", root="r", tmax="5p", vpw=-0.5, vnw=0.15)
+    deck = spread.WELLS.format(what="edges", process="ff", header="h", kit="k", root="r", tmax="5p", vpw=-0.5, vnw=0.15)
     assert "Vpw PWL 0 -0.5\n" in deck and "Vnw NWL 0 {vddl+0.15}\n" in deck
-    deck = spread.EDGES.format(process="ss", header="h", kit="k", root="r", tmax="5p", vpw=0.4, vnw=-0.4)
+    deck = spread.WELLS.format(what="edges", process="ss", header="h", kit="k", root="r", tmax="5p", vpw=0.4, vnw=-0.4)
     assert "Vpw PWL 0 0.4\n" in deck and "Vnw NWL 0 {vddl-0.4}\n" in deck
     assert spread.uses_step(deck)
+
+
+def test_rails_deck_holds_the_wells_at_the_rails():
+    deck = spread.WELLS.format(what="the rails", process="tt", header="h", kit="k", root="r", tmax="5p",
+                               vpw=spread.RAILS_WELLS[0], vnw=spread.RAILS_WELLS[1])
+    assert "Vpw PWL 0 0\n" in deck and "Vnw NWL 0 {vddl+0}\n" in deck
