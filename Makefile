@@ -25,7 +25,7 @@ main: seq venv layout
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
 	@awk -F' *= *' '/^(vpw_v|vnw_v|eqn_v|eqp_v|tgn|tgp|xn_mv|yp_mv|errpw_mv|errnw_mv|ring_mhz) /{v[$$1]=$$2+0} \
 	  END{ if (!("errpw_mv" in v) || !("errnw_mv" in v)) { print "main: the run printed no errors (see build/main)"; exit 1 } \
-	  printf "sumwell at tt (27 C, VDDA 1.8 V, VNEG -0.8 V, VDDL 1.4 V), schematic, enabled by bench levels:\n"; \
+	  printf "sumwell at tt (27 C, VDDA 1.8 V, VNEG -0.8 V, VDDL 1.4 V), the p-well core as its extraction, the rest schematic, enabled by bench levels:\n"; \
 	  printf "  VPW %.4f V, target %.4f V (law %.4f V at x = %+.1f mV): error %.1f mV, limit 30 mV: %s\n", v["vpw_v"], v["tgn"], v["eqn_v"], v["xn_mv"], v["errpw_mv"], (v["errpw_mv"] <= 30 ? "met" : "missed"); \
 	  printf "  VNW %.4f V, target %.4f V (law %.4f V at y = %+.1f mV): error %.1f mV, limit 30 mV: %s\n", v["vnw_v"], v["tgp"], v["eqp_v"], v["yp_mv"], v["errnw_mv"], (v["errnw_mv"] <= 30 ? "met" : "missed"); \
 	  printf "  ring of 15 stages on the wells: %.1f MHz\n", v["ring_mhz"] }' build/main/spec/main/tt/run.log
