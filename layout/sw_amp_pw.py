@@ -7,7 +7,21 @@ Devices and sizes are those of cells/sw_amp_pw.spice, drawn as vertical fingers.
 stack of bands, each a few rows of fingers with a channel of metal-2 tracks above it (and below
 it for the resistor arrays): every source, drain and gate strap of a row rises on its own
 metal-1 stub to its net's track in the channel; a net met in more than one channel, and every
-port, has a metal-3 trunk in the bus at the cell's right edge, where the port is labelled.
+port, has a metal-3 trunk in a bus at the cell's edge, where the port is labelled.
+
+The amplifier's high-impedance sensing nodes (the pair's gates INM and INP, the reverse limiter's
+DS) and SENSE (the output fed back) are kept off the nodes that swing during a wake (G2, CZ, OUT,
+X, LD, FS1/FS2, RT, TAIL, NDS): in each channel their tracks lie farthest from the band, so that
+no other net's stub crosses them, each between VSS tracks with an empty slot either side; their
+trunks stand between VSS trunks at a wider pitch, INM and INP in a short bus of their own at the
+left edge beside the pair, with XCF (INM over SENSE) above it, DS and SENSE at the far end of the
+right bus. DS, the tap of a compensated divider, runs between SENSE tracks and trunks (the
+divider's top), so that its wiring splits in about the divider's own ratio. The reverse pair sits
+at the right end of its band and XCDA/XCDB just above the DS divider. The pair's drain stripes (G2, D2) and the reverse pair's source stripes (RT) carry metal 1
+only at their top, li along the finger, so that less metal runs beside the gates. Without this
+the wiring coupled 64 fF INM-G2 and 70 fF INM-INP, and DS 26 fF to FS1 and 17 fF to CZ, which
+made the p-well's wake 2.14 us on the extraction against 1.51 us on the schematic
+(doc/notes/amp-pw-layout-sense-coupling.md).
 
 Matching, as the architecture asks: the input pair XMI1/XMI2 as a 2 x 2 common centroid (two
 rows, A B over B A, each with a dummy finger at both ends whose terminals are all on TAIL, so
@@ -15,8 +29,9 @@ that LVS drops it); the load mirror XML1/XML2 interdigitated A B B A twice; the 
 the middle of XMLIM1..4, the sink diode XMNDS in the middle of XMS1..12, and the BIAS and NB
 mirrors one interdigitated array each; the divider units of each chain interleaved in one array
 with a dummy unit (both ends on VSS, dropped by LVS likewise) at each end. The 0.35 um resistors
-of 200 to 1000 um are chains of 100 um units (merged in series by LVS). The MIM capacitors stand
-in a row of their own at the top, their plates dropping to their tracks on metal 3.
+of 200 to 1000 um are chains of 100 um units (merged in series by LVS). The MIM capacitors but
+XCF stand in a row of their own above the dividers, their plates dropping to their tracks on
+metal 3.
 
 Wells: every g5v0d10v5 nMOS sits in a p-well pocket (a hole in the n-well) inside one deep
 n-well whose n-well is tied to VDDA; each pocket is ringed by a P+ tap on its body net (VNEG,
@@ -48,6 +63,11 @@ SD = 0.61           # source/drain stripe between gates (0.22 um from the contac
 RING = 0.41         # tap ring width
 TRACK = 0.5         # metal-2 track pitch (0.32 wide)
 TRUNK = 0.8         # metal-3 trunk pitch (0.4 wide)
+SHIELD = 1.2        # trunk pitch among the sensing nodes and their VSS shields
+# the amplifier's high-impedance sensing nodes: each track and trunk between VSS ones, far from the
+# band it serves, so that no fast node (G2, CZ, OUT, X, LD, FS1/FS2, RT, TAIL, NDS) runs beside it
+SENSITIVE = ["INM", "INP", "DS", "SENSE"]
+LEFT = ["INP", "INM"]      # the input pair's gates: trunks at the left edge beside the pair (from the cell outwards)
 
 
 def um(value):
@@ -90,10 +110,11 @@ def contacts(c, x, y1, y2, cut, pitch, layer):
 # ---------------------------------------------------------------- transistor rows
 
 class Seg:
-    """One diffusion of fingers: stripes = [sd, gate, sd, gate, ..., sd] as net names."""
+    """One diffusion of fingers: stripes = [sd, gate, sd, gate, ..., sd] as net names; the
+    stripes of the nets in short carry metal 1 only over their top micrometre (li below)."""
 
-    def __init__(self, wf, l, stripes, native=False):
-        self.wf, self.l, self.stripes, self.native = wf, l, stripes, native
+    def __init__(self, wf, l, stripes, native=False, short=()):
+        self.wf, self.l, self.stripes, self.native, self.short = wf, l, stripes, native, short
 
 
 def mirror(wf, l, src, gate, drains, dummy=None):
@@ -118,7 +139,7 @@ def single(wf, l, d, g, s, nf=1):
 def pair(ga, da, gb, db_):
     """One row of the input pair's 2 x 2 common centroid: half of A (4 fingers) beside half of
     B, the tail shared, a dummy finger with all its terminals on TAIL at each end."""
-    return Seg(15, 1.5, ["TAIL", "TAIL"] + ["TAIL", ga, da, ga] * 2 + ["TAIL", gb, db_, gb] * 2 + ["TAIL", "TAIL", "TAIL"])
+    return Seg(15, 1.5, ["TAIL", "TAIL"] + ["TAIL", ga, da, ga] * 2 + ["TAIL", gb, db_, gb] * 2 + ["TAIL", "TAIL", "TAIL"], short=("G2", "D2"))
 
 
 def draw_row(c, x0, kind, body, segs, mv=True):
@@ -140,6 +161,8 @@ def draw_row(c, x0, kind, body, segs, mv=True):
                 contacts(c, xc, 0.12, wf - 0.12, 0.17, 0.34, LICON)
                 ly1, ly2 = (0.045, wf - 0.045) if wf < 0.5 else (0.04, wf - 0.04)
                 c.box(LI, xc - 0.165, ly1, xc + 0.165, ly2)
+                if net in seg.short:
+                    ly1 = ly2 - 1.0
                 contacts(c, xc, ly1 + 0.03, ly2 - 0.03, 0.17, 0.36, MCON)
                 c.box(M1, xc - 0.145, ly1, xc + 0.145, ly2)
                 stubs.append((xc, ly1, net, 1, M1))
@@ -247,23 +270,28 @@ def draw_resistors(c, x0, units):
     return stubs, (rx1, ry1, rx2, ry2)
 
 
+def mim(c, x, y, w, l):
+    """One cap_mim_m3_1 with its capm at (x, y): metal-3 bottom plate 0.5 um round the capm, the
+    top plate's via3 array under a metal-4 plate."""
+    c.box(CAPM, x, y, x + w, y + l)
+    c.box(M3, x - 0.5, y - 0.5, x + w + 0.5, y + l + 0.5)
+    c.box(M4, x, y, x + w, y + l)
+    n = int((w - 1.0 - 0.2) / 0.6) + 1
+    m = int((l - 1.0 - 0.2) / 0.6) + 1
+    for i in range(n):
+        for j in range(m):
+            vx, vy = x + 0.5 + i * 0.6, y + 0.5 + j * 0.6
+            c.box(VIA3, vx, vy, vx + 0.2, vy + 0.2)
+
+
 def draw_caps(c, x0, caps):
-    """cap_mim_m3_1 side by side from x0, bottoms at y = 0: metal-3 bottom plate 0.5 um round
-    the capm, the top plate's via3 array under a metal-4 plate, which leaves on the right to a
-    metal-3 pad 1.3 um clear of the bottom plate. Both plates drop to the channel below.
+    """cap_mim_m3_1 side by side from x0, bottoms at y = 0, the top plate's metal 4 leaving on the
+    right to a metal-3 pad 1.3 um clear of the bottom plate. Both plates drop to the channel below.
     caps: [(top net, bottom net, w, l)]."""
     stubs = []
     x = x0
     for top_net, bottom_net, w, l in caps:
-        c.box(CAPM, x, 0, x + w, l)
-        c.box(M3, x - 0.5, -0.5, x + w + 0.5, l + 0.5)
-        c.box(M4, x, 0, x + w, l)
-        n = int((w - 1.0 - 0.2) / 0.6) + 1
-        m = int((l - 1.0 - 0.2) / 0.6) + 1
-        for i in range(n):
-            for j in range(m):
-                vx, vy = x + 0.5 + i * 0.6, 0.5 + j * 0.6
-                c.box(VIA3, vx, vy, vx + 0.2, vy + 0.2)
+        mim(c, x, 0, w, l)
         c.box(M4, x + w - 1.0, 0.1, x + w + 2.4, 0.7)
         c.box(M3, x + w + 1.8, 0.1, x + w + 2.4, 0.7)
         c.box(VIA3, x + w + 2.0, 0.3, x + w + 2.2, 0.5)
@@ -293,6 +321,24 @@ def draw_band(c, band, x0=0.0):
 
 
 # ---------------------------------------------------------------- the cell
+
+def track_order(nets):
+    """The tracks of a channel from its band outwards: the other nets alphabetically, then each
+    sensing node between VSS tracks, so that no other net's stub crosses or runs beside it."""
+    plain = sorted(n for n in nets if n not in SENSITIVE)
+    sens = [n for n in SENSITIVE if n in nets]
+    if not sens:
+        return plain
+    order = [n for n in plain if n != "VSS"] + ["VSS"]
+    for n in sens:
+        if n == "DS":
+            # DS between SENSE tracks: its wiring adds to the divider's top (XCDA) in about the
+            # divider's own ratio instead of all to its bottom (XCDB)
+            order += [None, "SENSE", "DS", "SENSE", None, "VSS"]
+        elif not (n == "SENSE" and "DS" in sens):
+            order += [None, n, None, "VSS"]      # an empty slot each side
+    return order
+
 
 def resistors():
     """{name: (a, b, w, l)} of the schematic's res_high_po."""
@@ -361,7 +407,7 @@ def bands():
     natives = ("n", "VNEG", [Seg(10, 0.9, single(10, 0.9, "OUT", "CG", "VSS", nf=12).stripes, native=True)], pocket)
     # pMOS with bodies of their own: the reverse pair (RT), the G2 ceiling (G2), the clamp-gate pull-up (VDDL)
     reverse_pair = ("p", "RT", [Seg(10, 2, ["RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS",
-                                            "RT", "VSS", "NDS", "VSS", "RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS", "RT"])], island)
+                                            "RT", "VSS", "NDS", "VSS", "RT", "DS", "VNEG", "DS", "RT", "DS", "VNEG", "DS", "RT"], short=("RT",))], island)
     ceiling = ("p", "G2", [Seg(4, 1, ["G2", "D2", "VNEG"])], island)
     cg_pull_up = ("p", "VDDL", [Seg(10, 0.5, ["CG", "RG", "VDDL"])], island)
     # VDDA-good detector, 1.8 V: nMOS on the substrate, pMOS (lvt: LVTN) in a VDDL n-well
@@ -381,17 +427,17 @@ def bands():
     nulling = ("res", interleave(chain(["XRZ"])))
     # the long 0.35 um resistors, in 100 um units
     res_long = ("res", interleave(chain(["XRTP"], 10), chain(["XRR"], 10), chain(["XRAG"], 10), chain(["XRQ"], 4), chain(["XRCG"], 2)))
-    caps = ("cap", [("CZ", "OUT", 43, 43), ("INM", "SENSE", 7, 7), ("SENSE", "DS", 34, 34),
-                    ("DS", "VSS", 16, 16), ("VDDL", "CG", 22, 22)])
+    # XCF (INM over SENSE) stands apart, beside the input pair's trunks (see draw)
+    caps = ("cap", [("VDDL", "CG", 22, 22), ("CZ", "OUT", 43, 43), ("SENSE", "DS", 34, 34), ("DS", "VSS", 16, 16)])
     return [
         Band("bias", [nb_mirror, sink_mirror, natives]),
         Band("pair_a", [pair_a, limit_mirror, switches_p]),
         Band("pair_b", [pair_b, driver, forward_pair, g2_switch, switches_n]),
         Band("mirrors_p", [bias_mirror, load_mirror]),
-        Band("islands", [reverse_pair, ceiling, cg_pull_up, detector_n, detector_p], before=5.0),
+        Band("islands", [detector_p, detector_n, ceiling, cg_pull_up, reverse_pair], before=5.0),
         Band("dividers", [div_vreff, div_ds], before=3.0),
-        Band("long", [div_va, degeneration, nulling, res_long]),
         Band("caps", [caps], before=2.0),
+        Band("long", [div_va, degeneration, nulling, res_long], before=3.0),
     ]
 
 
@@ -402,7 +448,7 @@ def draw(out):
     c = Canvas(layout, top)
 
     y = 0.0
-    channels = []         # ({net: y of its track}, [(x, y_from, net, layer)])
+    channels = []         # ([(net, y of a track)] from the band outwards, [(x, y_from, net, layer)])
     dnw_boxes = []        # ring boxes by well kind, absolute
     x_right = 0.0
     for band in bands():
@@ -411,9 +457,10 @@ def draw(out):
         stubs, boxes = draw_band(Canvas(layout, sub), band)
         low = min(b[1] for _, b in boxes)
         high = max(b[3] for _, b in boxes)
-        down = sorted({net for _, _, net, d, _ in stubs if d < 0})
+        down = track_order({net for _, _, net, d, _ in stubs if d < 0})
         if down:
-            channels.append(({net: y + 0.6 + k * TRACK for k, net in enumerate(down)},
+            # the band is above: its nearest track is the top one
+            channels.append(([(net, y + 0.6 + (len(down) - 1 - k) * TRACK) for k, net in enumerate(down)],
                              [(x, yy, net, layer) for x, yy, net, d, layer in stubs if d < 0]))
             y += 0.6 + len(down) * TRACK + 0.6
         dy = y - low
@@ -424,8 +471,8 @@ def draw(out):
         dnw_boxes += [(well, (b[0], b[1] + dy, b[2], b[3] + dy)) for well, b in boxes]
         x_right = max([x_right] + [b[2] for _, b in boxes])
         chan_y = high + dy + 1.0
-        nets = sorted({net for _, _, net, _ in up})
-        channels.append(({net: chan_y + k * TRACK for k, net in enumerate(nets)}, up))
+        nets = track_order({net for _, _, net, _ in up})
+        channels.append(([(net, chan_y + k * TRACK) for k, net in enumerate(nets)], up))
         y = chan_y + len(nets) * TRACK + 1.0
 
     # wells: one deep n-well round every row of the deep n-well, pockets as holes in its n-well
@@ -454,43 +501,92 @@ def draw(out):
         if well == "island":
             c.box(HVI, b[0] - 1.0, b[1] - 1.0, b[2] + 1.0, b[3] + 1.0)
 
-    # channels: stubs up to their tracks; nets in more than one channel or ports go to trunks
+    # channels: stubs up to their tracks; nets in more than one channel or ports go to metal-3 trunks:
+    # the input pair's gates in a bus at the left edge, beside the pair, the others in the bus at the
+    # right edge; each sensing node's trunk between VSS ones (all VSS trunks are joined by every VSS track)
     count = {}
     for tracks, _ in channels:
-        for net in tracks:
+        for net in {n for n, _ in tracks if n}:
             count[net] = count.get(net, 0) + 1
     trunk_nets = sorted(net for net in count if count[net] > 1 or net in PORTS)
-    x_bus = x_right + 3.0
-    trunk_x = {net: x_bus + k * TRUNK for k, net in enumerate(trunk_nets)}
-    trunk_y = {}
+    columns, x = [], x_right + 3.0
+    for net in [n for n in trunk_nets if n not in SENSITIVE and n != "VSS"]:
+        columns.append((net, x))
+        x += TRUNK
+    x += SHIELD - TRUNK
+    # DS between SENSE trunks at the plain pitch (the divider's top again), VSS outside them
+    for net, pitch in (("VSS", SHIELD), ("SENSE", TRUNK), ("DS", TRUNK), ("SENSE", SHIELD), ("VSS", SHIELD)):
+        columns.append((net, x))
+        x += pitch
+    # XCF (7 x 7) over the left bus, its bottom plate 0.5 um short of the rows (x = 0) and above the
+    # channel that holds INM and SENSE: the plate (SENSE) on a tab at its left end down to the SENSE
+    # track there, the top plate (INM) on metal 4 down to the INM trunk's end. The bus beneath it,
+    # 1.25 um clear of the tab (capm.2b: 1.2 um from a bottom plate to other metal 3)
+    wf = lf = 7.0
+    xp = -0.5 - (wf + 1.0)
+    x = xp + 0.6 + 1.25 + 0.2
+    for net in reversed(["VSS"] + sum(([n, "VSS"] for n in LEFT), [])):
+        columns.append((net, x))
+        x += SHIELD
+    trunk_x = {}
+    for net, xc in columns:
+        trunk_x.setdefault(net, []).append(xc)
+    vss_left = [xc for net, xc in columns if net == "VSS" and xc < 0]
     for tracks, stubs in channels:
-        for net, yt in tracks.items():
-            xs = [x for x, _, n, _ in stubs if n == net]
-            x1, x2 = min(xs) - 0.2, max(xs) + 0.2
+        found = dict((n, yt) for n, yt in tracks if n and n != "VSS")
+        if "INM" in found and "SENSE" in found:
+            y_sense, y_end = found["SENSE"], max(yt for n, yt in tracks if n == "VSS")
+            stubs.append((xp + 0.3, y_sense, "SENSE", None))
+    # the bottom plate 1.3 um above the bus's ends, the capm 1.8 um (capm.11: 1.34 um to other metal 3)
+    xf, yf = xp + 0.5, y_end + 0.2 + 1.3 + 0.5
+    mim(c, xf, yf, wf, lf)
+    c.box(M3, xp, y_sense - 0.3, xp + 0.6, yf)
+    c.box(VIA2, xp + 0.2, y_sense - 0.1, xp + 0.4, y_sense + 0.1)
+    x_inm = trunk_x["INM"][0]
+    c.box(M4, x_inm - 0.3, y_end - 0.3, x_inm + 0.3, yf + 1.0)
+    c.box(VIA3, x_inm - 0.1, y_end - 0.1, x_inm + 0.1, y_end + 0.1)
+    trunk_y = {"INM": (y_end, y_end)}
+
+    xg = guard[2] - RING / 2 if guard else None
+    for tracks, stubs in channels:
+        nets = {n for n, _ in tracks if n}
+        shielded = [x for x, _, n, layer in stubs if (n in SENSITIVE or n == "VSS") and layer]
+        first = {}
+        for net, yt in tracks:
+            if net is None:
+                continue
+            first.setdefault(net, yt)
+            xs = [x for x, _, n, _ in stubs if n == net] if first[net] == yt else []
+            if net == "SENSE" and "DS" in nets:
+                xs = [x for x, _, n, layer in stubs if n in ("DS", "SENSE") and layer]
+            if net == "VSS" and nets & set(SENSITIVE):
+                xs = shielded + [min(shielded) - 0.3] + (vss_left if nets & set(LEFT) else [])
             if net in trunk_x:
-                x2 = trunk_x[net] + 0.2
-                c.box(VIA2, trunk_x[net] - 0.1, yt - 0.1, trunk_x[net] + 0.1, yt + 0.1)
-                lo, hi = trunk_y.get(net, (yt, yt))
-                trunk_y[net] = (min(lo, yt), max(hi, yt))
+                xs += [xc for xc in trunk_x[net] if net != "VSS" or xc > 0 or nets & set(LEFT)]
+                for xc in trunk_x[net]:
+                    if min(xs) <= xc <= max(xs):
+                        c.box(VIA2, xc - 0.1, yt - 0.1, xc + 0.1, yt + 0.1)
+                for side in [net] + ([(net, "left")] if net == "VSS" and nets & set(LEFT) else []):
+                    lo, hi = trunk_y.get(side, (yt, yt))
+                    trunk_y[side] = (min(lo, yt), max(hi, yt))
+            x1, x2 = min(xs) - 0.2, max(xs) + 0.2
             c.box(M2, x1, yt - 0.16, x2, yt + 0.16)
-            xg = guard[2] - RING / 2 if guard else None
             if net == "VSS" and guard and x1 < xg < x2 and guard[1] < yt < guard[3]:
                 c.box(VIA1, xg - 0.075, yt - 0.075, xg + 0.075, yt + 0.075)
         for x, y0, net, layer in stubs:
-            yt = tracks[net]
+            yt = first[net]
             if layer == M1:
                 c.box(M1, x - 0.145, y0, x + 0.145, yt + (0.16 if yt > y0 else -0.16))
                 c.box(VIA1, x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
-            else:
+            elif layer == M3:
                 c.box(M3, x - 0.2, y0, x + 0.2, yt - 0.2)
                 c.box(VIA2, x - 0.1, yt - 0.1, x + 0.1, yt + 0.1)
-    y_top = y
-    for net, xt in trunk_x.items():
-        lo, hi = trunk_y[net]
+    for net, xs in trunk_x.items():
+        for xc in xs:
+            lo, hi = trunk_y[(net, "left")] if net == "VSS" and xc < 0 else trunk_y[net]
+            c.box(M3, xc - 0.2, lo - 0.2, xc + 0.2, hi + 0.2)
         if net in PORTS:
-            hi = y_top + 1.0
-            c.label(net, xt, hi - 0.3)
-        c.box(M3, xt - 0.2, lo - 0.2, xt + 0.2, hi + 0.2)
+            c.label(net, xs[-1] if net != "VSS" else max(xs), trunk_y[net][1])
 
     top.flatten(-1, True)
     out.parent.mkdir(parents=True, exist_ok=True)
