@@ -55,8 +55,11 @@ pwell_settle_us 1.7704 us (own 1.0803, inside 1.4706, reverse 1.7704 us), nwell_
 Own and inside are now within 0.03 us of the schematic; the reverse case is 0.26 us slower than
 the schematic's 1.51 us, under the 2 us limit but not yet at the 1.7 us aimed at: what is left of the
 divider's imbalance (the wiring now adds 195.6 fF at its top and about 80 fF at its bottom, the
-gate and junction side included) is the next thing to look at. ff_hot: not run on this drawing
-when this was written.
+gate and junction side included) is the next thing to look at.
+`signoff sim signoff/sumwell.toml wake --corner ff_hot -j 1 --out build/signoff/sumwell.sim.wake_ff`
+on this drawing: pwell_settle_us 1.98 us (own 1.7721, inside 1.98, reverse 1.6035 us), only 0.02 us
+under the 2 us limit, against 1.68 us on the schematic at ff_hot (that schematic run, and both runs
+of 9b519c4 above, are not repeated here); ff_hot on 9b519c4's extraction was not run.
 
 `signoff run signoff/sw_amp_pw.toml`: SIGNOFF PASS (DRC in both decks, LVS, amp_pw_offset
 0.81 / 0.59 / 2.09 mV at tt / ss_cold / ff_hot), area 92 017 um2 (86 761 before: the left bus and the
