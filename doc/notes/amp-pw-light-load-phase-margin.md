@@ -23,3 +23,10 @@ and the preset replica taken out, `signoff sim signoff/sumwell.toml loop --schem
 45.2 / 43.9 / 43.9 deg (tt / ss_cold / ff_hot) into 5 pF and pm_pwell 69.7 / 67.7 / 68.6 deg into 50 pF,
 against 40.5 / 39.5 / 39.0 and 65.0 / 61.7 / 64.3 deg before. Still missed into 5 pF; the LD pole is
 unchanged.
+
+**On the drawn cell.** With sw_amp_pw simulated as its extraction (layout of
+doc/notes/amp-pw-layout-sense-coupling.md; `signoff sim signoff/sumwell.toml loop --corner tt,ff_hot`
+and `make crossings` for ss_cold): pm5_pwell 52.6 / 52.1 / 50.3 deg (tt / ss_cold / ff_hot), met;
+the schematic's figures above stay as they were. Which of the drawn cell's parasitics moved it
+was not isolated. At the
+crossing ss_cold_rclow (ss transistors with low res and cap) it is 47.8 deg (runs/crossings.md).
