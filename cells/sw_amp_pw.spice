@@ -154,7 +154,7 @@ XRE16 RE15 RE16 VSS sky130_fd_pr__res_high_po w=1 l=100
 XRE17 RE16 RE17 VSS sky130_fd_pr__res_high_po w=1 l=100
 XRE19 RE17 VDDL VSS sky130_fd_pr__res_high_po w=1 l=63
 XCDA  SENSE DS  sky130_fd_pr__cap_mim_m3_1 w=34 l=34                    $ 2.3 pF: with XCDB and the pair's gate, a compensated divider (no pole at DS)
-XCDB  DS   VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16                    $ 0.5 pF (+ ~0.4 pF of gate): C ratio ~ 17.6/7; what is left settles with (R7 || R17.6) x 2.8 pF ~ 0.5 us
+XCDB  DS   VSS  sky130_fd_pr__cap_mim_m3_1 w=13 l=13                    $ 0.34 pF (+ ~0.4 pF of gate; the drawn cell adds ~0.2 pF of DS wiring to SENSE and ~0.08 pF to the rails): trimmed on the extraction, where 0.5 pF left the reverse wake 2.40 us at ss_cold and 0.2 pF 2.02 us at ff_hot (doc/notes/amp-pw-layout-sense-coupling.md); what is left settles with (R7 || R17.6) x ~3 pF ~ 0.5 us
 
 * ---- VDDA-good detector: VDDL domain, own bias, no MOhm node in the decision ----
 * VA = 4/7 VDDA against VB = 26/40 VDDL (tap RA14 of the VREFF divider): good above 1.59 V at VDDL 1.4,

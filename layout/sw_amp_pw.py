@@ -428,7 +428,7 @@ def bands():
     # the long 0.35 um resistors, in 100 um units
     res_long = ("res", interleave(chain(["XRTP"], 10), chain(["XRR"], 10), chain(["XRAG"], 10), chain(["XRQ"], 4), chain(["XRCG"], 2)))
     # XCF (INM over SENSE) stands apart, beside the input pair's trunks (see draw)
-    caps = ("cap", [("VDDL", "CG", 22, 22), ("CZ", "OUT", 43, 43), ("SENSE", "DS", 34, 34), ("DS", "VSS", 16, 16)])
+    caps = ("cap", [("VDDL", "CG", 22, 22), ("CZ", "OUT", 43, 43), ("SENSE", "DS", 34, 34), ("DS", "VSS", 13, 13)])
     return [
         Band("bias", [nb_mirror, sink_mirror, natives]),
         Band("pair_a", [pair_a, limit_mirror, switches_p]),

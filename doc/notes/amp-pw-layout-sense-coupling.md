@@ -64,3 +64,25 @@ of 9b519c4 above, are not repeated here); ff_hot on 9b519c4's extraction was not
 `signoff run signoff/sw_amp_pw.toml`: SIGNOFF PASS (DRC in both decks, LVS, amp_pw_offset
 0.81 / 0.59 / 2.09 mV at tt / ss_cold / ff_hot), area 92 017 um2 (86 761 before: the left bus and the
 shields).
+
+**Second failure: the reverse wake at ss_cold.** `make crossings` on this drawing (its ss_cold
+wake: `signoff sim benches/records.toml wake --corner ss_cold`): wake_pwell 2.40 us (own 1.18,
+inside 1.63, reverse 2.40 us), against 1.44 us on the schematic; ff_hot_rchigh 2.12 us. The
+reverse case again: the divider's DS tap, with the drawn wiring added to XCDA and XCDB as they
+were sized on the schematic, lags SENSE at the corner with high resistors.
+
+**Second fix.** XCDB trimmed on the extraction (the cell and layout/sw_amp_pw.py together), each
+a scratch copy of the tree with one variant, `signoff sim signoff/sumwell.toml wake --corner C`
+(reverse case; wake_pwell, the slowest case, in brackets):
+
+| XCDB (XCDA 34 x 34 um) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 16 x 16 um (as on the schematic) | 1.77 (1.77) | 2.40 (2.40) | 1.60 (1.98) |
+| 13 x 13 um | 1.28 (1.47) | 1.77 (1.77) | 1.84 (1.98) |
+| 10 x 10 um | 1.46 (1.47) | 1.29 (1.63) | 2.02 (2.02) |
+
+XCDA 38 x 38 um with XCDB 16 x 16 um gave 2.04 us at ss_cold. The best trim moves with the
+resistor corner (high res at ss_cold, low at ff_hot), which points at the resistor units' own
+distributed capacitance in the extraction, not examined further. Kept: XCDB 13 x 13 um; the
+whole CI run of this landing judges the kept cell (the wake at ff_hot's inside case, 1.98 us,
+is the p-well's slowest and does not depend on XCDB).
