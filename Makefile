@@ -119,7 +119,7 @@ crossings: seq venv layout
 	    done > build/crossings/$$corner.txt ) & \
 	done; wait
 	@{ echo "# Crossings"; echo; \
-	  echo "Written by \`make crossings\` (Makefile) on $$(date -u +%Y-%m-%d): \`signoff sim benches/records.toml BENCH --corner C\`"; \
+	  echo "Written by \`make crossings\` (Makefile) on $$(date -u +%Y-%m-%d), tree of commit $$(git rev-parse --short HEAD): \`signoff sim benches/records.toml BENCH --corner C\`"; \
 	  echo "for BENCH in eq, loop and wake and C in $(CROSSINGS) (benches/records.toml: ss_cold is the sign-off corner,"; \
 	  echo "ss, -40 C, low supplies with high res and cap; ff_hot_lowv is ff, 125 C, VDDA 1.71 V, VNEG -0.76 V;"; \
 	  echo "ss_cold_rclow is ss transistors, -40 C, low supplies with low res and cap; ff_hot_rchigh is ff, 125 C,"; \
