@@ -8,6 +8,8 @@
 #   make spread-edges  the spread ratio with the wells at the output ranges' edges (runs/spread_edges.md)
 #   make layout   the drawn cells' GDS (build/gds/), from their klayout.db scripts in layout/
 #   make venv     the Python environment of the scripts and tests (build/venv, from requirements.txt)
+#   make plots    the datasheet's curves (doc/img/, record runs/plots.md)
+#   make datasheet RUN=build/signoff  doc/datasheet.md from one run of every configuration
 SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -20,7 +22,7 @@ CONFIG := signoff/sumwell.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := sw_net_pw sw_square_n sw_amp_pw
 
-.PHONY: main build seq fit plots test signoff pytest clean ring-step spread-edges crossings venv layout layout-png refit
+.PHONY: main build seq fit plots datasheet test signoff pytest clean ring-step spread-edges crossings venv layout layout-png refit
 main: seq venv layout
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
 	@awk -F' *= *' '/^(vpw_v|vnw_v|eqn_v|eqp_v|tgn|tgp|xn_mv|yp_mv|errpw_mv|errnw_mv|ring_mhz) /{v[$$1]=$$2+0} \
@@ -63,12 +65,43 @@ build/seq/sumwell_seq.spice: rtl/sumwell_seq.sv flow/seq_synth.ys flow/seq_spice
 	yosys -q -l build/seq/yosys.log -s build/seq/seq_synth.ys
 	$(PYTHON) flow/seq_spice.py build/seq/sumwell_seq.json $(KIT_SPICE) $@
 
-# the datasheet's transfer curves at each corner (doc/img/transfer_CORNER.png)
+# The datasheet's curves, each from its bench's run at one corner (one thread, one run at a time):
+# the transfer curves at each corner (doc/img/transfer_CORNER.png), the wake at tt (wake_tt.png,
+# the bench's own case), each amplifier's loop gain at tt (loop_tt.png) and the ring frequency per
+# process at tt's supplies and 125 C (spread_tt.png); runs/plots.md records the commands and the tree.
+# A bench whose rows miss still leaves its record; a run that leaves none fails its plot.
+PLOTS := build/plots
 plots: seq venv layout
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) curves --corner $$corner --out build/curves_$$corner -j 1 >/dev/null && \
 	  $(PYTHON) doc/plot_curves.py build/curves_$$corner/spec/curves/$$corner $$corner doc/img/transfer_$$corner.png || exit 1; \
 	done
+	@mkdir -p $(PLOTS)
+	rm -rf $(PLOTS)/wake_tt $(PLOTS)/loop_tt $(PLOTS)/spread_tt
+	-signoff sim $(CONFIG) wake --corner tt --out $(PLOTS)/wake_tt -j 1 > $(PLOTS)/wake_tt.log 2>&1
+	$(PYTHON) doc/plot_wake.py $(PLOTS)/wake_tt/spec/wake/tt doc/img/wake_tt.png
+	-signoff sim $(CONFIG) loop --corner tt --out $(PLOTS)/loop_tt -j 1 > $(PLOTS)/loop_tt.log 2>&1
+	$(PYTHON) doc/plot_loop.py $(PLOTS)/loop_tt/spec/loop/tt doc/img/loop_tt.png
+	-signoff sim $(CONFIG) spread --corner tt --at temp=125 --out $(PLOTS)/spread_tt -j 1 > $(PLOTS)/spread_tt.log 2>&1
+	$(PYTHON) doc/plot_spread.py $(PLOTS)/spread_tt/spec/spread/tt_temp_125 doc/img/spread_tt.png
+	@{ echo "# Curves"; echo; \
+	  echo "Written by \`make plots\` (Makefile) on $$(date -u +%Y-%m-%d), tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/img' ':!runs/plots.md' || echo ', with uncommitted changes'):"; \
+	  echo "each picture in doc/img/ from its bench's run (the drawn p-well core as its extraction, the rest schematic)."; echo; \
+	  echo "| picture | run | script |"; echo "|---|---|---|"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    echo "| transfer_$$corner.png | \`signoff sim $(CONFIG) curves --corner $$corner\` | doc/plot_curves.py |"; done; \
+	  echo "| wake_tt.png | \`signoff sim $(CONFIG) wake --corner tt\` (record wake_1.csv) | doc/plot_wake.py |"; \
+	  echo "| loop_tt.png | \`signoff sim $(CONFIG) loop --corner tt\` (record loop_ac.csv) | doc/plot_loop.py |"; \
+	  echo "| spread_tt.png | \`signoff sim $(CONFIG) spread --corner tt --at temp=125\` (command.log) | doc/plot_spread.py |"; \
+	} > runs/plots.md; cat runs/plots.md
+
+# The datasheet (doc/datasheet.md) from doc/datasheet.in.md and the figures of one run of every
+# configuration in signoff/: make datasheet RUN=build/signoff [RUN_LABEL="CI run"] (RUN's own
+# clone gives the commit, the configurations and the pending list).
+RUN ?= build/signoff
+RUN_LABEL ?= CI run
+datasheet: venv
+	$(PYTHON) doc/datasheet.py $(RUN) --label "$(RUN_LABEL)" --out doc/datasheet.md
 
 fit: venv
 	$(PYTHON) model/fit.py

@@ -96,5 +96,8 @@ print pwell_pm_deg nwell_pm_deg
 let pwell_pm5_deg = min(min(ph_pw_mid5, ph_pw_fwd5), ph_pw_rev5)*180/pi
 let nwell_pm5_deg = min(min(ph_nw_mid5, ph_nw_fwd5), ph_nw_rev5)*180/pi
 print pwell_pm5_deg nwell_pm5_deg
+* the datasheet's loop curves (doc/plot_loop.py): v(OUT) of the mid-range point into 50 pF,
+* magnitude in dB and phase in radians, p-well then n-well; nothing above reads it
+wrdata loop_ac.csv vdb(outp1) vp(outp1) vdb(outn1) vp(outn1)
 .endc
 .end

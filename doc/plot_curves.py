@@ -82,7 +82,7 @@ def main(argv):
         bottom.set_xlabel(("x = Vtn - VTN0" if name == "VPW" else "y = |Vtp| - |Vtp0|") + " (mV)")
         bottom.grid(alpha=0.3)
         bottom.legend(fontsize=7, loc="lower left")
-    fig.suptitle(f"sumwell DC transfer, schematic, corner {corner}: {c['temp']:g} C, VDDA {c['vdd']:g} V, "
+    fig.suptitle(f"sumwell DC transfer (p-well core extracted, the rest schematic), corner {corner}: {c['temp']:g} C, VDDA {c['vdd']:g} V, "
                  f"VNEG {c['vneg']:g} V, VDDL {c['vddl']:g} V\n(signoff sim signoff/sumwell.toml curves --corner {corner})",
                  fontsize=8)
     fig.tight_layout()
