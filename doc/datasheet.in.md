@@ -1,0 +1,291 @@
+# sumwell datasheet
+
+**Direct adaptive body-bias generator for SKY130.** This sheet is generated: `make datasheet
+RUN=build/signoff` (doc/datasheet.py) writes it from this fixed text (doc/datasheet.in.md) and
+the figures of one run of every configuration in signoff/, here the {{run}}. Every figure below
+names its run; a figure with no run behind it is not given.
+
+Each figure is marked with its source:
+
+- **extracted**: the circuit that makes the figure holds the drawn p-well core ({{drawn}}) as
+  its extraction (capacitance only); every other block is schematic, with junction areas and
+  estimated wire loads. In the drawn cells' own table: the block alone, on its extraction.
+- **schematic**: the figure is made by schematic blocks only: the n-well channel (sw_sense_p,
+  sw_square_p, sw_net_nw, sw_amp_nw), with junction areas and estimated wire loads. Its deck
+  holds the extracted p-well core too, which does not make that figure.
+- **model**: the behavioural model (the rows model_pwell and mc_stretch).
+- **RTL, netlist**: the sequencer's RTL and its synthesised netlist in Icarus.
+- **routed**: the sequencer through the kit's stock OpenROAD flow.
+
+Status: **met**, **missed** (with **pending** where signoff/pending holds the row, its best
+figure, cause and attempts), **not measured**, and **stretch** for the stretch rows, which gate
+nothing. Verdicts of this run:
+
+{{verdicts}}
+
+## What it is
+
+sumwell senses the actual nMOS and pMOS threshold voltages of a die with diode-connected sensor
+arrays beside a logic cluster built in deep n-well, and drives the cluster's p-well (VPW) and
+n-well (VNW) with the quadratic body-effect law, so that slow dies are forward-biased and fast
+dies reverse-biased toward typical. The square term is made by a current-mode translinear
+squarer, and each well has a two-stage Miller summing amplifier with res_high_po feedback and a
+window limiter inside its loop. No ADC, DAC or lookup table sits in the loop, and nothing is
+trimmed. One instance serves one compute-tile cluster. A sequencer (SystemVerilog, on VDDL)
+enables the bias, releases the wells' clamps and raises READY when both wells have settled.
+
+## Block diagram
+
+    CLK RST_N EN (VDDL) --> sumwell_seq --> lsbuf_lh_isowell_tap_4 x2 --> BIAS_EN, REL (VDDA)
+    REL + VDDL --> sw_vddl_ok (VDDL-good, VDDA domain) --> RELQ = REL AND OK --> sw_lvl_neg --> REL_N (VNEG..VDDA)
+    IBIAS (10 uA in) --> sw_bias --> 10 uA to every block (zero while BIAS_EN = 0)
+
+    VTN0 (on VSS) --------+------------------+
+    sw_sense_n --VSN--> sw_square_n* --Isq--+-> sw_net_pw* + sw_amp_pw* (window limiter, clamps; REL_N) --VPW--> 1 kOhm --> p-well (50 pF)
+    VTP0 (on VDDL) -------+------------------+
+    sw_sense_p --VSP--> sw_square_p --Isq--+-> sw_net_nw + sw_amp_nw (window limiter, clamps, switched well NWX; RELQ) --VNW--> 1 kOhm --> n-well (50 pF)
+
+    VPW = (RF/R1)*(VSN - VTN0) - RF*Isq,  Isq = G*((VSN - VTN0)/RX)^2,  G = K*RN/(2*k*VDDL)
+    * drawn (layout/), simulated as its extraction
+
+## Pins
+
+| pin | type | direction | voltage range | purpose |
+|---|---|---|---|---|
+| VDDA | supply | in | 1.71 to 1.89 V | analog supply of every block; its absence or a level under about 1.59 V holds both clamps |
+| VSS | supply | in | 0 V | ground |
+| VNEG | supply | in | -0.84 to -0.76 V | negative rail of the p-well amplifier (off-chip for now) |
+| VDDL | supply | in | 1.4 V (0 V in an outage) | the cluster's logic supply, the sequencer's supply and the n-well law's reference; while it is absent, or for about 3 us after it returns, both wells are clamped (sw_vddl_ok) |
+| CLK | digital | in | 0 / VDDL | sequencer clock, 25 MHz nominal |
+| RST_N | digital | in | 0 / VDDL | asynchronous reset, active low: clears BIAS_EN, REL and READY at once |
+| EN | digital | in | 0 / VDDL | enable, asynchronous (two-flop synchroniser): bias after 2 cycles, release N_BIAS = 8 cycles later |
+| READY | digital | out | 0 / VDDL | high N_BIAS + N_SETTLE cycles after EN: both wells settled |
+| IBIAS | analog current | in | 10 uA into the pin (about 0.5 V) | bias reference, from a bench or bandgap current |
+| VTN0 | analog voltage | in | about 0.52 V from VSS, through <= 1 kOhm | nominal nMOS Vt: the value that the fit writes (model/fitted.json) |
+| VTP0 | analog voltage | in | VDDL - 0.62 V, through <= 1 kOhm | nominal pMOS Vt, referred to VDDL |
+| VPW | analog voltage | out | -0.5 to +0.4 V (0 V while clamped) | the cluster's p-well, through its 1 kOhm strap to 50 pF |
+| VNW | analog voltage | out | 1.0 to 1.55 V (VDDL while clamped) | the cluster's n-well, through its 1 kOhm strap to 50 pF |
+
+## Operating conditions
+
+| condition | value | how the runs hold it |
+|---|---|---|
+| VDDA | 1.8 V +-5 % (1.71 to 1.89 V) | 1.8 V at tt, 1.71 V at ss_cold, 1.89 V at ff_hot |
+| VNEG | -0.8 V +-5 % (-0.84 to -0.76 V) | -0.8 V at tt, -0.76 V at ss_cold, -0.84 V at ff_hot |
+| VDDL | 1.4 V | 1.4 V at every corner; 0 V to 1.4 V in 0.3 us, and an outage, in the range bench's cases |
+| temperature | -40 to 125 C | 27 C at tt, -40 C at ss_cold, 125 C at ff_hot; the spread rows at 125 C |
+| IBIAS | 10 uA into the pin | a bench current source with 10 MOhm beside it |
+| VTN0, VTP0 | the fit's nominal values (model/fitted.json), VTN0 on VSS and VTP0 on VDDL, each through <= 1 kOhm | bench sources through 1 kOhm |
+| load | each well: 1 kOhm strap, then 50 pF | 1 kOhm then 50 pF; the rows pm5_* also 1 kOhm then 5 pF |
+| process corners | tt, ss, ff transistors; nominal, high, low resistors and capacitors | tt: tt, nominal; ss_cold: ss, high; ff_hot: ff, low |
+
+## Absolute limits
+
+The wells' safety bounds, held at every instant in DC with the law asking beyond the range,
+through wake, EN toggling, reset, supply ramps in either order, a VDDL outage and return, and over
+30 mismatch seeds of the wake at tt. Each is a row of this run:
+
+| bound | why | row (worst of the run) |
+|---|---|---|
+| VPW never below -0.55 V at any instant | a transmission gate's nMOS passing a 1 then sees VBS = VPW - VDDL = -1.95 V, the model's edge | {{row pwell_low}} |
+| VNW never above 1.6 V at any instant | the n-well's reverse excursion | {{row nwell_high}} |
+| forward bias at most 0.4 V: VPW at most 0.4 V | the p-well's forward edge (0.385 V designed, 11/40 of VDDL) | {{row pwell_fbb}}; through the wake over 30 seeds {{row wake_mm_pwell}} |
+| forward bias at most 0.4 V: VNW at least VDDL - 0.4 V = 1.0 V | the n-well's forward edge (VDDL - 0.385 V designed) | {{row nwell_fbb}}; through the wake over 30 seeds {{row wake_mm_nwell}} |
+| the switched well NWX at most 1.95 V | the 1.8 V devices in it see NWX - VSS across their terminals | {{row nwx_max}} |
+
+The n-well's forward bound is not held: the wake dip at the pin takes VNW below 1.0 V at every
+corner (signoff/pending, nwell_fbb and wake_mm_nwell). A design that needs the bound must not
+take the n-well bound as met.
+
+## Transfer law
+
+With x = Vtn - VTN0 and y = |Vtp| - |Vtp0| (the die's shift from nominal):
+
+    VPW = A1n*x - A2n*x^2            VNW = VDDL - (A1p*y - A2p*y^2)
+    A1 = 2*sqrt(2*phiF)/gamma,       A2 = 1/gamma^2
+
+clipped to the output ranges (VPW -0.5 to +0.4 V, VNW 1.0 to 1.55 V; the limiters hold 15 mV
+inside the forward edges). model/fit.py fits Vt against the body bias of the sensor's own unit
+device (nfet_01v8 and pfet_01v8_hvt, W = 4 um, L = 0.15 um, at the sensor's current) at tt,
+125 C, and writes model/fitted.json, which this run's tree holds (its check that the committed
+files equal a fresh fit: {{rebuilt}}):
+
+| parameter | p-well (nMOS) | n-well (pMOS) |
+|---|---|---|
+| Vto (V) | {{fit n.vto_v}} | {{fit p.vto_v}} |
+| gamma (sqrt V) | {{fit n.gamma_sqrtv}} | {{fit p.gamma_sqrtv}} |
+| phiF (V) | {{fit n.phif_v}} | {{fit p.phif_v}} |
+| A1 | {{fit n.a1}} | {{fit p.a1}} |
+| A2 (1/V) | {{fit n.a2_per_v}} | {{fit p.a2_per_v}} |
+| reference: VTN0 (V) / \|Vtp0\| (V) | {{fit n.vtn0_v}} | {{fit p.vtp0_abs_v}} |
+| fit residual, rms / largest (mV) | {{fit n.fit_resid_rms_mv}} / {{fit n.fit_resid_max_mv}} | {{fit p.fit_resid_rms_mv}} / {{fit p.fit_resid_max_mv}} |
+| network RF / R1 (Ohm) | {{fit n.net_pw.rf_ohm}} / {{fit n.net_pw.r1_ohm}} | {{fit p.net_nw.rf_ohm}} / {{fit p.net_nw.r1_ohm}} |
+
+At tt the whole circuit (channel bench, tt: the sequencer as kit cells, the ring running on the
+wells) settles VPW to {{fig sumwell/spec/channel/tt/run.log vpw_v}} V against the law's
+{{fig sumwell/spec/channel/tt/run.log eqn_v}} V at x = {{fig sumwell/spec/channel/tt/run.log xn_mv}} mV,
+and VNW to {{fig sumwell/spec/channel/tt/run.log vnw_v}} V at its forward edge, which the law
+(y = {{fig sumwell/spec/channel/tt/run.log yp_mv}} mV) asks beyond; the ring runs at
+{{fig sumwell/spec/channel/tt/run.log ring_mhz}} MHz on them. Same run, ss_cold: VPW
+{{fig sumwell/spec/channel/ss_cold/run.log vpw_v}} V, VNW {{fig sumwell/spec/channel/ss_cold/run.log vnw_v}} V
+(x = {{fig sumwell/spec/channel/ss_cold/run.log xn_mv}} mV, y = {{fig sumwell/spec/channel/ss_cold/run.log yp_mv}} mV:
+both at their forward edges); ff_hot: VPW {{fig sumwell/spec/channel/ff_hot/run.log vpw_v}} V,
+VNW {{fig sumwell/spec/channel/ff_hot/run.log vnw_v}} V (x = {{fig sumwell/spec/channel/ff_hot/run.log xn_mv}} mV,
+y = {{fig sumwell/spec/channel/ff_hot/run.log yp_mv}} mV).
+
+## Performance: the specification's rows
+
+Every row of the locked limits file (signoff/sumwell.limits.toml, included by
+signoff/sumwell.toml), its figure at each corner (the worst of a row's samples or values there),
+its limit and its status in this run.
+
+{{spec_table}}
+
+What each row measures:
+
+{{spec_rows}}
+
+## Performance: the project's own rows
+
+The bounds and checks that signoff/sumwell.toml adds to the specification's (the safety bounds,
+the hold drifts, the switched well, the light-load phase margin, the sensors' mean shift, the
+wake over 30 mismatch seeds).
+
+{{own_table}}
+
+What each row measures:
+
+{{own_rows}}
+
+## The drawn cells
+
+The p-well core, each cell drawn by one klayout.db script (layout/), checked by its own
+configuration: DRC in the kit's KLayout deck and in Magic, LVS by Magic and netgen, extraction
+of capacitance only, and one row on the block alone, on its extraction.
+
+{{cells_table}}
+
+Layout pictures: doc/img/sw_net_pw_layout.png, doc/img/sw_square_n_layout.png,
+doc/img/sw_amp_pw_layout.png (`make layout-png`).
+
+## Curves
+
+{{plots}}; each picture names its bench, corner and record, and runs/plots.md lists them.
+They come from their benches' own runs at one corner, not from the run of the tables above.
+
+- **DC transfer** at each corner, each well against the sensed shift with the law clipped to
+  the range and the error against it with the 30 mV band: doc/img/transfer_tt.png,
+  doc/img/transfer_ss_cold.png, doc/img/transfer_ff_hot.png (curves bench).
+
+  ![transfer at tt](img/transfer_tt.png)
+
+- **Wake** at tt, the wake bench's own case (the references at the fit's nominal values): VPW
+  and VNW at the 50 pF nodes from EN, with the final value (the steady twin), the 10 mV band,
+  the 2 us limit and each well's settling time: doc/img/wake_tt.png.
+
+  ![wake at tt](img/wake_tt.png)
+
+- **Loop gain** of each amplifier at tt (loop bench, the mid-range point, 1 kOhm + 50 pF): |T|
+  and its phase, crossover and phase margin marked: doc/img/loop_tt.png.
+
+  ![loop gain at tt](img/loop_tt.png)
+
+- **Ring frequency per process** at 125 C and tt's supplies (spread bench): ss, tt and ff dies
+  with the wells at the rails and on sumwell, the typical frequency marked, and each spread
+  (ff - ss) / tt: doc/img/spread_tt.png.
+
+  ![ring frequency per process](img/spread_tt.png)
+
+## Model
+
+<!-- MODEL: this section is the model's (Verilog-A, OpenVAF): its parameters from block runs at
+each corner, its agreement with the transistors (model_pwell), and its use. To be written with
+the model; until then the rows model_pwell and mc_stretch stand as not measured above. -->
+
+Not built yet: the rows model_pwell and mc_stretch are not measured in this run (see Open
+items).
+
+## Monte Carlo
+
+<!-- MONTE CARLO: this section is the 200-die Monte Carlo's (make target, ring-frequency fit,
+mc_stretch). To be written with it. -->
+
+Not built yet. The mismatch figures that this run does give are the match rows (30 fixed
+seeds at tt, DC at x = y = +50 mV), the sensors' mean shift, and the wake over 30 seeds at tt
+(the rows match_*, sense_*_shift, wake_mm_* above).
+
+## Forward body bias beyond the kit's stated model validity
+
+The kit states its transistor models valid for forward body bias only to +0.3 V on the nfet and
+0.1 V on the pfet. sumwell's forward edges are 0.385 V on the p-well and VDDL - 0.385 V on the
+n-well (the specification's range goes to 0.4 V), so the kit's transistors on a well at or near
+a forward edge (the ring on the wells, the sensors' replicas and the fit's unit device) are
+simulated beyond that validity wherever VPW is above 0.3 V or VNW below VDDL - 0.1 V = 1.3 V.
+Those figures are marked here:
+
+- **The law itself**: model/fit.py fits Vt over body biases up to 0.45 V forward, so A1, A2,
+  and with them every row judged against the law, take the forward part of the fit from beyond
+  the validity.
+- **At the forward edges** (beyond on both wells): pwell_fbb and nwell_fbb (the range bench's
+  forward cases), wake_mm_pwell and wake_mm_nwell (the wake at tt's own shift, both wells
+  forward), the forward-edge points of pm_*, pm5_* (loop bench, +0.4 V asked), and eq_pwell and
+  eq_nwell where their sweeps reach the forward edges.
+- **At the corners' own shift**: at tt and ss_cold both wells sit at or near their forward edges
+  (channel bench, {{run}}: VPW {{fig sumwell/spec/channel/tt/run.log vpw_v}} V and VNW
+  {{fig sumwell/spec/channel/tt/run.log vnw_v}} V at tt, VPW {{fig sumwell/spec/channel/ss_cold/run.log vpw_v}} V
+  and VNW {{fig sumwell/spec/channel/ss_cold/run.log vnw_v}} V at ss_cold): main_tt, main_corners
+  (tt, ss_cold), power (tt), the wake rows' first case at tt and ss_cold, and the range rows'
+  forward cases; at ff_hot both wells are reverse-biased and within the validity.
+- **The n-well at +50 mV**: the rows whose decks put the shift at x = y = +50 mV (wake's second
+  case at every corner, the loop bench's mid point for pm_nwell and pm5_nwell, match_nwell and
+  sense_p_shift) hold VNW near 1.17 V, 0.23 V forward on the pfet: beyond its 0.1 V; the p-well
+  there (near 0.25 V) is within the nfet's 0.3 V.
+- **The spread rows** (spread, spread_stretch): the ss die with its wells on sumwell at 125 C
+  sits at VNW {{fig sumwell/spec/spread/tt_temp_125/command.log sumwell_ss_vnw_v}} V (beyond the
+  pfet's 0.1 V) and VPW {{fig sumwell/spec/spread/tt_temp_125/command.log sumwell_ss_vpw_v}} V
+  (within the nfet's 0.3 V) (spread bench at tt's supplies, {{run}}); the ring's frequency there
+  rests on the pfet's model beyond its validity. The output ranges' bound below (0.4 V forward on
+  both wells) is beyond it on both.
+- **Within the validity**: pwell_rbb, nwell_rbb and both hold drifts (the reverse hold), the
+  rows at ff_hot's own shift, and the logic and flow rows (no body bias).
+
+## The stretch row's bound
+
+The stretch row spread_stretch asks for a ratio of at most 0.4. With the ring's wells held at
+the output ranges' edges (the ss die at +0.4 V / VDDL - 0.4 V, the ff die at -0.5 V / VDDL +
+0.15 V; the ring alone, 125 C) the ratio is {{record spread_edges.md edge_ratio}}
+(runs/spread_edges.md, `make spread-edges`, benches/spread.py --edges): no law held to the
+output ranges reaches 0.4, and the n-well's 0.15 V of reverse range is what limits it. This run:
+{{row spread_stretch}}.
+
+## What was not simulated
+
+- **Noise**: no noise figure is given. ngspice's devices are silent in transient, so the
+  transient benches show no noise at the wells, and the noise of the clocked parts (the
+  sequencer, the ring on the wells) would be an estimate from .noise; no bench runs .noise
+  (the runs use KLU, which breaks .noise).
+- **Supply rejection**: no bench injects ripple on VDDA, VNEG or VDDL; the wells' response to
+  supply noise is not given.
+- **VDDL other than 1.4 V** while enabled: every corner holds VDDL at 1.4 V; only its ramp from
+  0 V and an outage are simulated (range bench). The n-well law is referred to VDDL by design.
+- **Temperature and process crossings** beyond the three corners: slow-hot and fast-cold dies
+  are not in the sign-off corners; runs/crossings.md (make crossings) runs eq, loop and wake at
+  four crossings once, outside the tables above, and lists its misses in signoff/pending.
+- **Mismatch at ss_cold and ff_hot**: the mismatch rows run at tt only (30 fixed seeds).
+- **Parasitic resistance**: the drawn cells are extracted with capacitance only; the n-well
+  channel and every undrawn block are schematic with estimated wire loads.
+- **Layout checks not run** on the drawn cells: density rules and antenna rules (the drawn cells'
+  reports: "density rules run only on cells with density = true", "antenna rules are not run").
+- **The n-well squarer's term alone**: sw_square_p has no bench of its own on the block alone
+  (signoff/pending, sqnw-term).
+- **Every 1.8 V device's largest terminal voltage at ff_hot** is not printed by a whole-circuit
+  check (signoff/pending, r11-nodes); the row nwx_max bounds the switched well.
+- **IBIAS and reference tolerances**: IBIAS is an exact 10 uA and VTN0, VTP0 are exact bench
+  values through 1 kOhm; their error budgets are not simulated.
+- **ESD, latch-up and ageing**: not simulated.
+
+## Open items
+
+The pending list of this run's tree (signoff/pending), as written there:
+
+{{pending}}
