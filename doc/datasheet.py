@@ -27,7 +27,8 @@ The fixed text (the template) holds the prose and these fields, each replaced fr
     {{fig PATH NAME}}        the figure NAME as a bench printed it ("NAME = number") in the file
                              RUN_FOLDER/PATH (its last such line); 4 significant digits
     {{fig PATH NAME mV}}     the same in milli-units (x 1000), 3 significant digits
-    {{fit KEY.KEY}}          a value of model/fitted.json
+    {{fit KEY.KEY}}          a value of model/fitted.json (KEY.N: a list's item N)
+    {{law pw X}} {{law nw Y}}  the fit's law at a shift X or Y in volts: VPW, or VNW at the fit's VDDL
     {{record FILE NAME}}     NAME=number in a record under runs/, as written (every occurrence must agree)
     {{plots}}                the line of runs/plots.md that says when and on which tree the curves were made
                              (this tree's: the pictures are the ones beside this script)
@@ -427,14 +428,27 @@ def record_figure(path, name):
 
 
 def fit_value(fitted, key):
+    """A number of model/fitted.json by its dotted key (a list's item by its index)."""
     value = fitted
     for part in key.split("."):
-        if not isinstance(value, dict) or part not in value:
+        if isinstance(value, list) and part.isdigit() and int(part) < len(value):
+            value = value[int(part)]
+        elif isinstance(value, dict) and part in value:
+            value = value[part]
+        else:
             raise SheetError(f"model/fitted.json has no {key}")
-        value = value[part]
-    if not isinstance(value, (int, float)):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise SheetError(f"model/fitted.json's {key} is not a number")
     return float(value)
+
+
+def law(fitted, well, shift):
+    """The fit's law at a shift (V): VPW = A1n*x - A2n*x^2, or VNW = VDDL - (A1p*y - A2p*y^2)."""
+    if well == "pw":
+        return fit_value(fitted, "n.a1") * shift - fit_value(fitted, "n.a2_per_v") * shift ** 2
+    if well == "nw":
+        return fit_value(fitted, "definition.vddl_v") - (fit_value(fitted, "p.a1") * shift - fit_value(fitted, "p.a2_per_v") * shift ** 2)
+    raise SheetError(f"no well {well!r} in the law (pw or nw)")
 
 
 def plots_line(path):
@@ -511,6 +525,12 @@ def build(run, label, template, plots=HERE.parent / "runs" / "plots.md"):
             return fmt(value)
         if words[0] == "fit" and len(words) == 2:
             return fmt(fit_value(fitted, words[1]))
+        if words[0] == "law" and len(words) == 3:
+            try:
+                shift = float(words[2])
+            except ValueError:
+                raise SheetError(f"field {match[0]}: {words[2]!r} is not a shift in volts") from None
+            return fmt(law(fitted, words[1], shift), 3)
         if words[0] == "record" and len(words) == 3:
             return record_figure(root / "runs" / words[1], words[2])
         if words[0] == "row" and len(words) == 2:

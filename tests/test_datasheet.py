@@ -268,3 +268,17 @@ def test_main_writes_nothing_when_it_fails(run, tmp_path):
     out = tmp_path / "sheet.md"
     assert datasheet.main([str(run), "--label", "CI run", "--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_law_known_answer_and_signs():
+    fitted = {"definition": {"vddl_v": 1.4, "vbs_v": [-0.6, 0.45, 43]},
+              "n": {"a1": 5.0, "a2_per_v": 10.0}, "p": {"a1": 4.0, "a2_per_v": 8.0}}
+    assert datasheet.law(fitted, "pw", 0.1) == pytest.approx(0.4)      # 0.5 - 0.1
+    assert datasheet.law(fitted, "pw", -0.1) == pytest.approx(-0.6)    # -0.5 - 0.1
+    assert datasheet.law(fitted, "nw", 0.1) == pytest.approx(1.08)     # 1.4 - (0.4 - 0.08)
+    assert datasheet.law(fitted, "nw", -0.1) == pytest.approx(1.88)    # 1.4 - (-0.4 - 0.08)
+    assert datasheet.fit_value(fitted, "definition.vbs_v.1") == 0.45
+    with pytest.raises(datasheet.SheetError):
+        datasheet.fit_value(fitted, "definition.vbs_v.5")
+    with pytest.raises(datasheet.SheetError):
+        datasheet.law(fitted, "xw", 0.1)

@@ -93,9 +93,8 @@ through wake, EN toggling, reset, supply ramps in either order, a VDDL outage an
 | forward bias at most 0.4 V: VNW at least VDDL - 0.4 V = 1.0 V | the n-well's forward edge (VDDL - 0.385 V designed) | {{row nwell_fbb}}; through the wake over 30 seeds {{row wake_mm_nwell}} |
 | the switched well NWX at most 1.95 V | the 1.8 V devices in it see NWX - VSS across their terminals | {{row nwx_max}} |
 
-The n-well's forward bound is not held: the wake dip at the pin takes VNW below 1.0 V at every
-corner (signoff/pending, nwell_fbb and wake_mm_nwell). A design that needs the bound must not
-take the n-well bound as met.
+Where a row here reads missed, the bound is not held in this run, and no design should lean on it:
+signoff/pending (Open items, below) gives the row's best figure, its cause and the attempts made.
 
 ## Transfer law
 
@@ -223,12 +222,13 @@ a forward edge (the ring on the wells, the sensors' replicas and the fit's unit 
 simulated beyond that validity wherever VPW is above 0.3 V or VNW below VDDL - 0.1 V = 1.3 V.
 Those figures are marked here:
 
-- **The law itself**: model/fit.py fits Vt over body biases up to 0.45 V forward, so A1, A2,
-  and with them every row judged against the law, take the forward part of the fit from beyond
-  the validity.
+- **The law itself**: model/fit.py fits Vt over body biases from {{fit definition.vbs_v.0}} V to
+  {{fit definition.vbs_v.1}} V (forward positive; model/fitted.json), so A1, A2, and with them every
+  row judged against the law, take the forward part of the fit from beyond the validity.
 - **At the forward edges** (beyond on both wells): pwell_fbb and nwell_fbb (the range bench's
   forward cases), wake_mm_pwell and wake_mm_nwell (the wake at tt's own shift, both wells
-  forward), the forward-edge points of pm_*, pm5_* (loop bench, +0.4 V asked), and eq_pwell and
+  forward), the forward-edge points of pm_*, pm5_* (loop bench, shift +0.40 V: both limiters at
+  their forward edges), and eq_pwell and
   eq_nwell where their sweeps reach the forward edges.
 - **At the corners' own shift**: at tt and ss_cold both wells sit at or near their forward edges
   (channel bench, {{run}}: VPW {{fig sumwell/spec/channel/tt/run.log vpw_v}} V and VNW
@@ -238,8 +238,9 @@ Those figures are marked here:
   forward cases; at ff_hot both wells are reverse-biased and within the validity.
 - **The n-well at +50 mV**: the rows whose decks put the shift at x = y = +50 mV (wake's second
   case at every corner, the loop bench's mid point for pm_nwell and pm5_nwell, match_nwell and
-  sense_p_shift) hold VNW near 1.17 V, 0.23 V forward on the pfet: beyond its 0.1 V; the p-well
-  there (near 0.25 V) is within the nfet's 0.3 V.
+  sense_p_shift) hold VNW near the law's {{law nw 0.05}} V there (model/fitted.json), more than
+  0.1 V forward on the pfet: beyond its validity; the p-well there, near the law's
+  {{law pw 0.05}} V, is within the nfet's 0.3 V.
 - **The spread rows** (spread, spread_stretch): the ss die with its wells on sumwell at 125 C
   sits at VNW {{fig sumwell/spec/spread/tt_temp_125/command.log sumwell_ss_vnw_v}} V (beyond the
   pfet's 0.1 V) and VPW {{fig sumwell/spec/spread/tt_temp_125/command.log sumwell_ss_vpw_v}} V
