@@ -107,8 +107,8 @@ def main(argv):
     corner = folder.name
     keep = d["f"] <= SHOWN_HZ
     fig, axes = plt.subplots(2, 1, figsize=(7.0, 5.6), dpi=100, sharex=True)
-    for well, label, color, key in (("pw", "p-well (sw_amp_pw, extracted)", "C0", "pw"),
-                                    ("nw", "n-well (sw_amp_nw, schematic)", "C1", "nw")):
+    for well, label, color, key in (("pw", "p-well (sw_amp_pw)", "C0", "pw"),
+                                    ("nw", "n-well (sw_amp_nw)", "C1", "nw")):
         phase = loop_phase_deg(d[f"{well}_rad"])
         fc, pm = crossover(d["f"], d[f"{well}_db"], phase)
         agree(label, fc, pm, bench[f"gbw_{key}_mid_hz"], bench[f"pm_{key}_mid"])
@@ -132,7 +132,7 @@ def main(argv):
         axis.legend(fontsize=7, loc="lower left")
     fig.suptitle(f"sumwell loop gain T, corner {corner}: {c['temp']:g} C, VDDA {c['vdd']:g} V, VNEG {c['vneg']:g} V, "
                  f"VDDL {c['vddl']:g} V; shift +50 mV, 1 kOhm + 50 pF\n(signoff sim signoff/sumwell.toml loop --corner {corner}; "
-                 f"record {RECORD}; loop broken at each amplifier's output)", fontsize=8)
+                 f"record {RECORD}; loop broken at each amplifier's output; p-well core extracted, the rest schematic)", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 
