@@ -131,8 +131,9 @@ def main(argv):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7, loc="lower left")
     fig.suptitle(f"sumwell loop gain T, corner {corner}: {c['temp']:g} C, VDDA {c['vdd']:g} V, VNEG {c['vneg']:g} V, "
-                 f"VDDL {c['vddl']:g} V; shift +50 mV, 1 kOhm + 50 pF\n(signoff sim signoff/sumwell.toml loop --corner {corner}; "
-                 f"record {RECORD}; loop broken at each amplifier's output; p-well core extracted, the rest schematic)", fontsize=8)
+                 f"VDDL {c['vddl']:g} V; shift +50 mV, 1 kOhm + 50 pF\nloop broken at each amplifier's output; "
+                 f"p-well core extracted, the rest schematic\n(signoff sim signoff/sumwell.toml loop --corner {corner}; "
+                 f"record {RECORD})", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 
