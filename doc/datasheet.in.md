@@ -180,7 +180,9 @@ They come from their benches' own runs at one corner, not from the run of the ta
 
 - **Wake** at tt, the wake bench's own case (the references at the fit's nominal values): VPW
   and VNW at the 50 pF nodes from EN, with the final value (the steady twin), the 10 mV band,
-  the 2 us limit and each well's settling time: doc/img/wake_tt.png.
+  the 2 us limit and each well's settling time: doc/img/wake_tt.png. The rows wake_pwell and
+  wake_nwell take the slowest of the bench's three cases (this one, a shift of +50 mV inside
+  both ranges, and a release into a reverse ask), so their figures can exceed this curve's.
 
   ![wake at tt](img/wake_tt.png)
 
