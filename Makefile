@@ -83,7 +83,10 @@ plots: seq venv layout
 	-signoff sim $(CONFIG) loop --corner tt --out $(PLOTS)/loop_tt -j 1 > $(PLOTS)/loop_tt.log 2>&1
 	$(PYTHON) doc/plot_loop.py $(PLOTS)/loop_tt/spec/loop/tt doc/img/loop_tt.png
 	-signoff sim $(CONFIG) spread --corner tt --at temp=125 --out $(PLOTS)/spread_tt -j 1 > $(PLOTS)/spread_tt.log 2>&1
-	$(PYTHON) doc/plot_spread.py $(PLOTS)/spread_tt/spec/spread/tt_temp_125 doc/img/spread_tt.png
+	@# signoff sim names the folder tt_temp_125.0 (signoff run: tt_temp_125): the one folder that it made
+	folders=($(PLOTS)/spread_tt/spec/spread/tt_temp_125*); [ $${#folders[@]} -eq 1 ] && [ -d "$${folders[0]}" ] || \
+	  { echo "plots: no single spread run folder in $(PLOTS)/spread_tt/spec/spread" >&2; exit 1; }; \
+	$(PYTHON) doc/plot_spread.py "$${folders[0]}" doc/img/spread_tt.png
 	@{ echo "# Curves"; echo; \
 	  echo "Written by \`make plots\` (Makefile) on $$(date -u +%Y-%m-%d), tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/img' ':!runs/plots.md' || echo ', with uncommitted changes'):"; \
 	  echo "each picture in doc/img/ from its bench's run (the drawn p-well core as its extraction, the rest schematic)."; echo; \

@@ -86,7 +86,7 @@ def main(argv):
     axis.grid(alpha=0.3, axis="y")
     axis.legend(fontsize=7, loc="upper left")
     axis.set_title(f"ring of 15 stages at {c['temp']:g} C, VDDL {c['vddl']:g} V; supplies of {corner} (VDDA {c['vdd']:g} V, "
-                   f"VNEG {c['vneg']:g} V); spread ratio {ratio:.4f} (at most {LIMIT}; stretch {STRETCH})\n"
+                   f"VNEG {c['vneg']:g} V)\nspread ratio {ratio:.4f} (at most {LIMIT}; stretch {STRETCH})\n"
                    f"(signoff sim signoff/sumwell.toml spread --corner {corner} --at temp=125; p-well core extracted, "
                    f"the rest schematic)", fontsize=8)
     fig.tight_layout()
