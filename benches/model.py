@@ -55,6 +55,13 @@ STEP_AT = 100e-9                    # the input step's time, s
 FORWARD_VALID = {"pw": 0.3, "nw": 0.1}   # the kit's stated forward-bias validity (R12), V
 
 
+# Each well's parameters as the bench prints them: (key, unit suffix, scale)
+PRINTED = (("vs", "_v", 1), ("a1", "", 1), ("rf", "_kohm", 1e-3), ("g", "_ua_per_v2", 1e6), ("x0", "_mv", 1e3),
+           ("i0", "_na", 1e9), ("s", "_na", 1e9), ("zs", "_mv", 1e3), ("zn", "_mv", 1e3), ("zp", "_mv", 1e3),
+           ("vos", "_mv", 1e3), ("lo", "_v", 1), ("hi", "_v", 1), ("kl", "_mv", 1e3), ("kh", "_mv", 1e3),
+           ("rout", "_ohm", 1), ("sr", "_v_per_us", 1e-6), ("tau", "_ns", 1e9))
+
+
 class ModelError(Exception):
     pass
 
@@ -492,18 +499,13 @@ def main():
     print(f"nwell_err_mv = {1000 * nw_err:.4g}")
     print(f"nwell_err_at_y_mv = {1000 * nw_at:.4g}")
     print(f"sweep_points = {xm.size}")
-    print(f"pw_a1 = {values['pw_a1']:.5g}")
-    print(f"pw_vos_mv = {1000 * values['pw_vos']:.4g}")
-    print(f"pw_g_ua_per_v2 = {1e6 * values['pw_g']:.5g}")
-    print(f"pw_i0_na = {1e9 * values['pw_i0']:.4g}")
-    print(f"pw_lo_v = {values['pw_lo']:.5g}")
-    print(f"pw_hi_v = {values['pw_hi']:.5g}")
-    print(f"pw_sr_v_per_us = {1e-6 * values['pw_sr']:.4g}")
-    print(f"pw_tau_ns = {1e9 * values['pw_tau']:.4g}")
-    print(f"nw_a1 = {values['nw_a1']:.5g}")
-    print(f"nw_vos_mv = {1000 * values['nw_vos']:.4g}")
-    print(f"nw_g_ua_per_v2 = {1e6 * values['nw_g']:.5g}")
-    print(f"nw_i0_na = {1e9 * values['nw_i0']:.4g}")
+    for well in ("pw", "nw"):
+        for key, unit, scale in PRINTED:
+            print(f"{well}_{key}{unit} = {scale * values[f'{well}_{key}']:.5g}")
+    print(f"ribias_kohm = {1e-3 * values['ribias']:.5g}")
+    print(f"trel_ns = {1e9 * values['trel']:.5g}")
+    for name, value in sorted(params["records"].items()):
+        print(f"{name} = {value:.4g}")
     return 0
 
 

@@ -199,12 +199,92 @@ They come from their benches' own runs at one corner, not from the run of the ta
 
 ## Model
 
-<!-- MODEL: this section is the model's (Verilog-A, OpenVAF): its parameters from block runs at
-each corner, its agreement with the transistors (model_pwell), and its use. To be written with
-the model; until then the rows model_pwell and mc_stretch stand as not measured above. -->
+The behavioural model `model/sumwell.va` (Verilog-A, compiled by OpenVAF; continuous-time only)
+has the top's analog pins (VDDA VSS VNEG VDDL EN IBIAS VTN0 VTP0 VPW VNW; EN taken as a level) and
+drops into a bench in place of the transistors. Each well is written as the circuit computes it:
 
-Not built yet: the rows model_pwell and mc_stretch are not measured in this run (see Open
-items).
+    x    = VSN - V(VTN0)                                  the die's nMOS shift as the sensor reads it
+    z    = x - X0,  zeff = ZN*tanh(z/ZN) (z < 0), ZP*tanh(z/ZP) (z > 0)
+    T    = zeff^2 for |zeff| <= ZS, 2*ZS*|zeff| - ZS^2 beyond
+    Isq  = S*ln(1 + exp((G*T + I0)/S))                    the squarer
+    u    = VOS + A1*x - RF*Isq                            the summing amplifier and its network
+    VPW* = u - KH*ln(1 + exp((u - HI)/KH)) + KL*ln(1 + exp((LO - u)/KL))   the window limiter
+    dV/dt = SR*tanh((VPW* - V)/(SR*TAU)), VPW = V through ROUT
+
+and the n-well's mirror referred to VDDL (y = V(VTP0) - (VDDL - VSG), u = VOS - A1*y + RF*Isq(y),
+VNW* = VDDL + limiter(u)). While EN is low, and for TREL after it rises, VPW is clamped to VSS and VNW
+to VDDL. The model bench (`benches/model.py`, row model_pwell) takes every parameter from block
+runs at the corner, each block on its own with its own sw_bias leg: the sensors, the networks
+with their nodes held, each squarer with its output held at the summing node's level (a 5 mV grid
+over x from -0.25 to +0.25 V, fitted over |x| <= 0.15 V), each amplifier with its network (its
+output across both edges, a 10 uA load step and an input step). TREL is the sequencer's count:
+{{fig sumwell/spec/model/tt/command.log trel_ns}} ns (2 + N_BIAS cycles of 25 MHz). The IBIAS pin
+is a resistor of {{fig sumwell/spec/model/tt/command.log ribias_kohm}} kOhm (tt).
+
+**Agreement** (source: model against the extracted p-well core, the {{run}}): the reference
+VTN0 swept through its 1 kOhm on a 5 mV grid, x from -0.20 to +0.25 V (across the whole output
+range and beyond both edges), on the model and on the transistors (sw_bias, sw_lvl_neg and the
+p-well channel), the largest |VPW(model) - VPW(transistors)|:
+{{fig sumwell/spec/model/tt/command.log pwell_err_mv}} mV at tt,
+{{fig sumwell/spec/model/ss_cold/command.log pwell_err_mv}} mV at ss_cold and
+{{fig sumwell/spec/model/ff_hot/command.log pwell_err_mv}} mV at ff_hot (row model_pwell, at
+most 15 mV). The same sweep of VTP0 on the n-well channel (schematic, no row):
+{{fig sumwell/spec/model/tt/command.log nwell_err_mv}} /
+{{fig sumwell/spec/model/ss_cold/command.log nwell_err_mv}} /
+{{fig sumwell/spec/model/ff_hot/command.log nwell_err_mv}} mV.
+
+**Validity.** The squarer's parameters are fitted over |x| <= 0.15 V; beyond it (on this sweep)
+both the model and the transistors sit on a limiter edge. The step's SR and TAU make a first-order
+response after a slew; the amplifiers' own steps are not first order (the p-well's overshoots at
+ss_cold), and the fit leaves {{fig sumwell/spec/model/tt/command.log pw_step_rms_pct}} % of the
+swing rms at tt (p-well), {{fig sumwell/spec/model/ss_cold/command.log pw_step_rms_pct}} % at
+ss_cold: use the model's wake for planning, not for the wake rows, which the transistors give.
+Where the transistors' well lies beyond the kit's forward-bias validity, the bench says so in
+its log; the model inherits that from its block runs.
+
+p-well parameters (the model bench's block runs, the {{run}}):
+
+| parameter | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| VSN: the sensor's output at its 10 uA leg | V | {{fig sumwell/spec/model/tt/command.log pw_vs_v}} | {{fig sumwell/spec/model/ss_cold/command.log pw_vs_v}} | {{fig sumwell/spec/model/ff_hot/command.log pw_vs_v}} |
+| A1 = RF/R1 of the network |  | {{fig sumwell/spec/model/tt/command.log pw_a1}} | {{fig sumwell/spec/model/ss_cold/command.log pw_a1}} | {{fig sumwell/spec/model/ff_hot/command.log pw_a1}} |
+| RF of the network | kOhm | {{fig sumwell/spec/model/tt/command.log pw_rf_kohm}} | {{fig sumwell/spec/model/ss_cold/command.log pw_rf_kohm}} | {{fig sumwell/spec/model/ff_hot/command.log pw_rf_kohm}} |
+| G: the squarer's gain | uA/V^2 | {{fig sumwell/spec/model/tt/command.log pw_g_ua_per_v2}} | {{fig sumwell/spec/model/ss_cold/command.log pw_g_ua_per_v2}} | {{fig sumwell/spec/model/ff_hot/command.log pw_g_ua_per_v2}} |
+| X0: the squarer's input offset | mV | {{fig sumwell/spec/model/tt/command.log pw_x0_mv}} | {{fig sumwell/spec/model/ss_cold/command.log pw_x0_mv}} | {{fig sumwell/spec/model/ff_hot/command.log pw_x0_mv}} |
+| I0: the squarer's output offset (its pedestal's residue) | nA | {{fig sumwell/spec/model/tt/command.log pw_i0_na}} | {{fig sumwell/spec/model/ss_cold/command.log pw_i0_na}} | {{fig sumwell/spec/model/ff_hot/command.log pw_i0_na}} |
+| ZS: the translinear range | mV | {{fig sumwell/spec/model/tt/command.log pw_zs_mv}} | {{fig sumwell/spec/model/ss_cold/command.log pw_zs_mv}} | {{fig sumwell/spec/model/ff_hot/command.log pw_zs_mv}} |
+| ZN: the input follower's range below X0 | mV | {{fig sumwell/spec/model/tt/command.log pw_zn_mv}} | {{fig sumwell/spec/model/ss_cold/command.log pw_zn_mv}} | {{fig sumwell/spec/model/ff_hot/command.log pw_zn_mv}} |
+| ZP: the input follower's range above X0 | mV | {{fig sumwell/spec/model/tt/command.log pw_zp_mv}} | {{fig sumwell/spec/model/ss_cold/command.log pw_zp_mv}} | {{fig sumwell/spec/model/ff_hot/command.log pw_zp_mv}} |
+| VOS: the amplifier's output offset | mV | {{fig sumwell/spec/model/tt/command.log pw_vos_mv}} | {{fig sumwell/spec/model/ss_cold/command.log pw_vos_mv}} | {{fig sumwell/spec/model/ff_hot/command.log pw_vos_mv}} |
+| LO: the reverse edge | V | {{fig sumwell/spec/model/tt/command.log pw_lo_v}} | {{fig sumwell/spec/model/ss_cold/command.log pw_lo_v}} | {{fig sumwell/spec/model/ff_hot/command.log pw_lo_v}} |
+| HI: the forward edge | V | {{fig sumwell/spec/model/tt/command.log pw_hi_v}} | {{fig sumwell/spec/model/ss_cold/command.log pw_hi_v}} | {{fig sumwell/spec/model/ff_hot/command.log pw_hi_v}} |
+| KL: the reverse edge's knee | mV | {{fig sumwell/spec/model/tt/command.log pw_kl_mv}} | {{fig sumwell/spec/model/ss_cold/command.log pw_kl_mv}} | {{fig sumwell/spec/model/ff_hot/command.log pw_kl_mv}} |
+| KH: the forward edge's knee | mV | {{fig sumwell/spec/model/tt/command.log pw_kh_mv}} | {{fig sumwell/spec/model/ss_cold/command.log pw_kh_mv}} | {{fig sumwell/spec/model/ff_hot/command.log pw_kh_mv}} |
+| ROUT: closed-loop output resistance | Ohm | {{fig sumwell/spec/model/tt/command.log pw_rout_ohm}} | {{fig sumwell/spec/model/ss_cold/command.log pw_rout_ohm}} | {{fig sumwell/spec/model/ff_hot/command.log pw_rout_ohm}} |
+| SR: slew rate | V/us | {{fig sumwell/spec/model/tt/command.log pw_sr_v_per_us}} | {{fig sumwell/spec/model/ss_cold/command.log pw_sr_v_per_us}} | {{fig sumwell/spec/model/ff_hot/command.log pw_sr_v_per_us}} |
+| TAU: small-signal time constant | ns | {{fig sumwell/spec/model/tt/command.log pw_tau_ns}} | {{fig sumwell/spec/model/ss_cold/command.log pw_tau_ns}} | {{fig sumwell/spec/model/ff_hot/command.log pw_tau_ns}} |
+
+n-well parameters (same runs; LO and HI are VNW - VDDL):
+
+| parameter | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| VSG = VDDL - VSP: the pMOS sensor's output | V | {{fig sumwell/spec/model/tt/command.log nw_vs_v}} | {{fig sumwell/spec/model/ss_cold/command.log nw_vs_v}} | {{fig sumwell/spec/model/ff_hot/command.log nw_vs_v}} |
+| A1 = RF/R1 of the network |  | {{fig sumwell/spec/model/tt/command.log nw_a1}} | {{fig sumwell/spec/model/ss_cold/command.log nw_a1}} | {{fig sumwell/spec/model/ff_hot/command.log nw_a1}} |
+| RF of the network | kOhm | {{fig sumwell/spec/model/tt/command.log nw_rf_kohm}} | {{fig sumwell/spec/model/ss_cold/command.log nw_rf_kohm}} | {{fig sumwell/spec/model/ff_hot/command.log nw_rf_kohm}} |
+| G: the squarer's gain | uA/V^2 | {{fig sumwell/spec/model/tt/command.log nw_g_ua_per_v2}} | {{fig sumwell/spec/model/ss_cold/command.log nw_g_ua_per_v2}} | {{fig sumwell/spec/model/ff_hot/command.log nw_g_ua_per_v2}} |
+| X0: the squarer's input offset | mV | {{fig sumwell/spec/model/tt/command.log nw_x0_mv}} | {{fig sumwell/spec/model/ss_cold/command.log nw_x0_mv}} | {{fig sumwell/spec/model/ff_hot/command.log nw_x0_mv}} |
+| I0: the squarer's output offset (its pedestal's residue) | nA | {{fig sumwell/spec/model/tt/command.log nw_i0_na}} | {{fig sumwell/spec/model/ss_cold/command.log nw_i0_na}} | {{fig sumwell/spec/model/ff_hot/command.log nw_i0_na}} |
+| ZS: the translinear range | mV | {{fig sumwell/spec/model/tt/command.log nw_zs_mv}} | {{fig sumwell/spec/model/ss_cold/command.log nw_zs_mv}} | {{fig sumwell/spec/model/ff_hot/command.log nw_zs_mv}} |
+| ZN: the input follower's range below X0 | mV | {{fig sumwell/spec/model/tt/command.log nw_zn_mv}} | {{fig sumwell/spec/model/ss_cold/command.log nw_zn_mv}} | {{fig sumwell/spec/model/ff_hot/command.log nw_zn_mv}} |
+| ZP: the input follower's range above X0 | mV | {{fig sumwell/spec/model/tt/command.log nw_zp_mv}} | {{fig sumwell/spec/model/ss_cold/command.log nw_zp_mv}} | {{fig sumwell/spec/model/ff_hot/command.log nw_zp_mv}} |
+| VOS: the amplifier's output offset | mV | {{fig sumwell/spec/model/tt/command.log nw_vos_mv}} | {{fig sumwell/spec/model/ss_cold/command.log nw_vos_mv}} | {{fig sumwell/spec/model/ff_hot/command.log nw_vos_mv}} |
+| LO: the reverse edge | V | {{fig sumwell/spec/model/tt/command.log nw_lo_v}} | {{fig sumwell/spec/model/ss_cold/command.log nw_lo_v}} | {{fig sumwell/spec/model/ff_hot/command.log nw_lo_v}} |
+| HI: the forward edge | V | {{fig sumwell/spec/model/tt/command.log nw_hi_v}} | {{fig sumwell/spec/model/ss_cold/command.log nw_hi_v}} | {{fig sumwell/spec/model/ff_hot/command.log nw_hi_v}} |
+| KL: the reverse edge's knee | mV | {{fig sumwell/spec/model/tt/command.log nw_kl_mv}} | {{fig sumwell/spec/model/ss_cold/command.log nw_kl_mv}} | {{fig sumwell/spec/model/ff_hot/command.log nw_kl_mv}} |
+| KH: the forward edge's knee | mV | {{fig sumwell/spec/model/tt/command.log nw_kh_mv}} | {{fig sumwell/spec/model/ss_cold/command.log nw_kh_mv}} | {{fig sumwell/spec/model/ff_hot/command.log nw_kh_mv}} |
+| ROUT: closed-loop output resistance | Ohm | {{fig sumwell/spec/model/tt/command.log nw_rout_ohm}} | {{fig sumwell/spec/model/ss_cold/command.log nw_rout_ohm}} | {{fig sumwell/spec/model/ff_hot/command.log nw_rout_ohm}} |
+| SR: slew rate | V/us | {{fig sumwell/spec/model/tt/command.log nw_sr_v_per_us}} | {{fig sumwell/spec/model/ss_cold/command.log nw_sr_v_per_us}} | {{fig sumwell/spec/model/ff_hot/command.log nw_sr_v_per_us}} |
+| TAU: small-signal time constant | ns | {{fig sumwell/spec/model/tt/command.log nw_tau_ns}} | {{fig sumwell/spec/model/ss_cold/command.log nw_tau_ns}} | {{fig sumwell/spec/model/ff_hot/command.log nw_tau_ns}} |
 
 ## Monte Carlo
 
