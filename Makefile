@@ -6,6 +6,7 @@
 #   make crossings  each block's shortest bench at the specification's crossings (runs/crossings.md)
 #   make ring-step  the spread bench at 5 ps and again at 2.5 ps, at 125 C (runs/ring_step.md)
 #   make spread-edges  the spread ratio with the wells at the output ranges' edges (runs/spread_edges.md)
+#   make mc       the 200-die Monte Carlo on the model and the ring fit (runs/mc.md, doc/img/mc_hist.png)
 #   make layout   the drawn cells' GDS (build/gds/), from their klayout.db scripts in layout/
 #   make venv     the Python environment of the scripts and tests (build/venv, from requirements.txt)
 SHELL := /bin/bash
@@ -20,7 +21,7 @@ CONFIG := signoff/sumwell.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := sw_net_pw sw_square_n sw_amp_pw
 
-.PHONY: main build seq fit plots test signoff pytest clean ring-step spread-edges crossings venv layout layout-png refit
+.PHONY: main build seq fit plots test signoff pytest clean ring-step spread-edges crossings mc venv layout layout-png refit
 main: seq venv layout
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
 	@awk -F' *= *' '/^(vpw_v|vnw_v|eqn_v|eqp_v|tgn|tgp|xn_mv|yp_mv|errpw_mv|errnw_mv|ring_mhz) /{v[$$1]=$$2+0} \
@@ -128,6 +129,36 @@ crossings: seq venv layout
 	  for corner in $(CROSSINGS); do \
 	    echo "## $$corner"; echo; echo '```'; cat build/crossings/$$corner.txt; echo '```'; echo; \
 	  done; } > runs/crossings.md; cat runs/crossings.md
+
+# The 200-die Monte Carlo of the ring's frequency on sumwell's model and the ring-frequency fit
+# (use case 6, mc_stretch): benches/mc.py --dies 200 --seeds 8 through signoff sim (benches/records.toml's
+# mc200, at tt: the model's block runs and the ring fit at 125 C). The record keeps the bench's whole
+# output, failures too; doc/plot_mc.py draws doc/img/mc_hist.png from the run's dies' table.
+MC_RUN := build/mc/spec/mc200/tt
+mc: seq venv layout
+	@rm -rf build/mc build/mc_sim.txt build/mc_plot.txt
+	@commit=$$(git rev-parse --short HEAD); status=0; \
+	signoff sim benches/records.toml mc200 --corner tt --out build/mc -j 1 > build/mc_sim.txt 2>&1; \
+	if [ -f $(MC_RUN)/dies.csv ] && grep -q "^sigma_reduction = " $(MC_RUN)/command.log && ! grep -q "^mc: error" $(MC_RUN)/command.log; then \
+	  $(PYTHON) doc/plot_mc.py $(MC_RUN)/dies.csv doc/img/mc_hist.png "runs/mc.md: make mc, tree of commit $$commit" > build/mc_plot.txt 2>&1 || status=1; \
+	else status=1; fi; \
+	{ echo "# Monte Carlo: the ring's frequency over 200 dies on the model"; echo; \
+	  echo "Written by \`make mc\` (Makefile) on $$(date -u +%Y-%m-%d), tree of commit $$commit: \`signoff sim benches/records.toml mc200 --corner tt\`,"; \
+	  echo "which runs \`python3 benches/mc.py --dies 200 --seeds 8\` (one thread a run, at most two at a time): the ring fit"; \
+	  echo "(model/ringfit.py: the constant-current Vt of the ring's and the sensor's devices at tt, ss, ff, sf and fs, and the ring"; \
+	  echo "as transistors with its wells held by bench sources, 125 C, VDDL 1.4 V, 5 ps maximum step; each run with the fit's"; \
+	  echo "residual, and the runs left out of the fit), the kit's mc section at eight fixed seeds against the corners, the"; \
+	  echo "model from block runs at tt, 125 C (benches/model.py), and 200 dies drawn with a fixed seed (model/montecarlo.py)."; \
+	  echo "Ring frequencies of the dies come from the fit; the wells from the compiled Verilog-A model. Source: model."; \
+	  echo "sigma_reduction = sigma(f, wells at the rails) / sigma(f, wells on sumwell); p5 and p95 are its 90 % bootstrap"; \
+	  echo "interval over the dies; bound is the same with ideal wells (each cancelling its device's shift through the fit,"; \
+	  echo "clipped to the output ranges). The stretch row mc_stretch asks for at least 2.5."; echo; \
+	  if [ $$status -eq 0 ]; then echo "Histogram: doc/img/mc_hist.png (doc/plot_mc.py, from this run's dies' table)."; \
+	  else echo "**The run failed**: no figures or no histogram from it (see the output below and build/mc)."; fi; echo; \
+	  echo "## signoff sim"; echo; echo '```'; grep -E "^(mc200 |row )|rror" build/mc_sim.txt || echo "signoff sim printed no summary (see build/mc_sim.txt)"; echo '```'; echo; \
+	  echo "## The bench's output"; echo; echo '```'; cat $(MC_RUN)/command.log 2>/dev/null || echo "no command.log: the bench did not run (see build/mc_sim.txt)"; \
+	  cat build/mc_plot.txt 2>/dev/null; echo '```'; } > runs/mc.md; \
+	cat runs/mc.md; exit $$status
 
 # signoff and pytest both run even when the other fails; make test fails if either does
 test: build

@@ -9,3 +9,8 @@ elsewhere would go in `tests/fixtures/`, and there are none). Each is small and 
 - `ring_meas_ok.log`, `ring_meas_failed.log`: ngspice logs of a ring run, one with every
   figure and one whose frequency measurement failed, which `benches/spread.py` must refuse;
   tests/test_spread.py.
+- `dies_ok.csv`, `dies_missing_frequency.csv`, `dies_unparsed.csv`, `dies_nan.csv`: dies' tables
+  of the Monte Carlo (model/montecarlo.py's columns), one whole and three that must be refused (no
+  f_sumwell_mhz column, a frequency written as words, a NaN frequency); tests/test_montecarlo.py.
+- `vt_ok.log`, `vt_missing.log`: the Vt deck's printed lines (model/ringfit.py), one whole and one
+  whose last vector was not printed; tests/test_ringfit.py.
