@@ -288,12 +288,35 @@ n-well parameters (same runs; LO and HI are VNW - VDDL):
 
 ## Monte Carlo
 
-<!-- MONTE CARLO: this section is the 200-die Monte Carlo's (make target, ring-frequency fit,
-mc_stretch). To be written with it. -->
+`make mc` (record runs/mc.md, the tree and date named there; source: model) draws 200 dies
+and gives each its ring frequency, at 125 C and VDDL 1.4 V, with the wells at the rails and on
+sumwell. Its parts:
 
-Not built yet. The mismatch figures that this run does give are the match rows (30 fixed
-seeds at tt, DC at x = y = +50 mV), the sensors' mean shift, and the wake over 30 seeds at tt
-(the rows match_*, sense_*_shift, wake_mm_* above).
+- **The ring fit** (model/ringfit.py): the specification's ring as transistors with its wells held
+  by bench sources, at tt, ss, ff, sf and fs, on a 5 ps step. The frequency is fitted against the
+  ring devices' constant-current Vt shifts and the two wells, 11 terms over {{record mc.md fit_runs}} runs:
+  {{record mc.md fit_rms_pct}} % rms and {{record mc.md fit_max_pct}} % at most. The {{record mc.md heldout_runs}} runs left out of
+  the fit are within {{record mc.md heldout_max_pct}} %.
+- **The draw.** The kit's mc section varies polycd, activecd, nldd and the junction capacitances
+  of these devices, but not their vth0. Over eight fixed seeds it gives a ring-device Vt sigma of
+  {{record mc.md mc_section_sigma_n_mv}} mV (nMOS) and {{record mc.md mc_section_sigma_p_mv}} mV (pMOS). Taking the
+  corners as 3 sigma gives {{record mc.md corner_sigma_n_mv}} and {{record mc.md corner_sigma_p_mv}} mV. So the
+  corners' Vt shifts are taken as 3 sigma, nMOS and pMOS independent, with fixed seeds.
+- **The wells.** Each die's wells come from the compiled model with its parameters from block runs
+  at tt, 125 C. The sensor's 4 um units see {{record mc.md sensor_slope_n}} (nMOS) and {{record mc.md sensor_slope_p}}
+  (pMOS) of the ring devices' shift: a line fitted over the five processes.
+
+**Result** over {{record mc.md dies}} dies: the frequency sigma is {{record mc.md sigma_rails_mhz}} MHz at the rails and
+{{record mc.md sigma_sumwell_mhz}} MHz on sumwell, so **sigma_reduction = {{record mc.md sigma_reduction}}** (90 %
+bootstrap interval {{record mc.md sigma_reduction_p5}} to {{record mc.md sigma_reduction_p95}}), against the stretch row's 2.5:
+missed. The same Monte Carlo with ideal wells gives the output ranges' own bound,
+{{record mc.md bound}} ({{record mc.md bound_p5}} to {{record mc.md bound_p95}}). Ideal wells cancel each die's shift through the
+fit and are clipped to the output ranges. The gap is the sensor's part of the shift
+(doc/notes/mc-sensor-sees-part-of-ring-shift.md): the units that would see the ring's
+width-dependent shift are the architecture's narrow sensor units. In CI the bench `mc` runs the
+same code on 40 dies (row mc_stretch, above).
+
+![ring frequency of 200 dies](img/mc_hist.png)
 
 ## Forward body bias beyond the kit's stated model validity
 
