@@ -413,8 +413,15 @@ def log_figure(path, name):
     return float(found[-1])
 
 
+def significant(number):
+    """How many significant digits a printed number carries (1.5066 -> 5, 2.0e-3 -> 2)."""
+    mantissa = re.split(r"[eE]", number)[0].lstrip("+-").replace(".", "").lstrip("0")
+    return max(len(mantissa), 1)
+
+
 def record_figure(path, name):
-    """NAME=number in a record under runs/: every occurrence must give the same number."""
+    """NAME=number in a record under runs/: every occurrence must give the same number, to the
+    digits of the shortest (a summary line may print it rounded); the longest is returned."""
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
@@ -422,9 +429,10 @@ def record_figure(path, name):
     found = re.findall(rf"(?<![\w.]){re.escape(name)}\s*=\s*({NUMBER})(?![\w.])", text)
     if not found:
         raise SheetError(f"{path} gives no {name}")
-    if len(set(found)) != 1:
+    digits = min(significant(number) for number in found)
+    if len({f"{float(number):.{digits}g}" for number in found}) != 1:
         raise SheetError(f"{path} gives {name} as {', '.join(sorted(set(found)))}")
-    return found[0]
+    return max(found, key=significant)
 
 
 def fit_value(fitted, key):

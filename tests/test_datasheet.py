@@ -7,6 +7,7 @@ corners, so that a row added to a configuration without its place in the datashe
 
 import csv
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -33,6 +34,8 @@ LOGS = {
                                              "eqn_v               =  3.493400e-01\nxn_mv               =  7.628816e+01\n"
                                              "yp_mv               =  1.929922e+02\nring_mhz            =  2.90788e+02\n",
     "sumwell/spec/spread/tt_temp_125/command.log": "sumwell_ss_vpw_v = 0.176985\nsumwell_ss_vnw_v = 1.08684\nratio = 0.65919\n",
+    "sumwell/spec/model/{corner}/command.log": "".join(
+        f"{name} = 1.25\n" for name in sorted(set(re.findall(r"\{\{fig sumwell/spec/model/\w+/command.log (\w+)\}\}", TEMPLATE)))),
 }
 
 
@@ -53,6 +56,7 @@ def write_run(clone):
         shutil.copy(path, clone / "signoff" / path.name)
     shutil.copy(ROOT / "model" / "fitted.json", clone / "model" / "fitted.json")
     shutil.copy(ROOT / "runs" / "spread_edges.md", clone / "runs" / "spread_edges.md")
+    shutil.copy(ROOT / "runs" / "mc.md", clone / "runs" / "mc.md")
     (clone / "runs" / "plots.md").write_text("# Curves\n\nWritten by `make plots` (Makefile) on 2026-12-23, tree of commit 0000000:\n")
     run = clone / "build" / "signoff"
     pending = {line.split()[0] for line in (clone / "signoff" / "pending").read_text().splitlines()
@@ -65,12 +69,6 @@ def write_run(clone):
         (folder / "spec").mkdir(parents=True)
         rows, items, notes = [], [], []
         for name, spec in config["rows"].items():
-            if name in ("model_pwell", "mc_stretch"):
-                if spec.get("stretch"):
-                    notes.append(f"stretch row {name}, not measured: there is no [[bench]] named mc yet")
-                else:
-                    items.append({"name": name, "status": "fail", "text": "there is no [[bench]] named model yet"})
-                continue
             at = " temp=125" if spec.get("at") else ""
             netlist = "layout" if config["name"] != "sumwell" else ("configured" if datasheet.MAKER[name] in ("logic", "flow") else "schematic")
             for corner in datasheet.row_corners(spec, config["corners"]):
@@ -134,8 +132,8 @@ def test_known_run_gives_each_row_its_figures(run):
     assert f"CI run of commit {commit}" in text.splitlines()[0]
     assert line_of(text, "| eq_pwell |") == "| eq_pwell | <= 30 mV | 18.31 | 164.7 | 19.12 | mV | eq | extracted | missed, pending |"
     assert line_of(text, "| eq_nwell |").endswith("| eq | schematic | met |")
-    assert "| mc_stretch | >= 2.5 | not measured | - | - |" in text and "not measured (stretch) |" in line_of(text, "| mc_stretch |")
-    assert "not measured, pending |" in line_of(text, "| model_pwell |")
+    assert line_of(text, "| model_pwell |").endswith("| model | model | met |")
+    assert line_of(text, "| mc_stretch |").endswith("| mc | model | stretch, met |")
     assert line_of(text, "| logic_bench |").endswith("| RTL, netlist | met |")
     assert line_of(text, "| flow_slack_fast |").endswith("| routed | met |")
     assert "| spread (temp=125) | <= 0.6666 |" in text
@@ -282,3 +280,14 @@ def test_law_known_answer_and_signs():
         datasheet.fit_value(fitted, "definition.vbs_v.5")
     with pytest.raises(datasheet.SheetError):
         datasheet.law(fitted, "xw", 0.1)
+
+
+def test_record_figure_agrees_to_the_shortest_print(tmp_path):
+    record = tmp_path / "r.md"
+    record.write_text("summary: ratio=1.5066, x=2\nratio = 1.50663\n")
+    assert datasheet.record_figure(record, "ratio") == "1.50663"
+    record.write_text("summary: ratio=1.50\nratio = 1.5066\n")
+    with pytest.raises(datasheet.SheetError):
+        datasheet.record_figure(record, "ratio")
+    with pytest.raises(datasheet.SheetError):
+        datasheet.record_figure(record, "nothing")
