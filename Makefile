@@ -6,6 +6,7 @@
 #   make crossings  each block's shortest bench at the specification's crossings (runs/crossings.md)
 #   make ring-step  the spread bench at 5 ps and again at 2.5 ps, at 125 C (runs/ring_step.md)
 #   make spread-edges  the spread ratio with the wells at the output ranges' edges (runs/spread_edges.md)
+#   make r11      every 1.8 V device's largest terminal difference over the range cases at ff_hot (runs/r11.md)
 #   make layout   the drawn cells' GDS (build/gds/), from their klayout.db scripts in layout/
 #   make venv     the Python environment of the scripts and tests (build/venv, from requirements.txt)
 SHELL := /bin/bash
@@ -20,7 +21,7 @@ CONFIG := signoff/sumwell.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := sw_net_pw sw_square_n sw_amp_pw
 
-.PHONY: main build seq fit plots test signoff pytest clean ring-step spread-edges crossings venv layout layout-png refit
+.PHONY: main build seq fit plots test signoff pytest clean ring-step spread-edges crossings r11 venv layout layout-png refit
 main: seq venv layout
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
 	@awk -F' *= *' '/^(vpw_v|vnw_v|eqn_v|eqp_v|tgn|tgp|xn_mv|yp_mv|errpw_mv|errnw_mv|ring_mhz) /{v[$$1]=$$2+0} \
@@ -128,6 +129,48 @@ crossings: seq venv layout
 	  for corner in $(CROSSINGS); do \
 	    echo "## $$corner"; echo; echo '```'; cat build/crossings/$$corner.txt; echo '```'; echo; \
 	  done; } > runs/crossings.md; cat runs/crossings.md
+
+# R11 (design review; architecture, "Headroom"): no 1.8 V device above 1.95 V across any two terminals.
+# benches/r11.py writes build/r11/r11.sp: the range bench's circuit and cases (supply ramps in either
+# order, wake, EN toggling, reset, VDDL outage, reverse hold) with, after each case, every 1.8 V
+# device's largest terminal difference, its instant and its node voltages then. The devices are read
+# from the netlists that the run uses (the drawn cells' extraction from signoff extract, the other
+# cells' schematics, the kit's level shifter), by model name; the sequencer's kit cells sit on VDDL
+# and VSS alone and are left out. One run at ff_hot (VDDA 1.89 V, VNEG -0.84 V, 125 C), then the
+# reader walks the run's own netlist again and writes the record, failures too; make r11 fails when
+# the run or the reading fails or a device is above 1.95 V.
+R11_CELLS = $(DRAWN:%=build/extracted/%.spice) $(wildcard cells/sw_*.spice) $(KIT_SPICE)
+R11_LEAVE = sumwell_seq=the sequencer: its kit cells sit on VDDL and VSS alone (1.4 V)
+R11_CASES = 1=events,2=VDDA first,3=VDDA slow,4=reverse hold
+R11_SIM = signoff sim benches/design/r11.toml r11 --corner ff_hot --out build/r11/sim -j 1
+r11: seq venv layout
+	@rm -rf build/r11; mkdir -p build/r11
+	@start=$$(date +%s); status=0; \
+	signoff extract $(CONFIG) $(DRAWN) > build/r11/extract.txt 2>&1 || { status=2; echo "signoff extract failed:"; tail -5 build/r11/extract.txt; } > build/r11/record.txt; \
+	if [ $$status = 0 ]; then \
+	  $(PYTHON) benches/r11.py deck benches/range.sp build/r11/r11.sp --cells $(R11_CELLS) --leave "$(R11_LEAVE)" > build/r11/deck.txt 2>&1 \
+	    || { status=2; echo "the deck was not written:"; cat build/r11/deck.txt; } > build/r11/record.txt; \
+	fi; \
+	if [ $$status = 0 ]; then \
+	  $(R11_SIM) > build/r11/sim.txt 2>&1; \
+	  $(PYTHON) benches/r11.py read build/r11/sim/spec/r11/ff_hot --leave "$(R11_LEAVE)" --cases "$(R11_CASES)" > build/r11/record.txt 2> build/r11/read.txt; \
+	  status=$$?; \
+	fi; \
+	seconds=$$(( $$(date +%s) - start )); \
+	{ echo "# R11: every 1.8 V device's largest terminal difference at ff_hot"; echo; \
+	  echo "Written by \`make r11\` (Makefile) on $$(date -u +%Y-%m-%d), tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout model rtl flow signoff || echo ' with uncommitted changes'), in $$seconds s on one thread:"; \
+	  echo "\`$(R11_SIM)\`, whose deck build/r11/r11.sp benches/r11.py wrote from benches/range.sp: the range bench's four cases"; \
+	  echo "(1 events: VDDL first, then VDDA and VNEG slowly, wake, EN toggling, reset, a VDDL outage with VDDA up; 2 VDDA first;"; \
+	  echo "3 VDDA slow; 4 the reverse hold) at ff_hot (ff, 125 C, VDDA 1.89 V, VNEG -0.84 V, VDDL 1.4 V, low res and cap), and after"; \
+	  echo "each case, for every 1.8 V device (by model name: nfet_01v8, pfet_01v8 and their lvt and hvt kinds), the largest of"; \
+	  echo "max(d, g, s, b) - min(d, g, s, b) over the case, sampled at every time point of the transient. sw_square_n, sw_net_pw and"; \
+	  echo "sw_amp_pw as their extraction (device names X0... and the nets as Magic names them), the rest schematic with junction"; \
+	  echo "areas and estimated wire loads; the level shifters as the kit's cells. Limit 1.95 V (design review R11, L1)."; echo; \
+	  echo "The range bench's own figures in this run:"; echo; echo '```'; \
+	  grep -E "^r11 ff_hot" build/r11/sim.txt || echo "(none: the run failed; see build/r11/sim.txt)"; echo '```'; echo; \
+	  if [ $$status = 2 ]; then echo "**The check did not complete** (exit 2):"; echo; echo '```'; cat build/r11/read.txt build/r11/record.txt 2>/dev/null | head -40; echo '```'; \
+	  else cat build/r11/record.txt; fi; } > runs/r11.md; \
+	cat runs/r11.md; exit $$status
 
 # signoff and pytest both run even when the other fails; make test fails if either does
 test: build
