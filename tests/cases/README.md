@@ -9,3 +9,10 @@ elsewhere would go in `tests/fixtures/`, and there are none). Each is small and 
 - `ring_meas_ok.log`, `ring_meas_failed.log`: ngspice logs of a ring run, one with every
   figure and one whose frequency measurement failed, which `benches/spread.py` must refuse;
   tests/test_spread.py.
+- `r11_cells.spice`, `r11_range.sp`: a small hierarchy (a leaf with 1.8 V devices of three
+  kinds, a 5 V, a 3.3 V native and a resistor; a parent that instantiates it twice with its
+  nodes swapped; a cell left out) and a deck of the range bench's shape (two cases in a foreach
+  loop), from which `benches/r11.py deck` writes its lines; tests/test_r11.py.
+- `r11_run/`: a run folder as `signoff sim` leaves it (run.sp including the cells, run.log) with
+  hand-written R11 lines of two cases whose worst is known (2.1 V, gate to body, case 2 at
+  1.5 us); tests/test_r11.py garbles or shortens the log in a copy and the reader must refuse it.
