@@ -67,6 +67,7 @@ MAKER = {
     "eq_nwell": "nwell", "nwell_fbb": "nwell", "nwell_rbb": "nwell", "wake_nwell": "nwell", "pm_nwell": "nwell",
     "match_nwell": "nwell", "nwell_high": "nwell", "nwell_hold_drift": "nwell", "nwx_track": "nwell",
     "nwx_max": "nwell", "pm5_nwell": "nwell", "sense_p_shift": "nwell", "wake_mm_nwell": "nwell",
+    "sq_term_nwell": "nwell",
     "model_pwell": "model", "mc_stretch": "model",
     "logic_bench": "logic", "logic_reset": "logic",
     "flow_violations": "flow", "flow_slack_slow": "flow", "flow_slack_fast": "flow",
