@@ -195,32 +195,38 @@ tran 1n 2.5u
 let vstep = v(OUT)
 wrdata step.csv vstep""")
 
-# The channels as transistors (the sweep): sw_bias, the release level shifter and each channel
-# (cells/sw_channel_*.spice with their estimated wire loads), the references through 1 kOhm.
-CHANNELS = """.include "{root}/cells/sw_channel_pw.spice"
-.include "{root}/cells/sw_channel_nw.spice"
-Rrel VDDA REL 1k
-Xlvl REL REL_NEG REL_N VDDA 0 VNEG sw_lvl_neg
-Vtn VTNS 0 {vsn}
+# The references through their 1 kOhm, the wells' loads and the dVt sweep: the same for the
+# channels as transistors and for the model, whose records are PREFIX_pw.csv and PREFIX_nw.csv.
+REFERENCES = """Vtn VTNS 0 {vsn}
 Rtn VTNS VTN0 1k
 Vtp VTPS 0 {vsp}
 Rtp VTPS VTP0 1k
-Xpw VTN0 VPW B_SN B_QN B_APW REL_N VDDL VDDA 0 VNEG sw_channel_pw
-Xnw VTP0 VNW B_SP B_QP B_ANW REL VDDL VDDA 0 sw_channel_nw
 Rpw VPW PWL 1k
 Cpw PWL 0 50p
 Rnw VNW NWL 1k
 Cnw NWL 0 50p
-""" + CONTROL.format(body="""dc Vtn {tn_hi} {tn_lo} -0.005
+"""
+
+SWEEP = CONTROL.format(body="""dc Vtn {tn_hi} {tn_lo} -0.005
 let x = {vsn} - v(VTNS)
 let vpw = v(VPW)
-wrdata sweep_pw.csv x vpw
+wrdata {prefix}_pw.csv x vpw
 dc Vtp {tp_lo} {tp_hi} 0.005
 let y = v(VTPS) - {vsp}
 let vnw = v(VNW)
-wrdata sweep_nw.csv y vnw""")
+wrdata {prefix}_nw.csv y vnw""")
 
-# The model in place of the transistors: the same references and loads.
+# The channels as transistors (the sweep): sw_bias, the release level shifter and each channel
+# (cells/sw_channel_*.spice with their estimated wire loads).
+CHANNELS = """.include "{root}/cells/sw_channel_pw.spice"
+.include "{root}/cells/sw_channel_nw.spice"
+Rrel VDDA REL 1k
+Xlvl REL REL_NEG REL_N VDDA 0 VNEG sw_lvl_neg
+Xpw VTN0 VPW B_SN B_QN B_APW REL_N VDDL VDDA 0 VNEG sw_channel_pw
+Xnw VTP0 VNW B_SP B_QP B_ANW REL VDDL VDDA 0 sw_channel_nw
+""" + REFERENCES + SWEEP
+
+# The model in place of the transistors.
 MODEL = """* model bench: the Verilog-A model ({corner})
 .param vdd={vdd} vneg={vneg} vddl={vddl}
 .control
@@ -232,23 +238,8 @@ Vneg VNEG 0 {vneg}
 Vddl VDDL 0 {vddl}
 Ven EN 0 {vddl}
 Ibias VDDA IBIAS 10u
-Vtn VTNS 0 {vsn}
-Rtn VTNS VTN0 1k
-Vtp VTPS 0 {vsp}
-Rtp VTPS VTP0 1k
 N1 VDDA 0 VNEG VDDL EN IBIAS VTN0 VTP0 VPW VNW swm
-Rpw VPW PWL 1k
-Cpw PWL 0 50p
-Rnw VNW NWL 1k
-Cnw NWL 0 50p
-""" + CONTROL.format(body="""dc Vtn {tn_hi} {tn_lo} -0.005
-let x = {vsn} - v(VTNS)
-let vpw = v(VPW)
-wrdata model_pw.csv x vpw
-dc Vtp {tp_lo} {tp_hi} 0.005
-let y = v(VTPS) - {vsp}
-let vnw = v(VNW)
-wrdata model_nw.csv y vnw""")
+""" + REFERENCES + SWEEP
 
 
 def simulate(deck, folder, minutes=10):
@@ -433,7 +424,8 @@ def sweep_model(folder, params, osdi, tag="model"):
     values, corner = params["values"], params["corner"]
     vsn, vsp = values["pw_vs"], corner["vddl"] - values["nw_vs"]
     text = MODEL.format(corner=tag, osdi=osdi, values=model_card(values), vdd=corner["vdd"], vneg=corner["vneg"],
-                        vddl=corner["vddl"], vsn=f"{vsn:.6g}", vsp=f"{vsp:.6g}", **sweep_limits(vsn, vsp))
+                        vddl=corner["vddl"], vsn=f"{vsn:.6g}", vsp=f"{vsp:.6g}", prefix="model",
+                        **sweep_limits(vsn, vsp))
     run(folder, tag, text)
     x, vpw = table(folder / "model_pw.csv", ["x", "vpw"])
     y, vnw = table(folder / "model_nw.csv", ["y", "vnw"])
@@ -445,7 +437,7 @@ def sweep_transistors(folder, header, netlist, params):
     values, corner = params["values"], params["corner"]
     vsn, vsp = values["pw_vs"], corner["vddl"] - values["nw_vs"]
     text = HEAD.format(what="the channels as transistors", header=folder / "model_header.spice", netlist=netlist,
-                       root=ROOT) + CHANNELS.format(root=ROOT, vsn=f"{vsn:.6g}", vsp=f"{vsp:.6g}",
+                       root=ROOT) + CHANNELS.format(root=ROOT, vsn=f"{vsn:.6g}", vsp=f"{vsp:.6g}", prefix="sweep",
                                                     **sweep_limits(vsn, vsp))
     run(folder, "channels", text)
     x, vpw = table(folder / "sweep_pw.csv", ["x", "vpw"])
