@@ -44,7 +44,9 @@ corners tt (tt, 27 C, VDDA 1.8 V, VNEG -0.8 V), ss_cold (ss, -40 C, 1.71 V, -0.7
 and cap) and ff_hot (ff, 125 C, 1.89 V, -0.84 V, low res and cap), VDDL 1.4 V. Source: **ext**
 where the p-well core is in the circuit as its extraction (sw_square_n, sw_net_pw, sw_amp_pw
 extracted, every other block schematic with junction areas and estimated wire loads).
-No figure comes from a model yet. The verdict is
+The rows model_pwell and mc_stretch are the model's (**model**: model_pwell sets the Verilog-A
+model, with its parameters from block runs at that corner, against the extracted p-well channel).
+The verdict is
 SIGNOFF OPEN: what is missed stands in `signoff/pending` with its best figure, its cause and
 its attempts.
 
@@ -72,7 +74,8 @@ its attempts.
 | flow_violations: routing, DRC and antenna violations in the stock flow | 0 | 0 | | | flow | routed | met |
 | flow_slack_slow: worst slack at ss, 100 C, 1.40 V, 5 % derate | >= 0 ns | 0.973 | | | flow | routed | met |
 | flow_slack_fast: worst slack at ff, -40 C, 1.56 V, 5 % derate | >= 0 ns | 0.160 | | | flow | routed | met |
-| model_pwell, mc_stretch | | | | | | | not built (pending) |
+| model_pwell: Verilog-A model against the transistors, VTN0 swept on a 5 mV grid across the range and beyond | <= 15 mV | @MP_TT | @MP_SS | @MP_FF | model | model | met |
+| mc_stretch: ring-frequency sigma at the rails over sigma with sumwell (40 dies in CI; 200 in runs/mc.md: 1.507) | >= 2.5 | @MC | | | mc | model | stretch, missed |
 
 The project's own rows (signoff/sumwell.toml), same run:
 
@@ -90,6 +93,7 @@ The project's own rows (signoff/sumwell.toml), same run:
 | sense_p_shift: likewise for VSP | +-2 mV | +0.40 | | | match | ext | met |
 | wake_mm_pwell: highest VPW over the wake, 30 seeds (S4, V5) | <= 0.4 V | 0.385 | | | wake_mm | ext | met |
 | wake_mm_nwell: lowest VNW at the pin over the wake, 30 seeds | >= 1.0 V | 0.958 | | | wake_mm | ext | missed (pending) |
+| sq_term_nwell: sw_square_p alone, IOUT against G*(y/RX)^2 at y = -30, -15, +45, +90 mV | <= 10 % | @SQ_TT | @SQ_SS | @SQ_FF | sq_term_p | sch | missed (pending) |
 
 The drawn cells' own configurations (`signoff run signoff/CELL.toml`, same CI run; DRC in the
 kit's KLayout deck and in Magic, LVS by Magic and netgen, extraction of capacitance only, one row
@@ -105,19 +109,39 @@ At tt the whole circuit settles VPW to 0.352 V against the equation's 0.349 V
 (x = +76.3 mV) and VNW to 1.015 V at the 1.0 V edge that the equation (y = +193.0 mV)
 asks beyond; the ring runs at 290.8 MHz on them (channel bench, tt). The squared term is in
 the wells: doc/notes/squarer-term-visible.md. The planted faults (a sensor with half its
-units, a sequencer that drops the bias with the clamps, and in the drawn network an off-by-one
-that leaves a head off its track) are caught: faults 2 of 2 caught in signoff/sumwell.toml, 1 of 1 in signoff/sw_net_pw.toml. The fit (model/fitted.json,
+units, a sequencer that drops the bias with the clamps, the n-well squarer's output mirror with
+a second output unit, which doubles the model's squarer gain nw_g, and in the drawn network an
+off-by-one that leaves a head off its track) are caught: faults @FAULTS caught in signoff/sumwell.toml, 1 of 1 in signoff/sw_net_pw.toml. The fit (model/fitted.json,
 tt, 125 C) gives A1 = 5.567 and A2 = 12.95 /V for the p-well, A1 = 5.094 and A2 = 8.52 /V for
 the n-well, VTN0 = 0.5235 V and |Vtp0| = 0.6219 V. The DC transfer against the law at each
 corner, with the error panel, from the curves bench (`make plots`): doc/img/transfer_tt.png,
 transfer_ss_cold.png, transfer_ff_hot.png. The drawn cells: doc/img/sw_net_pw_layout.png,
 sw_square_n_layout.png, sw_amp_pw_layout.png.
 
+The model (`model/sumwell.va`, Verilog-A compiled by OpenVAF, continuous-time only) has the
+top's analog pins and writes each well as the circuit computes it: the sensor's voltage, the
+network's A1 and RF, the squarer (gain, input and output offsets, its translinear and input
+followers' ranges, the output diode), the amplifier's offset, the limiter's edges and knees, the
+output resistance, slew and settling; every parameter comes from block runs that the model bench
+(`benches/model.py`) makes at the corner (doc/datasheet.md lists them per corner). The squarer's
+ranges entered the model when the plain square law missed the p-well at ss_cold by 46 mV
+(doc/notes/model-squarer-law-ss-cold.md). The 200-die Monte Carlo (`make mc`, runs/mc.md) draws
+the corners' Vt shifts as 3 sigma (the kit's mc section varies no vth0 and gives 0.21 and 0.37 of
+that spread), takes each die's wells from the model and its ring frequency from a fit of 16
+transistor runs (0.18 % rms; 3 runs left out within 0.26 %): sigma_reduction 1.507 (90 % interval
+1.496 to 1.515) against the stretch row's 2.5, and 2.533 with ideal wells clipped to the output
+ranges; the sensor's 4 um units see about 0.6 of the ring devices' shift
+(doc/notes/mc-sensor-sees-part-of-ring-shift.md). The datasheet, `doc/datasheet.md`, is generated
+from this landing's CI run by `make datasheet` (doc/datasheet.py): every row at each corner with its
+source, the pins, operating conditions, absolute limits, the model and Monte Carlo, and the curves.
+
 Records of runs that CI does not make (`runs/`, each written by its make target, failures too):
 `runs/ring_step.md` (make ring-step: the ring's 5 ps step against 2.5 ps, 0.0177 % at each
 supply corner), `runs/spread_edges.md` (make spread-edges: the output ranges' own bound on the
 spread ratio, 0.4376), `runs/crossings.md` (make crossings: eq, loop and wake at the
-specification's crossings).
+specification's crossings), `runs/mc.md` (make mc: the 200-die Monte Carlo), `runs/r11.md` (make
+r11: every 1.8 V device's largest terminal difference over the range cases at ff_hot: 2.501 V,
+30 devices above 1.95 V, open), `runs/plots.md` (make plots: the datasheet's curves).
 
 ### Bench runs in CI
 
@@ -158,7 +182,7 @@ corners; seconds are the bench's runs summed, one thread each):
 
 ## Tools
 
-The project needs `signoff` (its sign-off; `signoff help`), ngspice, Yosys (with read_slang),
+The project needs `signoff` (its sign-off; `signoff help`), ngspice, OpenVAF (the model), Yosys (with read_slang),
 Icarus Verilog, Magic, Netgen, KLayout's Python module ($PYTHON_EXE), Python 3 with numpy,
 scipy, matplotlib and pytest (installed by make from `requirements.txt`), and the SKY130 kit
 under `$PDK_ROOT`. `signoff run signoff/sumwell.toml` judges every row of the specification on
@@ -178,8 +202,9 @@ items.
 Both work on a fresh clone with an empty HOME; `.ci/run` checks the tools, installs the
 Python packages in `build/venv` and runs `make test`. Other targets: `make seq` (the
 sequencer's netlist), `make fit` (the fit and its generated files), `make layout` (the drawn
-cells' GDS under build/gds, never committed), `make layout-png`, `make plots` (the transfer
-curves), `make ring-step`, `make spread-edges`, `make crossings` (records in runs/).
+cells' GDS under build/gds, never committed), `make layout-png`, `make plots` (the datasheet's
+curves), `make datasheet RUN=build/signoff` (doc/datasheet.md from a run of every configuration),
+`make ring-step`, `make spread-edges`, `make crossings`, `make mc`, `make r11` (records in runs/).
 
 ## Layout of the repository
 
@@ -190,13 +215,17 @@ curves), `make ring-step`, `make spread-edges`, `make crossings` (records in run
 - `benches/`: plain ngspice decks, one for each group of rows, with their fixtures in
   `benches/common/`; `spread.py` (the spread row's command bench), `settle.py` (the wake
   bench's settling time), `flow.py` and `logic.py` (the sequencer's flow and logic benches);
-  the drawn cells' block benches (`net_pw.sp`, `sw_square_n_term.sp`, `sw_amp_pw_offset.sp`);
+  the drawn cells' block benches (`net_pw.sp`, `sw_square_n_term.sp`, `sw_amp_pw_offset.sp`),
+  `sw_square_p_term.sp` (the n-well squarer alone), `model.py` (the model bench: block runs,
+  parameters, the model against the transistors), `mc.py` (the Monte Carlo), `r11.py` (make r11);
   `benches/records.toml`, the benches and corners of the records in runs/;
   `benches/design/`: each block's design decks (configurations that include the project's and
   judge no row), which the notes name.
 - `model/`: `fit.py` (the fit of Vto, gamma, phiF at tt, 125 C; writes `fitted.json`,
   `fitted.spice` and the networks), `squarer.py` (the squarer's design equation), `target.py`
-  (the law with its clip at the range edges, which the decks' equation is held to).
+  (the law with its clip at the range edges, which the decks' equation is held to),
+  `sumwell.va` (the Verilog-A model), `params.py` (its parameters' fits from block runs),
+  `ringfit.py` (the ring-frequency fit) and `montecarlo.py` (the Monte Carlo's draw and statistics).
 - `rtl/`, `flow/`: the sequencer and its mapping to kit cells.
 - `signoff/`: the configurations (`sumwell.toml` and one a drawn cell), the locked limits, the
   pending list.
@@ -204,5 +233,6 @@ curves), `make ring-step`, `make spread-edges`, `make crossings` (records in run
   patch), `tests/cases/` (hand-written inputs the tests read; see its README).
 - `doc/notes/`: one note for each design failure met, with its cause and fix;
   `doc/design_review.rst`: the review findings (R, S, L, V) as built; `doc/img/`: the plots
-  and layout pictures; `doc/plot_curves.py`.
+  and layout pictures; `doc/plot_*.py` (the curves, from the benches' records);
+  `doc/datasheet.md` (generated by `doc/datasheet.py` from `doc/datasheet.in.md` and one CI run).
 - `runs/`: records of the make targets that CI does not run.
