@@ -30,3 +30,7 @@ and `make crossings` for ss_cold): pm5_pwell 52.6 / 52.1 / 50.3 deg (tt / ss_col
 the schematic's figures above stay as they were. Which of the drawn cell's parasitics moved it
 was not isolated. At the
 crossing ss_cold_rclow (ss transistors with low res and cap) it is 47.8 deg (runs/crossings.md).
+
+**At the crossing.** The limit mirror at L = 0.5 um (x25 drawn) moves the LD pole up and, with
+XCC and XCF changed for the wake at ff_hot_rchigh, meets pm5_pwell there; not kept, for the forward
+edge at ff_hot (doc/notes/amp-pw-crossings.md).
