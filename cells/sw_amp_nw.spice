@@ -50,6 +50,7 @@ XMUR   NDS NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps
 XMT1   TAIL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ main tail unit 1 (10 uA, mirror of XMB0)
 XMT2   TAIL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ main tail unit 2
 XMT3   TAIL BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ main tail unit 3: 30 uA; slew 30 uA / 6 pF = 5 V/us (a fourth unit cost 18 uW of the power budget)
+XMTP   VDDA HOLD TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ TAIL preset while the bias is off (HOLD high): a follower, TAIL = HOLD - Vtn (0.97 V at ff 125 C), so the bias-on step no longer lifts the pair's gates through their gate-to-well capacitance (R11: TAIL rose 1.34 V in 35 ns from 0.26 V and took SP to 2.52 V; with the preset SP peaks at 1.46 V); off (Vgs under -1 V) once HOLD falls with the bias; lvt for the level; W/L 4 presets TAIL before the bias comes on and adds little junction to TAIL
 XMI1   G2A INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ 150 um2 (R1); lvt: |Vgs| ~0.65 V at ss -40 C; body on its own tail (own well)
 XMI2   D2  INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ matched to XMI1, into the diode: INP up -> less into G2A, more mirrored out of it -> G2A falls -> OUT rises
 XML2   D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ load diode, 15 uA: W/L 9 gives the current density of XMMAIN at ~100 uA (W/L 60), so G2A at balance is the level the driver needs
@@ -301,6 +302,7 @@ XMCND  CNG  CGN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 * which float (VDDA absent) or sit on NB and VFR with no bias current, and the drivers draw ~0.5 mA
 * against the clamp. HOLD = NOR(CGN, BON), from NWX, so it works without VDDA; BON is high while XMB0
 * carries the bias current (then PDH presets G2A, G2B to NB and the floor holds G2C instead).
+* HOLD also presets the main first stage's TAIL through the follower XMTP (R11).
 XMBO   BON  BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 uA mirror of XMB0 while the bias runs
 XRBO   BON  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=1000               $ ~1 MOhm: BON ~1 V with the bias, 0 without
 XMHP1  HM   CGN  NWX NWX sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ NOR pull-up, series: weak, so that BON ~1 V wins

@@ -37,7 +37,7 @@ Ren ENS EN 200
 .control
 save vdda vddl xdut.bias_en_l xdut.rel_l xdut.rel xdut.relq xdut.xok.ok xdut.xls_rel.a_714_47#
 save xdut.xnw.sp xdut.xnw.sm xdut.xnw.vsp xdut.xnw.xamp.tail xdut.xnw.xamp.g2a xdut.xnw.xamp.fa xdut.xnw.xamp.ft vnw xdut.xnw.xamp.relb
-save xdut.bias_en xdut.xbias.pg xdut.xnw.xamp.pdh xdut.xnw.xamp.cgn
+save xdut.bias_en xdut.xbias.pg xdut.xnw.xamp.pdh xdut.xnw.xamp.cgn xdut.xnw.xamp.hold
 * case 4 first
 alterparam l_init=1
 alterparam a_init=1
@@ -58,6 +58,7 @@ foreach t 100n 200n 250n 280n 300n 320n 340n 354n 380n 400n 500n 800n
   meas tran fa_$t find v(xdut.xnw.xamp.fa) at=$t
   meas tran ft_$t find v(xdut.xnw.xamp.ft) at=$t
   meas tran vnw_$t find v(vnw) at=$t
+  meas tran hold_$t find v(xdut.xnw.xamp.hold) at=$t
 end
 meas tran sp_max max v(xdut.xnw.sp)
 meas tran vsp_max max v(xdut.xnw.vsp)

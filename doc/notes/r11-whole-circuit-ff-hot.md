@@ -1,6 +1,6 @@
 # Whole circuit at ff_hot: 1.8 V devices above 1.95 V in the range cases (R11)
 
-**Failure.** `make r11` (runs/r11.md, run of the tree of commit 8b53209) checks every 1.8 V device
+**Failure.** `make r11` (its run of the tree of commit 8b53209; runs/r11.md now holds the run after the fix below) checks every 1.8 V device
 of the whole circuit (393 of them: the p-well core as its extraction, the rest schematic, the
 level shifters as the kit's cells; the sequencer left out). It looks at the range bench's four
 cases at ff_hot (VDDA 1.89 V, VNEG -0.84 V, 125 C). The largest difference across any two
@@ -57,5 +57,39 @@ The blocks' worst devices below the limit: sw_square_p 1.921 V, sw_vddl_ok 1.944
   With VDDA at 1.89 V there is 60 mV of room above a rail before a device that spans VDDA to VSS
   passes 1.95 V.
 
-**Fix.** None yet: the circuit is unchanged. The nwx_max row (1.889 V) bounds only the switched
-well. What runs/r11.md lists stands open under the pending item r11-nodes.
+**Fix** (sw_amp_nw; figures at ff_hot unless named).
+
+*Attempt 1, kept: a preset of the first stage's tail.* XMTP, an lvt nMOS follower from VDDA with its gate on
+HOLD (high, at NWX, while clamped with the bias off), holds TAIL at HOLD - Vtn while the bias is off and turns
+off (Vgs under -1 V) once HOLD falls as the bias comes on. W/L 2/0.5: a few uA of preset and little junction
+on TAIL. `signoff sim benches/design/r11.toml r11_probe --corner ff_hot`, case 4: TAIL rests at 0.970 V
+before the bias (0.260 V before), and over the first microsecond TAIL reaches at most 1.014 V (1.598 V), SP at
+most 1.462 V (2.524 V). As HOLD falls, TAIL and with it SP and SM are kicked down once (TAIL 0.655 V,
+SP 1.155 V, SM 0.251 V at 0.354 us), then settle as before (SP 0.969 V at 0.5 us). `make r11`
+(runs/r11.md of this change): XMI1's largest difference is 1.726 V (case 2; 1.415 V in case 4), from
+2.501 V; the whole circuit's worst is now XMF1, 2.0445 V, and 29 devices stand above 1.95 V.
+
+*FA (XMF1, 2.045 V), case 4: cause found, not fixed.* `signoff sim benches/design/r11.toml r11_fa
+--corner ff_hot` (benches/design/r11_fa.sp, with attempt 1): while the bias is off the forward edge
+amplifier's tail FT floats up to 1.32 V (SENSE 1.40 V, VREFF 1.02 V), so its pair is off. When the bias
+comes on, XMFT pulls FT from 1.32 V to 0.67 V within about 40 ns (0.37 to 0.41 us). The pair's channels
+form, and XMF1 takes part of its inversion charge from its drain FA. FA is held only by the lvt diode
+XMFPA, which cannot pull a node above its source VDDA. So FA rises to 2.042 V at 0.392 us (FB, on the other
+side, to 1.949 V at 0.42 us), and then falls to 1.07 V by 0.42 us. A fix moves FT: a preset of FT near its
+working level while the bias is off (a small standing sink, or a follower like XMTP). Then the pair is
+already near conduction when XMFT comes on. It was not tried here: each change must be rerun on the
+rows, and the time of this run held only attempt 1.
+
+*PDH (XMPDP, XMPDN, XMSGA/B/C, 1.969 V), case 2: cause found, not fixed.* Same deck, case 2: PDH stands at
+VDDA (clamped) when the bias comes on, about 1.1 us. D2, NBB and VFR, the sources of the three preset switches, rise
+from 0 to 0.4 to 0.9 V within about 0.1 us. The switches are on (gate PDH), and their gate-to-channel
+capacitance lifts PDH with them. PDH's only path back is XMPDP (W/L 0.42/4, weak on purpose), so PDH peaks
+at 1.969 V at 1.182 us and falls back to 1.909 V by 1.22 us. The fixes are a stronger XMPDP, if the clamp's
+order allows it (it is weak so that the clamp holds OUT before the drivers' gates jump), or a capacitance
+from PDH to VDDA. Neither was tried.
+
+*Not changed here.* The REL inverter (2.000 V: RELQ overshoots to 1.940 V from outside sw_amp_nw, while
+RELB is kicked to -0.060 V), XMCR, XMR1/XMR2, XMF2, XMFPA2, XMOK and sw_bias's XM6 (PG 1.962 V) stand as
+runs/r11.md lists them. The kit level shifter's input (REL_L -0.140 V in the VDDL outage, 2.030 V) and
+sw_square_n's IOUT (1.969 V, drawn) lie outside these cells. What runs/r11.md lists still stands open
+under the pending item r11-nodes.
