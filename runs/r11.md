@@ -1,6 +1,6 @@
 # R11: every 1.8 V device's largest terminal difference at ff_hot
 
-Written by `make r11` (Makefile) on 2026-12-23, tree of commit 13712f5 with uncommitted changes, in 703 s on one thread:
+Written by `make r11` (Makefile) on 2026-12-23, tree of commit c1f050c, in 515 s on one thread:
 `signoff sim benches/design/r11.toml r11 --corner ff_hot --out build/r11/sim -j 1`, whose deck build/r11/r11.sp benches/r11.py wrote from benches/range.sp: the range bench's four cases
 (1 events: VDDL first, then VDDA and VNEG slowly, wake, EN toggling, reset, a VDDL outage with VDDA up; 2 VDDA first;
 3 VDDA slow; 4 the reverse hold) at ff_hot (ff, 125 C, VDDA 1.89 V, VNEG -0.84 V, VDDL 1.4 V, low res and cap), and after

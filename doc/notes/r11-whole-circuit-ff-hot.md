@@ -61,13 +61,22 @@ The blocks' worst devices below the limit: sw_square_p 1.921 V, sw_vddl_ok 1.944
 
 *Attempt 1, kept: a preset of the first stage's tail.* XMTP, an lvt nMOS follower from VDDA with its gate on
 HOLD (high, at NWX, while clamped with the bias off), holds TAIL at HOLD - Vtn while the bias is off and turns
-off (Vgs under -1 V) once HOLD falls as the bias comes on. W/L 2/0.5: a few uA of preset and little junction
+off (Vgs under -1 V) once HOLD falls as the bias comes on. W/L 2/0.5: a small device, with little junction
 on TAIL. `signoff sim benches/design/r11.toml r11_probe --corner ff_hot`, case 4: TAIL rests at 0.970 V
-before the bias (0.260 V before), and over the first microsecond TAIL reaches at most 1.014 V (1.598 V), SP at
+before the bias (0.260 V without the preset), and over the first microsecond TAIL reaches at most 1.014 V (1.598 V), SP at
 most 1.462 V (2.524 V). As HOLD falls, TAIL and with it SP and SM are kicked down once (TAIL 0.655 V,
 SP 1.155 V, SM 0.251 V at 0.354 us), then settle as before (SP 0.969 V at 0.5 us). `make r11`
 (runs/r11.md of this change): XMI1's largest difference is 1.726 V (case 2; 1.415 V in case 4), from
 2.501 V; the whole circuit's worst is now XMF1, 2.0445 V, and 29 devices stand above 1.95 V.
+
+Rows that the preset can move, rerun with it (`signoff sim signoff/sumwell.toml BENCH --corner C -j 1`),
+tt / ss_cold / ff_hot: eq_nwell 14.6 / 19.0 / 15.2 mV (at most 30); pm_nwell 76.2 / 81.2 / 70.9 deg and
+pm5_nwell 62.7 / 69.7 / 52.1 deg (at least 50); wake_nwell 1.272 / 1.342 / 1.274 us (at most 2);
+nwell_fbb 0.9303 / 0.9282 / 0.9618 V, as its pending best (0.930 / 0.928 / 0.962 V; 0.96179 V at ff_hot
+in the run before the fix), still under 1.0 V; nwell_rbb 1.5622 / 1.5615 / 1.5621 V (at least 1.55);
+nwell_high 1.568 / 1.562 / 1.575 V (at most 1.6); nwell_hold_drift 0.26 / 0.02 / 0.38 mV (at most 2);
+nwx_track 38.6 / 43.0 / 31.8 mV (at most 50); nwx_max 1.800 / 1.710 / 1.889 V (at most 1.95); power at
+tt 1.471 mW (at most 1.5). eq_pwell at ss_cold (164.7 mV) stays as its pending row; the preset does not touch the p-well.
 
 *FA (XMF1, 2.045 V), case 4: cause found, not fixed.* `signoff sim benches/design/r11.toml r11_fa
 --corner ff_hot` (benches/design/r11_fa.sp, with attempt 1): while the bias is off the forward edge
