@@ -74,13 +74,13 @@ as the schematic with junction areas and estimated wire loads; no figure comes f
    * - R11
      - A 1.8 V mirror leg from VDDA into VNEG sees 2.1 to 2.7 V
      - moderate
-     - Every leg that spans VDDA..VNEG is g5v0d10v5 (sw_amp_pw, sw_lvl_neg); sw_bias's legs end at VSS; sw_vddl_ok's NAND with OK on top and edge-rate capacitors.
-     - nwx_max 1.800 / 1.710 / 1.889 V (at most 1.95, met); design deck pw_r11 at ff_hot: 1.9175 V for sw_amp_pw's and sw_vddl_ok's 1.8 V devices (doc/notes/vddl-ok-r11-overshoot.md). A whole-circuit print of every leg is not built (listed, r11-nodes).
+     - Every leg that spans VDDA..VNEG is g5v0d10v5 (sw_amp_pw, sw_lvl_neg); sw_bias's legs end at VSS; sw_vddl_ok's NAND with OK on top and edge-rate capacitors; sw_amp_nw's first-stage TAIL preset while the bias is off (XMTP), so that the bias-on step does not lift the input pair's gates.
+     - nwx_max 1.800 / 1.710 / 1.889 V (at most 1.95, met). ``make r11`` (runs/r11.md, every 1.8 V device of the whole circuit over the range cases at ff_hot, tree of commit c1f050c): 2.044 V against 1.95 V, 29 devices above (sw_amp_nw's forward-edge pair, REL inverter and clamp-switch gates, the kit level shifter's input in a VDDL outage, sw_square_n's IOUT, sw_bias's PG); the input pair's 2.501 V mended to 1.726 V: open, listed (r11-nodes; doc/notes/r11-whole-circuit-ff-hot.md).
    * - R12
      - Model validity for forward body bias only to 0.3 V (nfet) and 0.1 V (pfet)
      - noted
-     - No fix: the specification's range. The datasheet, not written yet, marks figures beyond the stated validity.
-     - datasheet (listed).
+     - No fix: the specification's range. The datasheet marks figures beyond the stated validity, and the model bench says in its log where the transistors' well lies beyond it.
+     - doc/datasheet.md ("Forward body bias beyond the kit's stated model validity"); benches/model.py notes.
    * - S1
      - The n-well law is never tested inside its range: a dead n-well squarer passes
      - serious

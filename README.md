@@ -140,8 +140,8 @@ Records of runs that CI does not make (`runs/`, each written by its make target,
 supply corner), `runs/spread_edges.md` (make spread-edges: the output ranges' own bound on the
 spread ratio, 0.4376), `runs/crossings.md` (make crossings: eq, loop and wake at the
 specification's crossings), `runs/mc.md` (make mc: the 200-die Monte Carlo), `runs/r11.md` (make
-r11: every 1.8 V device's largest terminal difference over the range cases at ff_hot: 2.501 V,
-30 devices above 1.95 V, open), `runs/plots.md` (make plots: the datasheet's curves).
+r11: every 1.8 V device's largest terminal difference over the range cases at ff_hot: 2.044 V,
+29 devices above 1.95 V, open), `runs/plots.md` (make plots: the datasheet's curves).
 
 ### Bench runs in CI
 

@@ -93,7 +93,7 @@ through wake, EN toggling, reset, supply ramps in either order, a VDDL outage an
 | forward bias at most 0.4 V: VNW at least VDDL - 0.4 V = 1.0 V | the n-well's forward edge (VDDL - 0.385 V designed) | {{row nwell_fbb}}; through the wake over 30 seeds {{row wake_mm_nwell}} |
 | the switched well NWX at most 1.95 V | the 1.8 V devices in it see NWX - VSS across their terminals | {{row nwx_max}} |
 
-| every 1.8 V device at most 1.95 V between any two terminals | the kit's 1.8 V devices' rating with margin (design review R11) | `make r11` (runs/r11.md, at ff_hot over the range bench's cases): largest 2.501 V, 30 devices above 1.95 V: **not held** (the open item r11-nodes) |
+| every 1.8 V device at most 1.95 V between any two terminals | the kit's 1.8 V devices' rating with margin (design review R11) | `make r11` (runs/r11.md, at ff_hot over the range bench's cases): largest 2.044 V, 29 devices above 1.95 V: **not held** (the open item r11-nodes) |
 
 Where a row here reads missed, the bound is not held in this run, and no design should lean on it:
 signoff/pending (Open items, below) gives the row's best figure, its cause and the attempts made.
