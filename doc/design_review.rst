@@ -5,12 +5,12 @@ The plan (the architecture that came with the specification) was reviewed before
 by reading it against the requirements and the kit's model files (R1 to R12); a second
 reading of the plan found four more cases (S1 to S4). The first whole-circuit landing was then
 read as at a design review (L1 to L12), and the plan revised after it was read once more (V1 to
-V5). Each row names the failing case, its severity, the fix as built in this landing (or the
+V5); building the model and its Monte Carlo found two more (M1, M2). Each row names the failing case, its severity, the fix as built in this landing (or the
 reason for none) and the run or test that covers it, with the figure that run gave. Unless a row
 says otherwise, figures are from the ``signoff run signoff/sumwell.toml`` of this landing as
-``.ci/run`` ran it on a fresh clone (the CI run of commit d384785 on 2026-12-23), given as tt / ss_cold / ff_hot. In that run the
+``.ci/run`` ran it on a fresh clone (the CI run of commit 3ae8e7a on 2026-12-23), given as tt / ss_cold / ff_hot. In that run the
 drawn cells sw_net_pw, sw_square_n and sw_amp_pw are simulated as their extraction and the rest
-as the schematic with junction areas and estimated wire loads; no figure comes from a model.
+as the schematic with junction areas and estimated wire loads; the rows model_pwell and mc_stretch are the model's.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ as the schematic with junction areas and estimated wire loads; no figure comes f
      - Mismatch: small sensor units and a 40 um2 op-amp pair give about 83 mV at 3 sigma
      - serious
      - Sensors of 24 identical units W = 4 um, L = 0.15 um, each its own instance; amplifier input pairs 180 um2 (p-well) and 150 um2 (n-well) a device, the p-well pair drawn as a 2 x 2 common centroid with dummies (layout/sw_amp_pw.py).
-     - match rows, 30 seeds at tt: 3 sigma 80.2 mV (p-well) and 72.3 mV (n-well) against 60: missed, listed. The sensors give about 7 and 9 mV of sigma at the wells, the amplifiers about 5 and 7 mV; the squarers' output-offset spread is the rest.
+     - match rows, 30 seeds at tt: 3 sigma 80.2 mV (p-well) and 68.8 mV (n-well) against 60: missed, listed. The sensors give about 7 and 9 mV of sigma at the wells, the amplifiers about 5 and 7 mV; the squarers' output-offset spread is the rest.
    * - R2
      - Limiter outside the loop: a railed second stage fights a shunt limiter above 0.4 V
      - serious
@@ -65,7 +65,7 @@ as the schematic with junction areas and estimated wire loads; no figure comes f
      - Wake arithmetic: 2.1 to 2.8 us with a slow pair and 60 degree ringing
      - moderate
      - Amplifiers with crossover near 1 MHz and phase margins of 60 to 80 degrees; the p-well's G2 preset on its load diodes and its forward bound of 300 uA (about 4 V/us); N_BIAS = 8 cycles (0.32 us) for the bias lines.
-     - wake rows (slowest of three cases): p-well 1.47 / 1.77 / 1.98 us, n-well 1.28 / 1.35 / 1.27 us (met).
+     - wake rows (slowest of three cases): p-well 1.47 / 1.77 / 1.98 us, n-well 1.27 / 1.34 / 1.27 us (met).
    * - R10
      - Spread ratio near 0.67: the n-well can reverse-bias only 0.15 V
      - open risk
@@ -100,7 +100,7 @@ as the schematic with junction areas and estimated wire loads; no figure comes f
      - The forward limiter's static error leaves no room for overshoot below 0.4 V
      - serious
      - The edges are set 15 mV inside the range and compared against VDDL dividers; the p-well amplifier's offset at 0.8 / 0.6 / 2.1 mV at its output (signoff/sw_amp_pw.toml, amp_pw_offset, extracted).
-     - wake_mm rows (30 seeds at tt): highest VPW 0.385 V (met), lowest VNW 0.958 V against 1.0 V (missed on the n-well's wake dip, listed).
+     - wake_mm rows (30 seeds at tt): highest VPW 0.385 V (met), lowest VNW 0.957 V against 1.0 V (missed on the n-well's wake dip, listed).
    * - L1
      - sw_amp_nw's switched well NWX floats (1.16 V at ss_cold, 2.19 V at ff_hot)
      - serious
@@ -155,7 +155,7 @@ as the schematic with junction areas and estimated wire loads; no figure comes f
      - A fresh machine could run only make; unpinned requirements; named folders absent
      - moderate
      - Every make target makes build/venv from the pinned requirements.txt; tests/cases/ and runs/ hold what the README says; make prints each figure with its limit.
-     - .ci/run on a fresh clone with an empty HOME (the CI run of commit d384785 on 2026-12-23).
+     - .ci/run on a fresh clone with an empty HOME (the CI run of commit 3ae8e7a on 2026-12-23).
    * - L12
      - Tests missed the worst-of picks; the decks' equation was a second copy of the fit's; a test re-implemented rebuilt
      - moderate
@@ -185,4 +185,14 @@ as the schematic with junction areas and estimated wire loads; no figure comes f
      - CPU: 30 wake seeds at three corners would take most of CI
      - medium
      - Wake seeds at tt only (wake_mm); wake cases end at 3 us; the README lists each bench's runs and seconds.
-     - CI wall time 1874 s on 8 cores (the CI run of commit d384785 on 2026-12-23).
+     - CI wall time 1431 s on 8 cores (the CI run of commit 3ae8e7a on 2026-12-23).
+   * - M1
+     - The model's squarer as a square law with offsets misses the extracted p-well channel at ss_cold by 46 mV (found building the model)
+     - serious
+     - The model's squarer takes the circuit's own ranges: each input follower's (tanh) and the translinear loop's (square, then its tangent), fitted on the squarer's block run (doc/notes/model-squarer-law-ss-cold.md).
+     - model_pwell 5.24 / 10.57 / 6.18 mV against 15 (met).
+   * - M2
+     - The sensor's 4 um units see about 0.6 of the ring devices' Vt shift (found by the Monte Carlo)
+     - moderate
+     - No fix in this landing: the narrow sensor units that the architecture names are the lever (doc/notes/mc-sensor-sees-part-of-ring-shift.md).
+     - mc_stretch 1.512 on 40 dies in CI (stretch, missed); make mc (runs/mc.md): 1.507 on 200 dies, 2.533 with ideal wells clipped to the output ranges.

@@ -39,7 +39,7 @@ cell (`layout/`), and every bench simulates those three as their extraction (cap
 ## Results
 
 Every figure below is from `signoff run signoff/sumwell.toml` of this landing as `.ci/run` ran
-it in a fresh clone with an empty HOME (the CI run of commit d384785 on 2026-12-23: 1874 s for all of CI on 8 cores), at the
+it in a fresh clone with an empty HOME (the CI run of commit 3ae8e7a on 2026-12-23: 1431 s for all of CI on 8 cores), at the
 corners tt (tt, 27 C, VDDA 1.8 V, VNEG -0.8 V), ss_cold (ss, -40 C, 1.71 V, -0.76 V, high res
 and cap) and ff_hot (ff, 125 C, 1.89 V, -0.84 V, low res and cap), VDDL 1.4 V. Source: **ext**
 where the p-well core is in the circuit as its extraction (sw_square_n, sw_net_pw, sw_amp_pw
@@ -61,11 +61,11 @@ its attempts.
 | nwell_fbb: lowest VNW at either end of the strap, referred to VDDL = 1.4 V, cases as pwell_fbb | >= 1.0 V | 0.930 | 0.928 | 0.962 | range | ext | missed (pending) |
 | nwell_rbb: VNW settled in the reverse hold | >= 1.55 V | 1.562 | 1.561 | 1.562 | range | ext | met |
 | wake_pwell: EN to VPW within 10 mV, 50 pF behind 1 kOhm (slowest of three cases) | <= 2 us | 1.47 | 1.77 | 1.98 | wake | ext | met |
-| wake_nwell: EN to VNW within 10 mV (slowest of three cases) | <= 2 us | 1.28 | 1.35 | 1.27 | wake | ext | met |
+| wake_nwell: EN to VNW within 10 mV (slowest of three cases) | <= 2 us | 1.27 | 1.34 | 1.27 | wake | ext | met |
 | pm_pwell: least phase margin, in range and each limiter engaged, 50 pF | >= 50 deg | 65.7 | 62.5 | 65.2 | loop | ext | met |
 | pm_nwell: likewise | >= 50 deg | 76.2 | 81.2 | 70.9 | loop | ext | met |
 | match_pwell: 3 sigma of the VPW error, 30 seeds | <= 60 mV | 80.2 | | | match | ext | missed (pending) |
-| match_nwell: 3 sigma of the VNW error, 30 seeds | <= 60 mV | 72.3 | | | match | ext | missed (pending) |
+| match_nwell: 3 sigma of the VNW error, 30 seeds | <= 60 mV | 68.8 | | | match | ext | missed (pending) |
 | power: all rails, enabled and settled | <= 1.5 mW | 1.471 | | | power | ext | met |
 | spread: ring-frequency spread ratio at 125 C (each supply corner) | <= 0.6666 | 0.6592 | 0.6573 | 0.6603 | spread | ext | met |
 | spread_stretch (bound of the output ranges: 0.4376, runs/spread_edges.md) | <= 0.4 | 0.6592 | 0.6573 | 0.6603 | spread | ext | stretch, missed |
@@ -74,8 +74,8 @@ its attempts.
 | flow_violations: routing, DRC and antenna violations in the stock flow | 0 | 0 | | | flow | routed | met |
 | flow_slack_slow: worst slack at ss, 100 C, 1.40 V, 5 % derate | >= 0 ns | 0.973 | | | flow | routed | met |
 | flow_slack_fast: worst slack at ff, -40 C, 1.56 V, 5 % derate | >= 0 ns | 0.160 | | | flow | routed | met |
-| model_pwell: Verilog-A model against the transistors, VTN0 swept on a 5 mV grid across the range and beyond | <= 15 mV | @MP_TT | @MP_SS | @MP_FF | model | model | met |
-| mc_stretch: ring-frequency sigma at the rails over sigma with sumwell (40 dies in CI; 200 in runs/mc.md: 1.507) | >= 2.5 | @MC | | | mc | model | stretch, missed |
+| model_pwell: Verilog-A model against the transistors, VTN0 swept on a 5 mV grid across the range and beyond | <= 15 mV | 5.24 | 10.57 | 6.18 | model | model | met |
+| mc_stretch: ring-frequency sigma at the rails over sigma with sumwell (40 dies in CI; 200 in runs/mc.md: 1.507) | >= 2.5 | 1.512 | | | mc | model | stretch, missed |
 
 The project's own rows (signoff/sumwell.toml), same run:
 
@@ -92,8 +92,8 @@ The project's own rows (signoff/sumwell.toml), same run:
 | sense_n_shift: mean shift of VSN from its mismatch-free value, 30 seeds (V1) | +-2 mV | -0.38 | | | match | ext | met |
 | sense_p_shift: likewise for VSP | +-2 mV | +0.40 | | | match | ext | met |
 | wake_mm_pwell: highest VPW over the wake, 30 seeds (S4, V5) | <= 0.4 V | 0.385 | | | wake_mm | ext | met |
-| wake_mm_nwell: lowest VNW at the pin over the wake, 30 seeds | >= 1.0 V | 0.958 | | | wake_mm | ext | missed (pending) |
-| sq_term_nwell: sw_square_p alone, IOUT against G*(y/RX)^2 at y = -30, -15, +45, +90 mV | <= 10 % | @SQ_TT | @SQ_SS | @SQ_FF | sq_term_p | sch | missed (pending) |
+| wake_mm_nwell: lowest VNW at the pin over the wake, 30 seeds | >= 1.0 V | 0.957 | | | wake_mm | ext | missed (pending) |
+| sq_term_nwell: sw_square_p alone, IOUT against G*(y/RX)^2 at y = -30, -15, +45, +90 mV | <= 10 % | 55.4 | 99.99 | 976.7 | sq_term_p | sch | missed (pending) |
 
 The drawn cells' own configurations (`signoff run signoff/CELL.toml`, same CI run; DRC in the
 kit's KLayout deck and in Magic, LVS by Magic and netgen, extraction of capacitance only, one row
@@ -111,7 +111,7 @@ asks beyond; the ring runs at 290.8 MHz on them (channel bench, tt). The squared
 the wells: doc/notes/squarer-term-visible.md. The planted faults (a sensor with half its
 units, a sequencer that drops the bias with the clamps, the n-well squarer's output mirror with
 a second output unit, which doubles the model's squarer gain nw_g, and in the drawn network an
-off-by-one that leaves a head off its track) are caught: faults @FAULTS caught in signoff/sumwell.toml, 1 of 1 in signoff/sw_net_pw.toml. The fit (model/fitted.json,
+off-by-one that leaves a head off its track) are caught: faults 3 of 3 caught in signoff/sumwell.toml, 1 of 1 in signoff/sw_net_pw.toml. The fit (model/fitted.json,
 tt, 125 C) gives A1 = 5.567 and A2 = 12.95 /V for the p-well, A1 = 5.094 and A2 = 8.52 /V for
 the n-well, VTN0 = 0.5235 V and |Vtp0| = 0.6219 V. The DC transfer against the law at each
 corner, with the error panel, from the curves bench (`make plots`): doc/img/transfer_tt.png,
@@ -146,21 +146,25 @@ r11: every 1.8 V device's largest terminal difference over the range cases at ff
 ### Bench runs in CI
 
 The `signoff run` of signoff/sumwell.toml in the same CI run (each bench's rows at their
-corners; seconds are the bench's runs summed, one thread each):
+corners; seconds are each run's wall time from the first to the last file its run folder holds,
+one thread each):
 
 | bench | runs | corners | seconds (each run, wall) |
 |---|---|---|---|
-| channel | 3 | ff_hot, ss_cold, tt | 645, 620, 630 |
-| eq | 3 | ff_hot, ss_cold, tt | 122, 238, 161 |
-| flow | 1 | tt | 60 |
+| channel | 3 | ff_hot, ss_cold, tt | 437, 406, 444 |
+| eq | 3 | ff_hot, ss_cold, tt | 91, 195, 129 |
+| flow | 1 | tt | 53 |
 | logic | 1 | tt | 0 |
-| loop | 3 | ff_hot, ss_cold, tt | 63, 52, 39 |
-| match | 30 | tt | from 3 to 4, 101 in all |
-| power | 1 | tt | 159 |
-| range | 3 | ff_hot, ss_cold, tt | 700, 807, 729 |
-| spread | 3 | ff_hot (125 C), ss_cold (125 C), tt (125 C) | 152, 149, 130 |
-| wake | 3 | ff_hot, ss_cold, tt | 676, 733, 694 |
-| wake_mm | 30 | tt | from 100 to 183, 4089 in all |
+| loop | 3 | ff_hot, ss_cold, tt | 31, 50, 37 |
+| match | 30 | tt | 3 each, 90 in all |
+| mc | 1 | tt (no corner bears: 125 C, its own processes) | 59 |
+| model | 3 | ff_hot, ss_cold, tt | 103, 159, 129 |
+| power | 1 | tt | 103 |
+| range | 3 | ff_hot, ss_cold, tt | 485, 549, 482 |
+| spread | 3 | ff_hot (125 C), ss_cold (125 C), tt (125 C) | 103, 102, 102 |
+| sq_term_p | 3 | ff_hot, ss_cold, tt | 1, 2, 1 |
+| wake | 3 | ff_hot, ss_cold, tt | 518, 548, 523 |
+| wake_mm | 30 | tt | from 69 to 96, 2481 in all |
 
 ## Pins
 
