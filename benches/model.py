@@ -152,7 +152,21 @@ let isq = -i(Vmeas)
 wrdata square.csv x isq""")
 
 # The amplifier with its network, RX held at the network's rail (no squarer), the well's 1 kOhm
-# and 50 pF, and a load current source on the well for ROUT.
+# and 50 pF, and a load current source on the well for ROUT. Each well's part is its circuit and
+# its sweep (the output against x); the load step and the input step are the same for both.
+AMP_STEPS = """
+dc Iload 0 {iload} {iload}
+let vload = v(OUT)
+print vload
+tran 1n 2.5u
+let vstep = v(OUT)
+wrdata step.csv vstep"""
+
+AMP_WELL = """Rw OUT WELL 1k
+Cw WELL 0 50p
+Iload WELL 0 0
+"""
+
 AMP_P = """Vreln REL_N VNEG 0
 Vsn VSN 0 {vsn}
 Vref SREF 0 DC {vsn} PWL(0 {step_from} {step_at} {step_from} {step_end} {step_to})
@@ -160,19 +174,10 @@ Rref SREF VTN0 1k
 Xnet VSN VTN0 SP SM OUT 0 RXA RXA sw_net_pw
 Vrx RXA 0 0
 Xamp SP SM OUT OUT B_APW REL_N VDDL VDDA 0 VNEG sw_amp_pw
-Rw OUT WELL 1k
-Cw WELL 0 50p
-Iload WELL 0 0
-""" + CONTROL.format(body="""dc Vref {ref_hi} {ref_lo} -0.005
+""" + AMP_WELL + CONTROL.format(body="""dc Vref {ref_hi} {ref_lo} -0.005
 let x = {vsn} - v(SREF)
 let vout = v(OUT)
-wrdata amp.csv x vout
-dc Iload 0 {iload} {iload}
-let vload = v(OUT)
-print vload
-tran 1n 2.5u
-let vstep = v(OUT)
-wrdata step.csv vstep""")
+wrdata amp.csv x vout""" + AMP_STEPS)
 
 AMP_N = """Rrel VDDA REL 1k
 Vsp VSP 0 {vsp}
@@ -181,19 +186,10 @@ Rref SREF VTP0 1k
 Xnet VSP VTP0 SP SM OUT VDDL RXA RXA sw_net_nw
 Vrx RXA 0 {vddl}
 Xamp SP SM OUT OUT B_ANW REL VDDL VDDA 0 sw_amp_nw
-Rw OUT WELL 1k
-Cw WELL 0 50p
-Iload WELL 0 0
-""" + CONTROL.format(body="""dc Vref {ref_lo} {ref_hi} 0.005
+""" + AMP_WELL + CONTROL.format(body="""dc Vref {ref_lo} {ref_hi} 0.005
 let x = v(SREF) - {vsp}
 let vout = v(OUT) - {vddl}
-wrdata amp.csv x vout
-dc Iload 0 {iload} {iload}
-let vload = v(OUT)
-print vload
-tran 1n 2.5u
-let vstep = v(OUT)
-wrdata step.csv vstep""")
+wrdata amp.csv x vout""" + AMP_STEPS)
 
 # The references through their 1 kOhm, the wells' loads and the dVt sweep: the same for the
 # channels as transistors and for the model, whose records are PREFIX_pw.csv and PREFIX_nw.csv.
