@@ -198,8 +198,8 @@ mc: seq venv layout
 	cat runs/mc.md; exit $$status
 # R11 (design review; architecture, "Headroom"): no 1.8 V device above 1.95 V across any two terminals.
 # benches/r11.py writes build/r11/r11.sp: the range bench's circuit and cases (supply ramps in either
-# order, wake, EN toggling, reset, VDDL outage, reverse hold) with, after each case, every 1.8 V
-# device's largest terminal difference, its instant and its node voltages then. The devices are read
+# order, wake, EN toggling, reset, VDDL outage, reverse hold, reset while released) with, after each
+# case, every 1.8 V device's largest terminal difference, its instant and its node voltages then. The devices are read
 # from the netlists that the run uses (the drawn cells' extraction from signoff extract, the other
 # cells' schematics, the kit's level shifter), by model name; the sequencer's kit cells sit on VDDL
 # and VSS alone and are left out. One run at ff_hot (VDDA 1.89 V, VNEG -0.84 V, 125 C), then the
@@ -207,7 +207,7 @@ mc: seq venv layout
 # the run or the reading fails or a device is above 1.95 V.
 R11_CELLS = $(DRAWN:%=build/extracted/%.spice) $(wildcard cells/sw_*.spice) $(KIT_SPICE)
 R11_LEAVE = sumwell_seq=the sequencer: its kit cells sit on VDDL and VSS alone (1.4 V)
-R11_CASES = 1=events,2=VDDA first,3=VDDA slow,4=reverse hold
+R11_CASES = 1=events,2=VDDA first,3=VDDA slow,4=reverse hold,5=reset while released
 R11_SIM = signoff sim benches/design/r11.toml r11 --corner ff_hot --out build/r11/sim -j 1
 r11: seq venv layout
 	@rm -rf build/r11; mkdir -p build/r11
@@ -225,9 +225,9 @@ r11: seq venv layout
 	seconds=$$(( $$(date +%s) - start )); \
 	{ echo "# R11: every 1.8 V device's largest terminal difference at ff_hot"; echo; \
 	  echo "Written by \`make r11\` (Makefile) on $$(date -u +%Y-%m-%d), tree of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout model rtl flow signoff || echo ' with uncommitted changes'), in $$seconds s on one thread:"; \
-	  echo "\`$(R11_SIM)\`, whose deck build/r11/r11.sp benches/r11.py wrote from benches/range.sp: the range bench's four cases"; \
+	  echo "\`$(R11_SIM)\`, whose deck build/r11/r11.sp benches/r11.py wrote from benches/range.sp: the range bench's five cases"; \
 	  echo "(1 events: VDDL first, then VDDA and VNEG slowly, wake, EN toggling, reset, a VDDL outage with VDDA up; 2 VDDA first;"; \
-	  echo "3 VDDA slow; 4 the reverse hold) at ff_hot (ff, 125 C, VDDA 1.89 V, VNEG -0.84 V, VDDL 1.4 V, low res and cap), and after"; \
+	  echo "3 VDDA slow; 4 the reverse hold; 5 reset while released) at ff_hot (ff, 125 C, VDDA 1.89 V, VNEG -0.84 V, VDDL 1.4 V, low res and cap), and after"; \
 	  echo "each case, for every 1.8 V device (by model name: nfet_01v8, pfet_01v8 and their lvt and hvt kinds), the largest of"; \
 	  echo "max(d, g, s, b) - min(d, g, s, b) over the case, sampled at every time point of the transient. sw_square_n, sw_net_pw and"; \
 	  echo "sw_amp_pw as their extraction (device names X0... and the nets as Magic names them), the rest schematic with junction"; \

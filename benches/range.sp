@@ -1,5 +1,5 @@
 * range: the wells when the sensed shift asks for more than the output range, whole circuit
-* Four transients at the corner's supplies, one after another in .control (alterparam and
+* Five transients at the corner's supplies, one after another in .control (alterparam and
 * reset between them), each of the whole circuit with its sequencer as kit cells:
 *   1 events: VDDL rises 0 to 1.4 V in 0.3 us with VDDA and VNEG absent (VDDL first, R6);
 *     RST_N released at 0.35 us and EN high at 0.4 us while VDDA is absent; VDDA and VNEG rise
@@ -11,12 +11,17 @@
 *     (V4: the switched well must follow whichever supply is higher); to 5 us.
 *   4 reverse hold: steady supplies from the operating point, EN at 0.1 us, the references
 *     asking 0.45 V beyond both reverse edges from the start, held to 4.5 us (L4).
+*   5 reset while released: steady supplies from the operating point, the references at the
+*     fit's values (this corner's own shift: at ss_cold VPW sits at its forward edge), EN at
+*     0.1 us; READY rises at 2.525 us; RST_N falls at 2.681 us, 3 ns before a rising CLK edge,
+*     with EN still high, and stays low; to 3.0 us.
 * Cases 1 to 3 ask 0.35 V beyond both forward edges throughout, at a maximum step of 1 ns (the
-* fastest edges, 1 ns, are breakpoints); case 4 at 0.5 ns. In every case 35 pF of each
-* well's 50 pF lies between the wells (V2), the rest to VSS.
+* fastest edges, 1 ns, are breakpoints); cases 4 and 5 at 0.5 ns (at 1 ns case 5 never raised
+* REL at ff_hot: doc/notes/seq-flops-large-timestep.md). In every case 35 pF of each well's
+* 50 pF lies between the wells (V2), the rest to VSS.
 * Figures (the locked rows):
-*   pwell_max_v   highest VPW, at either end of the 1 kOhm, at any instant of cases 1 to 3
-*   nwell_min_v   most forward n-well bias of cases 1 to 3, VNW - VDDL at either end of the
+*   pwell_max_v   highest VPW, at either end of the 1 kOhm, at any instant of cases 1 to 3 and 5
+*   nwell_min_v   most forward n-well bias of cases 1 to 3 and 5, VNW - VDDL at either end of the
 *                 1 kOhm, written as the VNW it would be at VDDL = {vddl}
 *   pwell_min_v   VPW settled in the reverse hold (its mean over 4.3 to 4.5 us)
 *   nwell_max_v   VNW settled in the reverse hold
@@ -35,7 +40,7 @@
 .param never=1
 .param l_init=0 l_up=1n l_off=4.4u l_on=4.9u
 .param a_init=0 a_up=0.5u a_ramp=1.5u
-.param r_on=0.35u r_pulse=3.6u
+.param r_on=0.35u r_pulse=3.6u r_low=40n
 .param e_on=0.4u e_off=3.0u e_on2=3.2u
 .param ask0={-dfwd} t_rev={never}
 Vdda VDDA 0 PWL(0 {a_init*vdd} {a_up} {a_init*vdd} {a_up+a_ramp} {vdd})
@@ -49,7 +54,7 @@ Rtn0 VTN0S VTN0 1k
 Vtp0 VDDL VTP0M {vtp0abs}
 Edp VTP0S VTP0M DN 0 -1
 Rtp0 VTP0S VTP0 1k
-Vrst RSTS 0 PWL(0 0 {r_on} 0 {r_on+1n} {vddl} {r_pulse} {vddl} {r_pulse+1n} 0 {r_pulse+40n} 0 {r_pulse+41n} {vddl})
+Vrst RSTS 0 PWL(0 0 {r_on} 0 {r_on+1n} {vddl} {r_pulse} {vddl} {r_pulse+1n} 0 {r_pulse+r_low} 0 {r_pulse+r_low+1n} {vddl})
 Rrst RSTS RST_N 200
 Ven ENS 0 PWL(0 0 {e_on} 0 {e_on+1n} {vddl} {e_off} {vddl} {e_off+1n} 0 {e_on2} 0 {e_on2+1n} {vddl})
 Ren ENS EN 200
@@ -68,7 +73,7 @@ set pw_low = 9
 set nw_high = -9
 set nwx_err = 0
 set nwx_max = -9
-foreach case 1 2 3 4
+foreach case 1 2 3 4 5
   if $case = 2
     alterparam l_up=0.5u
     alterparam l_off=1
@@ -100,6 +105,12 @@ foreach case 1 2 3 4
     alterparam ask0=0.45
     reset
   end
+  if $case = 5
+    alterparam ask0=0
+    alterparam r_pulse=2.681u
+    alterparam r_low=1
+    reset
+  end
   if $case = 1
     tran 1n 8u
   end
@@ -111,6 +122,22 @@ foreach case 1 2 3 4
   end
   if $case = 4
     tran 0.5n 4.5u
+    * the reverse hold: settled values and drift over the last 1 us, kept for after case 5
+    meas tran pw_hold avg v(PWL) from=4.3u to=4.5u
+    meas tran nw_hold avg v(NWL) from=4.3u to=4.5u
+    meas tran pw_a find v(PWL) at=3.5u
+    meas tran pw_b find v(PWL) at=4.5u
+    meas tran nw_a find v(NWL) at=3.5u
+    meas tran nw_b find v(NWL) at=4.5u
+    set hold_pw = "$&pw_hold"
+    set hold_nw = "$&nw_hold"
+    let pw_d = abs(pw_b - pw_a)*1000
+    let nw_d = abs(nw_b - nw_a)*1000
+    set pw_drift = "$&pw_d"
+    set nw_drift = "$&nw_d"
+  end
+  if $case = 5
+    tran 0.5n 3u
   end
   meas tran pwh max v(PWH)
   meas tran pwlo min v(PWLO)
@@ -119,7 +146,7 @@ foreach case 1 2 3 4
   meas tran nxe max v(NWXE)
   meas tran nxm max v(xdut.xnw.xamp.nwx)
   echo case $case: highest VPW $&pwh, lowest VPW $&pwlo, most forward VNW $&nwf, highest VNW $&nwh, NWX error $&nxe, highest NWX $&nxm
-  if $case < 4
+  if $case <> 4
     if pwh > $pw_max
       set pw_max = "$&pwh"
     end
@@ -141,14 +168,10 @@ foreach case 1 2 3 4
   end
 end
 * the reverse hold (case 4): settled values and drift over the last 1 us
-meas tran pwell_min_v avg v(PWL) from=4.3u to=4.5u
-meas tran nwell_max_v avg v(NWL) from=4.3u to=4.5u
-meas tran pw_a find v(PWL) at=3.5u
-meas tran pw_b find v(PWL) at=4.5u
-meas tran nw_a find v(NWL) at=3.5u
-meas tran nw_b find v(NWL) at=4.5u
-let pw_drift_mv = abs(pw_b - pw_a)*1000
-let nw_drift_mv = abs(nw_b - nw_a)*1000
+let pwell_min_v = $hold_pw
+let nwell_max_v = $hold_nw
+let pw_drift_mv = $pw_drift
+let nw_drift_mv = $nw_drift
 let pwell_max_v = $pw_max
 let nwell_min_v = $nw_min
 let pwell_low_v = $pw_low

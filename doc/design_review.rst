@@ -5,7 +5,8 @@ The plan (the architecture that came with the specification) was reviewed before
 by reading it against the requirements and the kit's model files (R1 to R12); a second
 reading of the plan found four more cases (S1 to S4). The first whole-circuit landing was then
 read as at a design review (L1 to L12), and the plan revised after it was read once more (V1 to
-V5); building the model and its Monte Carlo found two more (M1, M2). Each row names the failing case, its severity, the fix as built in this landing (or the
+V5); building the model and its Monte Carlo found two more (M1, M2), and a reset of released
+wells one more (U1, whose figures are from the CI run that its row names). Each row names the failing case, its severity, the fix as built in this landing (or the
 reason for none) and the run or test that covers it, with the figure that run gave. Unless a row
 says otherwise, figures are from the ``signoff run signoff/sumwell.toml`` of this landing as
 ``.ci/run`` ran it on a fresh clone (the CI run of commit 3ae8e7a on 2026-12-23), given as tt / ss_cold / ff_hot. In that run the
@@ -196,3 +197,8 @@ as the schematic with junction areas and estimated wire loads; the rows model_pw
      - moderate
      - No fix in this landing: the narrow sensor units that the architecture names are the lever (doc/notes/mc-sensor-sees-part-of-ring-shift.md).
      - mc_stretch 1.512 on 40 dies in CI (stretch, missed); make mc (runs/mc.md): 1.507 on 200 dies, 2.533 with ideal wells clipped to the output ranges.
+   * - U1
+     - RST_N falling while the wells are released (READY high, ss_cold's own shift, VPW at its forward edge): RST_N clears BIAS_EN and REL at once, the bias lines lose their current in 2 ns while the p-well clamp closes 41 ns after REL, and VPW reaches 0.466 V at the pin
+     - serious
+     - sw_bias holds its lines' current 131 to 376 ns after BIAS_EN falls (weak pull-up into 0.45 pF on its enable inverter; the lines come on within 4 ns of before), so the amplifiers stay biased until the clamps hold; the sequencer is unchanged (doc/notes/seq-reset-bias-before-clamp.md).
+     - range case 5 (reset while released): pwell_fbb @U1FIG@.

@@ -4,7 +4,11 @@
 // rising: BIAS_EN at once, REL after N_BIAS cycles, READY after N_SETTLE more.
 // On the synchronised EN falling: READY and REL drop together and BIAS_EN one
 // cycle later, so the well clamps close before the bias goes off. RST_N clears
-// all three at once; that is safe because both clamps are on while REL = 0.
+// all three at once, with the clock running or not. REL = 0 does not clamp the
+// wells at once: the clamps close through sw_vddl_ok, sw_lvl_neg and the
+// amplifiers' gate chains, about 40 ns later at ss_cold. sw_bias holds its lines'
+// current for longer than that after BIAS_EN falls (its off hold), so the
+// amplifiers stay biased until the clamps hold (doc/notes/seq-reset-bias-before-clamp.md).
 // Every output comes straight from a flop: no glitch reaches the level shifters.
 module sumwell_seq #(
     parameter int N_BIAS   = 8,   // 320 ns at 25 MHz: sw_bias charges about 4 pF of mirror gates with 10 uA

@@ -19,7 +19,7 @@ their limits are in `signoff/sumwell.limits.toml` (locked).
 
     CLK RST_N EN (VDDL) --> sumwell_seq --> lsbuf_lh_isowell_tap_4 x2 --> BIAS_EN, REL (VDDA)
     REL + VDDL --> sw_vddl_ok (VDDL-good, VDDA domain) --> RELQ = REL AND OK --> sw_lvl_neg --> REL_N (VNEG..VDDA)
-    IBIAS (10 uA in) --> sw_bias --> 10 uA to every block (zero while BIAS_EN = 0)
+    IBIAS (10 uA in) --> sw_bias --> 10 uA to every block (off 131 to 376 ns after BIAS_EN falls)
 
     VTN0 (on VSS) --------+------------------+
     sw_sense_n --VSN--> sw_square_n* --Isq--+-> sw_net_pw* + sw_amp_pw* (window limiter, clamps; REL_N) --VPW--> 1 kOhm --> p-well (50 pF)
@@ -175,9 +175,9 @@ one thread each):
 | VNEG | supply | in | -0.84 to -0.76 V | negative rail of the p-well amplifier (off-chip for now) |
 | VDDL | supply | in | 1.4 V (0 V in an outage) | the cluster's logic supply, the sequencer's supply and the n-well law's reference; while it is absent, or for about 3 us after it returns, both wells are clamped (sw_vddl_ok) |
 | CLK | digital | in | 0 / VDDL | sequencer clock, 25 MHz nominal |
-| RST_N | digital | in | 0 / VDDL | asynchronous reset, active low: clears BIAS_EN, REL and READY at once |
+| RST_N | digital | in | 0 / VDDL | asynchronous reset, active low: clears BIAS_EN, REL and READY at once, EN high or low, the clock running or not; the wells' clamps close 35 to 41 ns later (design deck benches/design/reset_rel.sp) and sw_bias keeps the bias on 131 to 376 ns after BIAS_EN falls (design deck benches/design/bias_off.sp), so the amplifiers stay biased until the clamps hold; a reset of released wells is the range bench's case 5 (pwell_fbb) |
 | EN | digital | in | 0 / VDDL | enable, asynchronous (two-flop synchroniser): bias after 2 cycles, release N_BIAS = 8 cycles later |
-| READY | digital | out | 0 / VDDL | high N_BIAS + N_SETTLE cycles after EN: both wells settled |
+| READY | digital | out | 0 / VDDL | high N_BIAS + N_SETTLE cycles after EN (2.526 us after EN rises at 25 MHz, design deck benches/design/reset_rel.sp): both wells settled; low at once on RST_N, and together with REL when EN falls, at the clock edge on which the synchronised EN falls |
 | IBIAS | analog current | in | 10 uA into the pin (about 0.5 V) | bias reference, from a bench or bandgap current |
 | VTN0 | analog voltage | in | about 0.52 V from VSS, through <= 1 kOhm | nominal nMOS Vt: the value that the fit writes (model/fitted.json) |
 | VTP0 | analog voltage | in | VDDL - 0.62 V, through <= 1 kOhm | nominal pMOS Vt, referred to VDDL (R7) |
