@@ -72,8 +72,9 @@ SQUARER_STARTS = [(zs, zn, zp) for zs in (0.05, 0.2) for zn in (0.03, 0.3) for z
 def fit_squarer(x, isq, span, max_rms=3e-9):
     """(G, X0, I0, S, ZS, ZN, ZP) of the squarer from its output isq (A) against x (V), over |x| <= span.
 
-    Least squares in nA from each of SQUARER_STARTS' ranges (the best kept); the rms residual
-    over the span must be at most max_rms (A).
+    Least squares in nA from each of SQUARER_STARTS' ranges (the best kept); a start whose search
+    takes a range past what a float holds (a range that the record does not bound) is dropped, and
+    the fit fails if every start is. The rms residual over the span must be at most max_rms (A).
     """
     x, isq = _arrays(x, isq)
     if not span > 0:
@@ -99,11 +100,14 @@ def fit_squarer(x, isq, span, max_rms=3e-9):
     best = None
     for zs, zn, zp in SQUARER_STARTS:
         start = [g0, x00, 0.0, math.log(1e-9), math.log(zs), math.log(zn), math.log(zp)]
-        result = least_squares(residual, start, x_scale=[g0, 0.01, 1e-9, 1.0, 1.0, 1.0, 1.0])
+        try:
+            result = least_squares(residual, start, x_scale=[g0, 0.01, 1e-9, 1.0, 1.0, 1.0, 1.0])
+        except OverflowError:
+            continue
         if result.success and (best is None or result.cost < best.cost):
             best = result
     if best is None:
-        raise ParamError("the squarer fit did not converge from any start")
+        raise ParamError("the squarer fit did not converge from any start (or each start overflowed)")
     g, x0, i0, s, zs, zn, zp = unpack(best.x)
     if not g > 0:
         raise ParamError(f"the squarer's fitted gain is not positive ({g:.4g} A/V^2)")

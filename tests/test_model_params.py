@@ -73,6 +73,40 @@ def test_squarer_fit_refuses_a_straight_line_and_bad_records():
         params.fit_squarer([], [], 0.15)
 
 
+def test_squarer_fit_drops_a_start_that_overflows(monkeypatch):
+    # a start whose search runs a range past what a float holds is dropped; the others still give
+    # the known answer
+    x = np.arange(-0.25, 0.2501, 0.005)
+    isq = params.squarer(x, 1.2e-5, 0.004, -2e-9, 3e-9, *WIDE)
+    real = params.least_squares
+    calls = []
+
+    def first_overflows(*args, **kwargs):
+        calls.append(1)
+        if len(calls) == 1:
+            raise OverflowError("math range error")
+        return real(*args, **kwargs)
+
+    monkeypatch.setattr(params, "least_squares", first_overflows)
+    fit = params.fit_squarer(x, isq, 0.15)
+    assert len(calls) == len(params.SQUARER_STARTS)
+    assert fit["g"] == pytest.approx(1.2e-5, rel=0.02)
+    assert fit["x0"] == pytest.approx(0.004, abs=3e-4)
+    assert fit["i0"] == pytest.approx(-2e-9, abs=0.3e-9)
+
+
+def test_squarer_fit_fails_when_every_start_overflows(monkeypatch):
+    x = np.arange(-0.25, 0.2501, 0.005)
+    isq = params.squarer(x, 1.2e-5, 0.004, -2e-9, 3e-9, *WIDE)
+
+    def overflows(*args, **kwargs):
+        raise OverflowError("math range error")
+
+    monkeypatch.setattr(params, "least_squares", overflows)
+    with pytest.raises(params.ParamError, match="overflowed"):
+        params.fit_squarer(x, isq, 0.15)
+
+
 def test_squarer_fit_refuses_a_poor_fit():
     x = np.arange(-0.15, 0.1501, 0.005)
     wavy = params.squarer(x, 1e-5, 0, 0, 1e-9, *WIDE) + 20e-9 * np.sin(200 * x)
