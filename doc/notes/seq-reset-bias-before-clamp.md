@@ -58,3 +58,8 @@ without the hold, the lines coming on 1.5 to 3.6 ns later). Case 5's n-well: the
 dips to 0.931 V at ss_cold (0.937 V without the hold) about 58 ns after the reset, as the p-well
 clamp pulls its node from 0.38 V to 0 V through the 35 pF between the wells; that is no lower than
 nwell_fbb's figure from the other cases (0.928 V, pending).
+
+The three devices added to sw_bias take mismatch draws of their own, so every seed's draws for
+the other devices change: match_pwell and match_nwell read 77.3 and 60.5 mV in the CI run of
+commit 6a65e69 (80.2 and 68.8 mV before), and the circuit without the hold with three inert
+devices in their place gives the same to every printed digit (a scratch edit, not kept).
