@@ -201,4 +201,4 @@ as the schematic with junction areas and estimated wire loads; the rows model_pw
      - RST_N falling while the wells are released (READY high, ss_cold's own shift, VPW at its forward edge): RST_N clears BIAS_EN and REL at once, the bias lines lose their current in 2 ns while the p-well clamp closes 41 ns after REL, and VPW reaches 0.466 V at the pin
      - serious
      - sw_bias holds its lines' current 131 to 376 ns after BIAS_EN falls (weak pull-up into 0.45 pF on its enable inverter; the lines come on within 4 ns of before), so the amplifiers stay biased until the clamps hold; the sequencer is unchanged (doc/notes/seq-reset-bias-before-clamp.md).
-     - range case 5 (reset while released): pwell_fbb @U1FIG@.
+     - range case 5 (reset while released): pwell_fbb 0.383 / 0.392 / 0.384 V, met (the CI run of commit 0a7e03f on 2026-12-24); 0.466 V at ss_cold without the hold (signoff sim of the range bench on the tree of commit ea27262 with case 5 added).
