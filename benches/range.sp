@@ -13,7 +13,7 @@
 *     asking 0.45 V beyond both reverse edges from the start, held to 4.5 us (L4).
 *   5 reset while released: steady supplies from the operating point, the references at the
 *     fit's values (this corner's own shift: at ss_cold VPW sits at its forward edge), EN at
-*     0.1 us; READY rises at 2.525 us; RST_N falls at 2.681 us, 3 ns before a rising CLK edge,
+*     0.1 us; READY rises at 2.526 us; RST_N falls at 2.681 us, 3 ns before a rising CLK edge,
 *     with EN still high, and stays low; to 3.0 us.
 * Cases 1 to 3 ask 0.35 V beyond both forward edges throughout, at a maximum step of 1 ns (the
 * fastest edges, 1 ns, are breakpoints); cases 4 and 5 at 0.5 ns (at 1 ns case 5 never raised

@@ -2,9 +2,9 @@
 * B_SN B_QN B_QP B_APW B_ANW sink 10 uA into VSS; B_SP sources 10 uA from VDDA.
 * BIAS_EN (VDDA level) = 0: IBIAS and the nMOS mirror gate line (one node) are shunted
 * to VSS, the pMOS gate line is pulled to VDDA, so every output carries zero current.
-* Off hold: the lines keep their current for 130 to 380 ns after BIAS_EN falls (ff_hot to
-* ss_cold, design deck benches/design/bias_off.sp), and come on within 4 ns of what they did without it. RST_N
-* clears BIAS_EN and REL at once, and the wells' clamps close about 40 ns after REL falls
+* Off hold: the lines keep 90 % of their current for 131 to 376 ns after BIAS_EN falls (ff_hot
+* to ss_cold, design deck benches/design/bias_off.sp), and come on within 4 ns of what they did
+* without it. RST_N clears BIAS_EN and REL at once, and the wells' clamps close about 40 ns after REL falls
 * (ss_cold); biased until then, the p-well amplifier does not lift VPW past 0.4 V
 * (doc/notes/seq-reset-bias-before-clamp.md).
 * No self-biased loop: all current comes from the bench's IBIAS.
