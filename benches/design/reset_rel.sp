@@ -1,7 +1,7 @@
 * reset_rel: the range bench's case 5 alone (benches/range.sp): RST_N falling while the wells are
 * released and READY is high, with the release chain and the p-well amplifier's output stage recorded
 * (design deck, no rows). Steady supplies from the operating point, the references at the fit's values
-* (this corner's own shift), EN at 0.1 us, READY at 2.525 us, RST_N low from 2.681 us (3 ns before a
+* (this corner's own shift), EN at 0.1 us, READY at 2.526 us, RST_N low from 2.681 us (3 ns before a
 * rising CLK edge) to the end at 3.2 us; 35 pF of each well's 50 pF between the wells (V2).
 * Figures: pw_before_v (VPW at the pin as RST_N falls), pw_max_v (highest VPW at either end of the
 * 1 kOhm after RST_N falls), pw_pin_max_v and pw_node_max_v (at the pin and at the 50 pF node),
@@ -36,9 +36,8 @@ Bha HA 0 V = v(VDDA)/2
 Bpwh PWH 0 V = max(v(PWL), v(VPW))
 Bnwl NWLO 0 V = min(v(NWL), v(VNW))
 .control
-save ABV HA PWH NWLO VPW PWL VNW NWL RST_N READY VDDL VDDA xdut.bias_en xdut.rel xdut.relq xdut.rel_n
-save xdut.xpw.xamp.cg xdut.xpw.xamp.rg xdut.xpw.xamp.cga IBIAS xdut.xpw.xamp.nds
-save xdut.xpw.xamp.ld xdut.xpw.xamp.g2 xdut.xpw.xamp.x xdut.xbias.enb
+save ABV HA PWH NWLO VPW PWL VNW NWL RST_N READY xdut.bias_en xdut.rel xdut.relq xdut.rel_n
+save xdut.xpw.xamp.cg IBIAS xdut.xpw.xamp.nds xdut.xpw.xamp.ld xdut.xpw.xamp.g2
 tran 0.5n 3.2u
 meas tran t_r when v(RST_N)=0.7 fall=1
 meas tran t_b when v(xdut.bias_en)=v(HA) fall=1
