@@ -2,6 +2,7 @@
 #   make          the main job: both channels at typical on the ring (VPW, VNW, the equation, the ring)
 #   make test     what .ci/run runs after installing: build, signoff run whole, pytest
 #   make seq      the sequencer's netlist of kit cells (build/seq/sumwell_seq.spice)
+#   make ring-cells  the ring's kit cells as drawn, extracted by Magic (build/ring/kit_cells_drawn.spice)
 #   make fit      the fit and its generated files (model/fitted.*, cells/sw_net_*.spice)
 #   make crossings  each block's shortest bench at the specification's crossings (runs/crossings.md)
 #   make ring-step  the spread bench at 5 ps and again at 2.5 ps, at 125 C (runs/ring_step.md)
@@ -24,8 +25,8 @@ CONFIG := signoff/sumwell.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := sw_net_pw sw_square_n sw_amp_pw
 
-.PHONY: main build seq fit plots datasheet test signoff pytest clean ring-step spread-edges crossings mc r11 venv layout layout-png refit
-main: seq venv layout
+.PHONY: main build seq ring-cells fit plots datasheet test signoff pytest clean ring-step spread-edges crossings mc r11 venv layout layout-png refit
+main: seq ring-cells venv layout
 	signoff sim $(CONFIG) main --corner tt --out build/main -j 1
 	@awk -F' *= *' '/^(vpw_v|vnw_v|eqn_v|eqp_v|tgn|tgp|xn_mv|yp_mv|errpw_mv|errnw_mv|ring_mhz) /{v[$$1]=$$2+0} \
 	  END{ if (!("errpw_mv" in v) || !("errnw_mv" in v)) { print "main: the run printed no errors (see build/main)"; exit 1 } \
@@ -34,7 +35,7 @@ main: seq venv layout
 	  printf "  VNW %.4f V, target %.4f V (law %.4f V at y = %+.1f mV): error %.1f mV, limit 30 mV: %s\n", v["vnw_v"], v["tgp"], v["eqp_v"], v["yp_mv"], v["errnw_mv"], (v["errnw_mv"] <= 30 ? "met" : "missed"); \
 	  printf "  ring of 15 stages on the wells: %.1f MHz\n", v["ring_mhz"] }' build/main/spec/main/tt/run.log
 
-build: seq venv layout refit
+build: seq ring-cells venv layout refit
 
 # the fit run afresh into build/fit: signoff's [[rebuilt]] holds the committed generated files
 # (model/fitted.*, cells/sw_net_*.spice) equal to these
@@ -59,6 +60,12 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# the ring's kit cells (benches/ring.spice) from the kit's own layouts, with their drawn junctions
+ring-cells: build/ring/kit_cells_drawn.spice
+
+build/ring/kit_cells_drawn.spice: flow/ring_cells.py | $(VENV)/.installed
+	$(PYTHON) flow/ring_cells.py $@
+
 seq: build/seq/sumwell_seq.spice
 
 build/seq/sumwell_seq.spice: rtl/sumwell_seq.sv flow/seq_synth.ys flow/seq_spice.py | $(VENV)/.installed
@@ -73,7 +80,7 @@ build/seq/sumwell_seq.spice: rtl/sumwell_seq.sv flow/seq_synth.ys flow/seq_spice
 # process at tt's supplies and 125 C (spread_tt.png); runs/plots.md records the commands and the tree.
 # A bench whose rows miss still leaves its record; a run that leaves none fails its plot.
 PLOTS := build/plots
-plots: seq venv layout
+plots: seq ring-cells venv layout
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) curves --corner $$corner --out build/curves_$$corner -j 1 >/dev/null && \
 	  $(PYTHON) doc/plot_curves.py build/curves_$$corner/spec/curves/$$corner $$corner doc/img/transfer_$$corner.png || exit 1; \
@@ -113,7 +120,7 @@ fit: venv
 
 # The ring's time step shown converged (design review L9): benches/spread.py --halve at each
 # sign-off corner's supplies and 125 C; the record keeps each run's figures, failures too.
-ring-step: seq venv layout
+ring-step: seq ring-cells venv layout
 	@{ echo "# Ring time step: 5 ps against 2.5 ps"; echo; \
 	  echo "Written by \`make ring-step\` (Makefile) on $$(date -u +%Y-%m-%d): \`signoff sim benches/records.toml ring_step --corner C --at temp=125\`,"; \
 	  echo "which runs benches/spread.py --halve: the six ring frequencies of the spread row at a 5 ps maximum step,"; \
@@ -126,7 +133,7 @@ ring-step: seq venv layout
 
 # The output ranges' own bound on the spread (architecture, "Spread"): benches/spread.py --edges at
 # each sign-off corner's supplies and 125 C, the three corners at once; failures are kept too.
-spread-edges: seq venv layout
+spread-edges: seq ring-cells venv layout
 	@mkdir -p build/spread_edges
 	@for corner in tt ss_cold ff_hot; do \
 	  ( signoff sim benches/records.toml spread_edges --corner $$corner --at temp=125 --out build/spread_edges/$$corner -j 1 2>&1 \
@@ -148,7 +155,7 @@ spread-edges: seq venv layout
 # the whole circuit with its sequencer, level shifters and bias from EN). The record keeps every
 # row line that signoff printed, failures too.
 CROSSINGS := ss_cold ff_hot_lowv ss_cold_rclow ff_hot_rchigh
-crossings: seq venv layout
+crossings: seq ring-cells venv layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  ( for bench in eq loop wake; do \
@@ -172,7 +179,7 @@ crossings: seq venv layout
 # mc200, at tt: the model's block runs and the ring fit at 125 C). The record keeps the bench's whole
 # output, failures too; doc/plot_mc.py draws doc/img/mc_hist.png from the run's dies' table.
 MC_RUN := build/mc/spec/mc200/tt
-mc: seq venv layout
+mc: seq ring-cells venv layout
 	@rm -rf build/mc build/mc_sim.txt build/mc_plot.txt
 	@commit=$$(git rev-parse --short HEAD); status=0; \
 	signoff sim benches/records.toml mc200 --corner tt --out build/mc -j 1 > build/mc_sim.txt 2>&1; \
@@ -209,7 +216,7 @@ R11_CELLS = $(DRAWN:%=build/extracted/%.spice) $(wildcard cells/sw_*.spice) $(KI
 R11_LEAVE = sumwell_seq=the sequencer: its kit cells sit on VDDL and VSS alone (1.4 V)
 R11_CASES = 1=events,2=VDDA first,3=VDDA slow,4=reverse hold,5=reset while released
 R11_SIM = signoff sim benches/design/r11.toml r11 --corner ff_hot --out build/r11/sim -j 1
-r11: seq venv layout
+r11: seq ring-cells venv layout
 	@rm -rf build/r11; mkdir -p build/r11
 	@start=$$(date +%s); status=0; \
 	signoff extract $(CONFIG) $(DRAWN) > build/r11/extract.txt 2>&1 || { status=2; echo "signoff extract failed:"; tail -5 build/r11/extract.txt; } > build/r11/record.txt; \

@@ -177,22 +177,31 @@ def sensor_units(kind: str) -> dict:
     if not path.is_file():
         raise FitError(f"sensor cell not found: {path}")
     node = "VSN" if kind == "n" else "VSP"
-    units = []
+    units, drains = [], []
     for line in path.read_text().splitlines():
-        m = re.match(rf"^XU\d+\s+{node}\s+{node}\s+\S+\s+\S+\s+({spec['model']})\s+(.*)$", line)
+        # a unit is diode-connected: on the output itself (units sharing it) or on a node of its
+        # own (separate units, averaged into the output through equal legs)
+        m = re.match(rf"^XU\d+\s+(\S+)\s+\1\s+\S+\s+\S+\s+({spec['model']})\s+(.*)$", line)
         if m:
-            params = dict(re.findall(r"(\w+)=([\d.eE+-]+)", m.group(2)))
+            params = dict(re.findall(r"(\w+)=([\d.eE+-]+)", m.group(3)))
             units.append(tuple(sorted(params.items())))
+            drains.append(m.group(1))
     if not units:
         raise FitError(f"{path.name}: no unit devices XU* of {spec['model']} found")
     if len(set(units)) != 1:
         raise FitError(f"{path.name}: sensor units are not identical")
+    shared = [d for d in drains if d == node]
+    if shared and len(shared) != len(drains):
+        raise FitError(f"{path.name}: some units are on {node} and some on nodes of their own")
+    if not shared and len(set(drains)) != len(drains):
+        raise FitError(f"{path.name}: separate units share a drain node")
     params = {k: float(v) for k, v in units[0]}
     for key in ("w", "l", "ad", "as", "pd", "ps"):
         if key not in params:
             raise FitError(f"{path.name}: unit device lacks {key}")
     params["count"] = len(units)
     params["model"] = spec["model"]
+    params["separate"] = not shared
     return params
 
 
@@ -276,6 +285,35 @@ def simulate_vt_body(kind: str, iunit: float, process: str = FIT_PROCESS,
         if len(vals) != len(grid):
             raise FitError(f"vt.txt: {len(vals)} rows, expected {len(grid)}")
     return parse_sweep(text, grid, f"{kind} unit Vt sweep")
+
+
+EQUIV_TOL_V = 10e-6    # the equivalent unit current reads the sensor's output within 10 uV
+EQUIV_SPAN = 0.25      # and lies within 25 % of the units' mean current (else the cell is not what the fit expects)
+
+
+def equivalent_current(kind: str, imean: float, sensed: float, vt_at=None) -> float:
+    """The current at which one unit's constant-current Vt (body at its source, tt, 125 C)
+    equals the sensor's output, by Newton steps in ln(I) from the units' mean current.
+    vt_at(i) -> Vt in volts; by default the unit device simulated (simulate_vt_body)."""
+    if not imean > 0:
+        raise FitError(f"{kind}: the units' mean current is {imean}")
+    vt_at = vt_at or (lambda i: float(simulate_vt_body(kind, i, grid=np.array([0.0]))[0]))
+    current, vt = imean, vt_at(imean)
+    for _ in range(8):
+        if abs(vt - sensed) <= EQUIV_TOL_V:
+            break
+        step = 1.02
+        slope = (vt_at(current * step) - vt) / math.log(step)
+        if not slope > 0:
+            raise FitError(f"{kind}: the unit's Vt does not rise with its current (slope {slope:.4g} V)")
+        current *= math.exp((sensed - vt) / slope)
+        vt = vt_at(current)
+    if abs(vt - sensed) > EQUIV_TOL_V:
+        raise FitError(f"{kind}: no unit current reads the sensor's {sensed:.5f} V in eight steps")
+    if abs(current / imean - 1) > EQUIV_SPAN:
+        raise FitError(f"{kind}: the unit current that reads the sensor's output, {current:.4g} A, is more than "
+                       f"{EQUIV_SPAN:.0%} from the units' mean {imean:.4g} A")
+    return current
 
 
 # ---------------------------------------------------------------- fit and law
@@ -463,6 +501,11 @@ def fit_all(max_passes: int = 4) -> dict:
             if not iunits > 0:
                 raise FitError(f"{kind} sensor units carry no current ({iunits})")
             currents[kind] = (iunits, iunits / sensor_units(kind)["count"])
+            if sensor_units(kind)["separate"]:
+                # separate units read through their averaging legs, which carry the network's draw:
+                # the definition's unit current is the one at which one unit reads the sensor's output
+                sensed = sens["fit_vsn"] if kind == "n" else VDDL - sens["fit_vsp"]
+                currents[kind] = (iunits, equivalent_current(kind, currents[kind][1], sensed))
         # the two sweeps run side by side (two ngspice processes, one thread each)
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = {kind: pool.submit(simulate_vt_body, kind, currents[kind][1]) for kind in ("n", "p")}

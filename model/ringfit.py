@@ -55,12 +55,13 @@ HELD_OUT = (("ss", 0.2, -0.3), ("ff", -0.25, 0.15), ("sf", 0.1, -0.1))
 
 TERMS = ("1", "dn", "dn^2", "vpw", "vpw^2", "dn*vpw", "dp", "dp^2", "w", "w^2", "dp*w")
 
-# The devices whose Vt the DC deck measures: name -> (model, W um, node side).
+# The devices whose Vt the DC deck measures: name -> (model, W um, node side). The sensors' are
+# their cells' units (model/fitted.json's unit_w_um: tests/test_ringfit.py holds them equal).
 DEVICES = {
     "ring_n": ("sky130_fd_pr__nfet_01v8", 0.65, "n"),
     "ring_p": ("sky130_fd_pr__pfet_01v8_hvt", 1.0, "p"),
     "sense_n": ("sky130_fd_pr__nfet_01v8", 4.0, "n"),
-    "sense_p": ("sky130_fd_pr__pfet_01v8_hvt", 4.0, "p"),
+    "sense_p": ("sky130_fd_pr__pfet_01v8_hvt", 1.0, "p"),
 }
 L_UM = 0.15
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

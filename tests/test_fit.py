@@ -84,6 +84,46 @@ def test_garbled_sweep_output_fails():
         fit.parse_sweep("0.0 0.5\n0.1 0.4\n0.3 0.3\n", grid, "t")
 
 
+def test_equivalent_current_known_answer():
+    # a unit with Vt = 0.6 V + 48 mV * ln(I / 1 uA): the sensor reads 0.6 + 48 mV * ln(0.8),
+    # so one unit reads it at 0.8 uA, not at the units' mean 0.85 uA (nor at 1.6 or 0.4 uA)
+    def vt_at(i):
+        return 0.6 + 0.048 * np.log(i / 1e-6)
+    got = fit.equivalent_current("p", 0.85e-6, 0.6 + 0.048 * np.log(0.8), vt_at)
+    assert got == pytest.approx(0.8e-6, rel=1e-3)
+    # a sensor output above the unit's at its mean current takes more current, not less
+    assert fit.equivalent_current("p", 0.85e-6, 0.6 + 0.048 * np.log(0.9), vt_at) == pytest.approx(0.9e-6, rel=1e-3)
+
+
+def test_equivalent_current_garbled_fails():
+    with pytest.raises(fit.FitError, match="mean current"):
+        fit.equivalent_current("p", 0.0, 0.6, lambda i: 0.6)
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.equivalent_current("p", 1e-6, 0.7, lambda i: 0.6 - 0.048 * np.log(i / 1e-6))
+    # an output that only a current twice the mean reads: the cell is not what the fit expects
+    with pytest.raises(fit.FitError, match="from the units' mean"):
+        fit.equivalent_current("p", 1e-6, 0.6 + 0.048 * np.log(2.0), lambda i: 0.6 + 0.048 * np.log(i / 1e-6))
+
+
+def test_sensor_units_shared_and_separate():
+    n, p = fit.sensor_units("n"), fit.sensor_units("p")
+    assert not n["separate"] and n["count"] == 24 and n["w"] == pytest.approx(4.0)
+    assert p["separate"] and p["count"] == 48 and p["w"] == pytest.approx(1.0)
+
+
+def test_sensor_units_mixed_or_shared_drains_fail(monkeypatch, tmp_path):
+    unit = "sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52"
+    (tmp_path / "cells").mkdir()
+    monkeypatch.setattr(fit, "ROOT", tmp_path)
+    cell = tmp_path / "cells" / "sw_sense_p.spice"
+    cell.write_text(f"XU1 VSP VSP VDDL VDDL {unit}\nXU2 P2 P2 VDDL VDDL {unit}\n")
+    with pytest.raises(fit.FitError, match="some units"):
+        fit.sensor_units("p")
+    cell.write_text(f"XU1 P1 P1 VDDL VDDL {unit}\nXU2 P1 P1 VDDL VDDL {unit}\n")
+    with pytest.raises(fit.FitError, match="share a drain"):
+        fit.sensor_units("p")
+
+
 # ---------------------------------------------------------------- failure modes of the runs
 
 def test_missing_kit_fails(monkeypatch, tmp_path):

@@ -1,5 +1,6 @@
 """model/ringfit.py: the ring-frequency fit, the ideal wells, the sensor map and the Vt deck's figures."""
 
+import json
 from pathlib import Path
 
 import numpy as np
@@ -147,3 +148,9 @@ def test_header_temperature_and_vddl():
         ringfit.at_temperature(".include a\n")
     with pytest.raises(ringfit.RingFitError):
         ringfit.vddl_of(".temp 27\n")
+
+
+def test_sensor_widths_are_the_fitted_units():
+    fitted = json.loads((Path(__file__).resolve().parent.parent / "model" / "fitted.json").read_text())
+    assert ringfit.DEVICES["sense_n"][1] == pytest.approx(fitted["n"]["unit_w_um"])
+    assert ringfit.DEVICES["sense_p"][1] == pytest.approx(fitted["p"]["unit_w_um"])

@@ -1,5 +1,7 @@
 """model/target.py, and benches/common/equation.spice held to it (ngspice, no kit models)."""
 
+import json
+import re
 import subprocess
 
 import numpy as np
@@ -77,3 +79,14 @@ def test_equation_deck_matches_the_python_target(tmp_path, a1n, a2n, a1p, a2p):
         assert len(shift) == 101
         expected = np.array([target.target(kind, s, a1, a2) for s in shift])
         assert np.max(np.abs(deck_target - expected)) < 1e-9
+
+
+def test_pmos_replicas_are_the_fitted_unit():
+    """The benches' pMOS replica is written out with the unit's W and L (the kit's bins meet at
+    W = 1, L = 0.15 um, where w={wup} lands in another bin): they must stay the fit's unit."""
+    unit = json.loads((ROOT / "model" / "fitted.json").read_text())["p"]
+    for deck in ("benches/common/channels.spice", "benches/common/top.spice", "benches/loop.sp"):
+        lines = [line for line in (ROOT / deck).read_text().splitlines() if line.startswith("Xrepp ")]
+        assert len(lines) == 1, deck
+        size = dict(re.findall(r"\b([wl])=([\d.]+)\s", lines[0] + " "))
+        assert float(size["w"]) == pytest.approx(unit["unit_w_um"]) and float(size["l"]) == pytest.approx(unit["unit_l_um"]), deck

@@ -18,7 +18,10 @@ Ben BEN 0 V = {vdd}*min(1, max(0, (time - 0.2u)/1n))
 Brel REL 0 V = {vdd}*min(1, max(0, (time - 0.52u)/1n))
 Vddlr VDDLR 0 {vddl}
 Irepp REPP 0 {iup}
-Xrepp REPP REPP VDDLR VDDLR sky130_fd_pr__pfet_01v8_hvt w={wup} l={lup} ad={wup*0.29} as={wup*0.29} pd={2*(wup+0.29)} ps={2*(wup+0.29)}
+* the pMOS unit's W and L written out (model/fitted.json's wup = 1, lup = 0.15; tests/test_target.py holds them
+* equal): at W = 1, L = 0.15 um four of the kit's bins meet, and w={wup} lands in another bin than the
+* sensor's and the ring's literal w=1 (4 mV of Vt at ff, 125 C; doc/notes/spread-ring-drawn-junctions.md)
+Xrepp REPP REPP VDDLR VDDLR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad={wup*0.29} as={wup*0.29} pd={2*(wup+0.29)} ps={2*(wup+0.29)}
 Vtp_o VDDL TPO {vtp0abs}
 Btp_i TPI 0 V = v(REPP) + 0.05
 Btp_r TPR 0 V = v(REPP) - 0.2

@@ -107,7 +107,8 @@ With x = Vtn - VTN0 and y = |Vtp| - |Vtp0| (the die's shift from nominal):
 
 clipped to the output ranges (VPW -0.5 to +0.4 V, VNW 1.0 to 1.55 V; the limiters hold 15 mV
 inside the forward edges). model/fit.py fits Vt against the body bias of the sensor's own unit
-device (nfet_01v8 and pfet_01v8_hvt, W = 4 um, L = 0.15 um, at the sensor's current) at tt,
+device (nfet_01v8 W = 4 um and pfet_01v8_hvt W = 1.0 um, L = 0.15 um; the nMOS unit at the
+sensor's current, the pMOS unit at the current where one unit reads the averaged sensor's output) at tt,
 125 C, and writes model/fitted.json, which this run's tree holds (its check that the committed
 files equal a fresh fit: {{rebuilt}}):
 
@@ -305,8 +306,9 @@ sumwell. Its parts:
   corners as 3 sigma gives {{record mc.md corner_sigma_n_mv}} and {{record mc.md corner_sigma_p_mv}} mV. So the
   corners' Vt shifts are taken as 3 sigma, nMOS and pMOS independent, with fixed seeds.
 - **The wells.** Each die's wells come from the compiled model with its parameters from block runs
-  at tt, 125 C. The sensor's 4 um units see {{record mc.md sensor_slope_n}} (nMOS) and {{record mc.md sensor_slope_p}}
-  (pMOS) of the ring devices' shift: a line fitted over the five processes.
+  at tt, 125 C. The sensor's units (nMOS W = 4 um, pMOS W = 1.0 um, the ring's own pMOS) see
+  {{record mc.md sensor_slope_n}} (nMOS) and {{record mc.md sensor_slope_p}} (pMOS) of the ring devices' shift: a line fitted
+  over the five processes.
 
 **Result** over {{record mc.md dies}} dies: the frequency sigma is {{record mc.md sigma_rails_mhz}} MHz at the rails and
 {{record mc.md sigma_sumwell_mhz}} MHz on sumwell, so **sigma_reduction = {{record mc.md sigma_reduction}}** (90 %
