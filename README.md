@@ -35,6 +35,13 @@ from its fit of the kit's body effect. The sequencer is SystemVerilog (`rtl/sumw
 mapped to sky130_fd_sc_hd by Yosys and simulated as transistors in every whole-circuit bench.
 The p-well core (`sw_square_n`, `sw_net_pw`, `sw_amp_pw`) is drawn, one `klayout.db` script a
 cell (`layout/`), and every bench simulates those three as their extraction (capacitance only).
+The pMOS sensor `sw_sense_p` is 48 separate pfet_01v8_hvt units at the ring's own pMOS size
+(W/L 1.0/0.15 um), each on its own sink, averaged as voltages through equal res_high_po legs
+(design review P1; doc/notes/spread-ring-drawn-junctions.md). The load of every bench is the
+specification's ring (`benches/ring.spice`: 15 stages of inv_1, nand2_1 and nor2_1 with
+transmission gates) built of the kit's cells as the kit draws them: Magic extracts the kit's own
+layouts with their junctions and wiring capacitance (`make ring-cells`, `flow/ring_cells.py`,
+into build/), since the kit's plain netlists carry neither.
 
 ## Results
 
@@ -68,7 +75,7 @@ its attempts.
 | match_nwell: 3 sigma of the VNW error, 30 seeds | <= 60 mV | 60.5 | | | match | ext | missed (pending) |
 | power: all rails, enabled and settled | <= 1.5 mW | 1.471 | | | power | ext | met |
 | spread: ring-frequency spread ratio at 125 C (each supply corner) | <= 0.6666 | 0.6592 | 0.6573 | 0.6603 | spread | ext | met |
-| spread_stretch (bound of the output ranges: 0.4376, runs/spread_edges.md) | <= 0.4 | 0.6592 | 0.6573 | 0.6603 | spread | ext | stretch, missed |
+| spread_stretch (bound of the output ranges: 0.4738, runs/spread_edges.md) | <= 0.4 | 0.6592 | 0.6573 | 0.6603 | spread | ext | stretch, missed |
 | logic_bench: failed checks of the sequencer's self-checking bench (RTL and netlist) | 0 | 0 | | | logic | RTL, netlist | met |
 | logic_reset: outputs x or z after reset in Icarus (RTL and netlist) | 0 | 0 | | | logic | RTL, netlist | met |
 | flow_violations: routing, DRC and antenna violations in the stock flow | 0 | 0 | | | flow | routed | met |
@@ -108,12 +115,12 @@ on the block alone, on its extraction):
 At tt the whole circuit settles VPW to 0.352 V against the equation's 0.349 V
 (x = +76.3 mV) and VNW to 1.015 V at the 1.0 V edge that the equation (y = +193.0 mV)
 asks beyond; the ring runs at 290.8 MHz on them (channel bench, tt). The squared term is in
-the wells: doc/notes/squarer-term-visible.md. The planted faults (a sensor with half its
-units, a sequencer that drops the bias with the clamps, the n-well squarer's output mirror with
+the wells: doc/notes/squarer-term-visible.md. The planted faults (a pMOS sensor whose sink
+mirror has half its diode units, a sequencer that drops the bias with the clamps, the n-well squarer's output mirror with
 a second output unit, which doubles the model's squarer gain nw_g, and in the drawn network an
 off-by-one that leaves a head off its track) are caught: faults 3 of 3 caught in signoff/sumwell.toml, 1 of 1 in signoff/sw_net_pw.toml. The fit (model/fitted.json,
-tt, 125 C) gives A1 = 5.567 and A2 = 12.95 /V for the p-well, A1 = 5.094 and A2 = 8.52 /V for
-the n-well, VTN0 = 0.5235 V and |Vtp0| = 0.6219 V. The DC transfer against the law at each
+tt, 125 C) gives A1 = 5.567 and A2 = 12.95 /V for the p-well, A1 = 5.195 and A2 = 8.671 /V for
+the n-well, VTN0 = 0.5235 V and |Vtp0| = 0.6264 V. The DC transfer against the law at each
 corner, with the error panel, from the curves bench (`make plots`): doc/img/transfer_tt.png,
 transfer_ss_cold.png, transfer_ff_hot.png. The drawn cells: doc/img/sw_net_pw_layout.png,
 sw_square_n_layout.png, sw_amp_pw_layout.png.
@@ -128,20 +135,23 @@ ranges entered the model when the plain square law missed the p-well at ss_cold 
 (doc/notes/model-squarer-law-ss-cold.md). The 200-die Monte Carlo (`make mc`, runs/mc.md) draws
 the corners' Vt shifts as 3 sigma (the kit's mc section varies no vth0 and gives 0.21 and 0.37 of
 that spread), takes each die's wells from the model and its ring frequency from a fit of 16
-transistor runs (0.18 % rms; 3 runs left out within 0.26 %): sigma_reduction 1.507 (90 % interval
-1.496 to 1.515) against the stretch row's 2.5, and 2.533 with ideal wells clipped to the output
-ranges; the sensor's 4 um units see about 0.6 of the ring devices' shift
-(doc/notes/mc-sensor-sees-part-of-ring-shift.md). The datasheet, `doc/datasheet.md`, is generated
+transistor runs (0.18 % rms; 3 runs left out within 0.29 %; runs/mc.md, tree of commit 6b5ae3e):
+sigma_reduction 1.687 (90 % interval 1.637 to 1.737) against the stretch row's 2.5, and 2.394
+with ideal wells clipped to the output ranges; the nMOS sensor's 4 um units see 0.61 of the ring's
+nMOS shift, the pMOS sensor's 1.0 um units all of the ring's pMOS shift
+(doc/notes/mc-sensor-sees-part-of-ring-shift.md, doc/notes/spread-ring-drawn-junctions.md). The datasheet, `doc/datasheet.md`, is generated
 from this landing's CI run by `make datasheet` (doc/datasheet.py): every row at each corner with its
 source, the pins, operating conditions, absolute limits, the model and Monte Carlo, and the curves.
 
 Records of runs that CI does not make (`runs/`, each written by its make target, failures too):
 `runs/ring_step.md` (make ring-step: the ring's 5 ps step against 2.5 ps, 0.0177 % at each
 supply corner), `runs/spread_edges.md` (make spread-edges: the output ranges' own bound on the
-spread ratio, 0.4376), `runs/crossings.md` (make crossings: eq, loop and wake at the
+spread ratio, 0.4738 with the drawn ring cells), `runs/crossings.md` (make crossings: eq, loop and wake at the
 specification's crossings), `runs/mc.md` (make mc: the 200-die Monte Carlo), `runs/r11.md` (make
 r11: every 1.8 V device's largest terminal difference over the range cases at ff_hot: 2.044 V,
-29 devices above 1.95 V, open), `runs/plots.md` (make plots: the datasheet's curves).
+29 devices above 1.95 V, open), `runs/plots.md` (make plots: the datasheet's curves). Each record
+names its tree; runs/crossings.md and runs/r11.md are of trees before the drawn ring cells and the
+pMOS sensor of P1, and were not made again for them.
 
 ### Bench runs in CI
 
@@ -201,14 +211,16 @@ items.
                   # (BIAS_EN and REL at VDDA, the state the sequencer leads to): prints VPW, VNW,
                   # each against the equation with its 30 mV limit, met or missed, and the ring's frequency
     make test     # what .ci/run runs after its checks: builds everything (venv from requirements.txt,
-                  # sequencer netlist, layouts, fit), signoff run on each configuration in signoff/, pytest
+                  # sequencer netlist, the ring's kit cells as drawn, layouts, fit), signoff run on each
+                  # configuration in signoff/, pytest
 
 Both work on a fresh clone with an empty HOME; `.ci/run` checks the tools, installs the
 Python packages in `build/venv` and runs `make test`. Other targets: `make seq` (the
 sequencer's netlist), `make fit` (the fit and its generated files), `make layout` (the drawn
 cells' GDS under build/gds, never committed), `make layout-png`, `make plots` (the datasheet's
 curves), `make datasheet RUN=build/signoff` (doc/datasheet.md from a run of every configuration),
-`make ring-step`, `make spread-edges`, `make crossings`, `make mc`, `make r11` (records in runs/).
+`make ring-cells` (the ring's kit cells as drawn, build/ring/), `make ring-step`, `make spread-edges`,
+`make crossings`, `make mc`, `make r11` (records in runs/).
 
 ## Layout of the repository
 
@@ -230,7 +242,8 @@ curves), `make datasheet RUN=build/signoff` (doc/datasheet.md from a run of ever
   (the law with its clip at the range edges, which the decks' equation is held to),
   `sumwell.va` (the Verilog-A model), `params.py` (its parameters' fits from block runs),
   `ringfit.py` (the ring-frequency fit) and `montecarlo.py` (the Monte Carlo's draw and statistics).
-- `rtl/`, `flow/`: the sequencer and its mapping to kit cells.
+- `rtl/`, `flow/`: the sequencer and its mapping to kit cells; `flow/ring_cells.py` (the ring's
+  kit cells extracted from the kit's layouts by Magic).
 - `signoff/`: the configurations (`sumwell.toml` and one a drawn cell), the locked limits, the
   pending list.
 - `tests/`: pytest (the measurements and scripts), `tests/faults/` (planted faults, each a

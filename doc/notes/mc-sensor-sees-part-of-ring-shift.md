@@ -19,3 +19,9 @@ n-well at its reverse edge (VDDL + 0.15 V) and 16 at its forward edge, and the b
 (V1): sensor units as narrow as the logic's devices, with their averaging bias removed. They see
 the corners' width-dependent shift as the ring does. The bound of 2.53 stays: no law inside the
 output ranges can pass it.
+
+**Later.** The pMOS sensor is now built of units at the ring's own pMOS size (design review P1,
+U2; doc/notes/spread-ring-drawn-junctions.md), and the ring's kit cells carry their drawn
+junctions. `make mc` on the tree of commit 6b5ae3e (runs/mc.md): the pMOS map's slope is 1.00
+(the sensor's units are the ring's device), the nMOS map's stays 0.61; sigma_reduction is 1.687
+(1.637 to 1.737), and the ideal wells' bound 2.394.
