@@ -7,7 +7,10 @@ The law (architecture.md):
     VNW = VDDL - (A1p*y - A2p*y^2),     y = VTP0 - VSP   (|Vtp| shift)
 
 Vt is the sensor's own constant-current Vt: a unit device of the sensor cell, drain = gate,
-at the sensor's unit current with the network's draw taken off (R3), at tt, 125 C.
+at the sensor's unit current with the network's draw taken off (R3), at tt, 125 C. Where the
+units are separate (each on a node of its own, averaged into the output through equal legs,
+which carry the network's draw), the unit current is the one at which one unit reads the
+sensor's output there (equivalent_current).
 For the pMOS the body variable is mirrored: v = VS - VB (positive = forward bias).
 
 Networks (identical res_high_po units, each its own instance):

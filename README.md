@@ -144,7 +144,7 @@ from this landing's CI run by `make datasheet` (doc/datasheet.py): every row at 
 source, the pins, operating conditions, absolute limits, the model and Monte Carlo, and the curves.
 
 Records of runs that CI does not make (`runs/`, each written by its make target, failures too):
-`runs/ring_step.md` (make ring-step: the ring's 5 ps step against 2.5 ps, 0.0177 % at each
+`runs/ring_step.md` (make ring-step: the ring's 5 ps step against 2.5 ps, 0.0135 to 0.0138 % at each
 supply corner), `runs/spread_edges.md` (make spread-edges: the output ranges' own bound on the
 spread ratio, 0.4738 with the drawn ring cells), `runs/crossings.md` (make crossings: eq, loop and wake at the
 specification's crossings), `runs/mc.md` (make mc: the 200-die Monte Carlo), `runs/r11.md` (make

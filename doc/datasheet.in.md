@@ -315,9 +315,10 @@ sumwell. Its parts:
 bootstrap interval {{record mc.md sigma_reduction_p5}} to {{record mc.md sigma_reduction_p95}}), against the stretch row's 2.5:
 missed. The same Monte Carlo with ideal wells gives the output ranges' own bound,
 {{record mc.md bound}} ({{record mc.md bound_p5}} to {{record mc.md bound_p95}}). Ideal wells cancel each die's shift through the
-fit and are clipped to the output ranges. The gap is the sensor's part of the shift
-(doc/notes/mc-sensor-sees-part-of-ring-shift.md): the units that would see the ring's
-width-dependent shift are the architecture's narrow sensor units. In CI the bench `mc` runs the
+fit and are clipped to the output ranges. The gap is mostly the nMOS sensor's part of the shift
+(doc/notes/mc-sensor-sees-part-of-ring-shift.md): its 4 um units see about 0.6 of the ring's
+nMOS shift, where the pMOS sensor's 1.0 um units are the ring's own device (doc/notes/spread-ring-drawn-junctions.md).
+In CI the bench `mc` runs the
 same code on 40 dies (row mc_stretch, above).
 
 ![ring frequency of 200 dies](img/mc_hist.png)

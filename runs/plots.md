@@ -1,6 +1,6 @@
 # Curves
 
-Written by `make plots` (Makefile) on 2026-12-23, tree of commit 23cccdb:
+Written by `make plots` (Makefile) on 2026-12-24, tree of commit 612328e, with uncommitted changes:
 each picture in doc/img/ from its bench's run (the drawn p-well core as its extraction, the rest schematic).
 
 | picture | run | script |

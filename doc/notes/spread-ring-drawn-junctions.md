@@ -32,24 +32,56 @@ takes back part of the correction. With the plain netlists the ratio was 0.657 t
 under the row; with the junctions it is 0.681 to 0.687 (0.681 at tt's supplies, above).
 
 **Fix.** The sensor of design review P1: sw_sense_p is now 48 pfet_01v8_hvt units of W/L
-1.0/0.15 (the hd cells' pMOS), each diode-connected on its own nfet_01v8 2/8 sink of 0.83 uA, their
+1.0/0.15 (the hd cells' pMOS), each diode-connected on its own nfet_01v8 1/4 sink of 0.83 uA, their
 drain voltages averaged through equal 100 kOhm res_high_po legs into VSP. The legs carry the
 network's draw (about 0.5 uA), so VSP reads about 1 mV above one unit at the mean current:
 model/fit.py now takes the replica's unit current as the one at which one unit reads the sensor's
-output at tt, 125 C (0.814 uA; the fit gives A1p = 5.195 and A2p = 8.671 /V, from 5.094 and 8.524,
-and VTP0 0.7737 V, from 0.7781 V). The p-well channel, its drawn cells and sw_net_pw are unchanged.
+output at tt, 125 C (0.815 uA; the fit gives A1p = 5.195 and A2p = 8.671 /V, from 5.094 and 8.524,
+and |Vtp0| 0.6264 V, from 0.6219 V). The p-well channel, its drawn cells and sw_net_pw are
+unchanged.
 
-With it, on the drawn ring (`signoff sim signoff/sumwell.toml spread --corner C`):
+With it, on the drawn ring (`make spread-edges`, runs/spread_edges.md, tree of commit 6b5ae3e:
+the spread row's own six frequencies at each supply corner, 125 C):
 
 | corner (125 C) | VNW at ss (V) | ratio |
 |---|---|---|
-| tt | 1.0177 | 0.6484 |
+| tt | 1.0178 | 0.6485 |
 | ss_cold | | 0.6474 |
-| ff_hot | | 0.6492 |
+| ff_hot | | 0.6493 |
 
-The sensor's other figures (`signoff sim signoff/sumwell.toml match --corner tt`, 30 seeds):
-sigma(VSP) 1.84 mV (1.55 mV with the 4 um units), sense_p_shift +0.48 mV (met; +0.58 before).
-match_nwell reads 73.4 mV (60.5 before, pending either way): of its sigma the sensor gives 4.8 x
-1.81 mV = 8.7 mV, and 19.5 mV is left when the sensor and the amplifier's offset are regressed out
-of the 30 samples; the new devices take mismatch draws of their own and change the squarer's (as in
-seq-reset-bias-before-clamp.md's hold).
+The slow die's n-well now sits at its forward edge. The output ranges' own bound (wells at the
+edges, same record) is 0.4738 with the drawn cells.
+
+**Two things met on the way.**
+
+- The sink mirror's gates are the bias line's load at enable. With sinks of W/L 2/8 (960 um2 of
+  gate for the 60 devices, about 8 pF on the 10 uA line) the n-well's wake took 1.545 / 1.620 /
+  1.556 us at tt / ss_cold / ff_hot (`signoff sim signoff/sumwell.toml wake --corner C`, the
+  inside case), against 1.27 to 1.35 us before. With 1/4 units (240 um2) it takes 1.278 / 1.367 /
+  1.271 us. The 1/4 sinks read 0.5 mV more at ss_cold against the replica (drain voltage), which
+  eq_nwell takes.
+- At W = 1 um, L = 0.15 um four of the kit's pfet_01v8_hvt bins meet (phighvt_model.32 and .40
+  at W = 1 um, and the bins below L = 0.15 um). The sensor's units and the ring's cells write
+  w=1 l=0.15 and land in one bin; the benches' replica wrote w={wup} l={lup} and landed in
+  another, 4 mV of Vt apart at ff, 125 C (`signoff sim benches/design/sense.toml sense_p --corner
+  ff_hot`: VSP less the replica -4.59 mV with the expression, -0.61 mV written out). The replicas
+  now write the unit's W and L out (tests/test_target.py holds them to model/fitted.json).
+
+Against its replica the sensor now reads -0.8 mV (ff_hot) to +3.0 mV (ss_cold) and +1.3 mV at tt
+(`signoff sim benches/design/sense.toml sense_p --corner C`), from the legs' drop (a ratio of
+res_high_po, times |Vtp|) and the sinks' drain voltage. eq_nwell: 14.5 / 15.2 / 17.4 mV at tt /
+ss_cold / ff_hot (`signoff sim signoff/sumwell.toml eq --corner C`; the figures of the CI run are in
+the README).
+
+The sensor's mismatch (`signoff sim signoff/sumwell.toml match --corner tt`, 30 seeds): sigma(VSP)
+1.92 mV (1.55 mV with the 4 um units), sense_p_shift +0.50 mV (met; +0.58 before). match_nwell
+reads 74.7 mV (60.5 before; pending either way): regressed over the 30 samples, the sensor gives
+4.7 x 1.92 = 9.0 mV of VNW's sigma and 19.7 mV is left beside the sensor and the amplifier's
+offset. The new devices take mismatch draws of their own and change those of the devices after
+them, the squarer's among them (as for sw_bias's hold in seq-reset-bias-before-clamp.md).
+
+The planted fault of the pMOS sensor (a copy with half its units) now moves VSP by only 2.4 mV at
+tt, as each unit keeps its own sink and only the legs' drop doubles (the sense_p design deck at tt on
+a scratch copy with 24 units, not kept): about 12 mV at VNW, inside eq_nwell's 30 mV. It is planted
+again as the slip that the new circuit can make and eq_nwell does catch: half the sink mirror's
+diode units, which doubles every unit's current (tests/faults/sensor_p_half_diode.patch).
