@@ -55,7 +55,10 @@ def write_run(clone):
     for path in (ROOT / "signoff").iterdir():
         shutil.copy(path, clone / "signoff" / path.name)
     shutil.copy(ROOT / "model" / "fitted.json", clone / "model" / "fitted.json")
-    shutil.copy(ROOT / "runs" / "spread_edges.md", clone / "runs" / "spread_edges.md")
+    # the edges' record as the test writes it (a known answer, not the project's latest record)
+    (clone / "runs" / "spread_edges.md").write_text("# Spread ratio with the wells at the output ranges' edges\n\n"
+                                                    "## tt\n\n```\nspread_edges tt temp=125.0: edge_ratio=0.43755\n```\n\n"
+                                                    "## ss_cold\n\n```\nedge_ratio = 0.43755\n```\n")
     shutil.copy(ROOT / "runs" / "mc.md", clone / "runs" / "mc.md")
     (clone / "runs" / "plots.md").write_text("# Curves\n\nWritten by `make plots` (Makefile) on 2026-12-23, tree of commit 0000000:\n")
     run = clone / "build" / "signoff"
