@@ -6,7 +6,8 @@ by reading it against the requirements and the kit's model files (R1 to R12); a 
 reading of the plan found four more cases (S1 to S4). The first whole-circuit landing was then
 read as at a design review (L1 to L12), and the plan revised after it was read once more (V1 to
 V5); building the model and its Monte Carlo found two more (M1, M2), and a reset of released
-wells one more (U1, whose figures are from the CI run that its row names). Each row names the failing case, its severity, the fix as built in this landing (or the
+wells one more (U1, whose figures are from the CI run that its row names), and the ring's kit cells
+taken as drawn one more (U2). Each row names the failing case, its severity, the fix as built in this landing (or the
 reason for none) and the run or test that covers it, with the figure that run gave. Unless a row
 says otherwise, figures are from the ``signoff run signoff/sumwell.toml`` of this landing as
 ``.ci/run`` ran it on a fresh clone (the CI run of commit 3ae8e7a on 2026-12-23), given as tt / ss_cold / ff_hot. In that run the
@@ -35,7 +36,7 @@ as the schematic with junction areas and estimated wire loads; the rows model_pw
    * - R3
      - The difference network loads the sensor: 15 to 17 mV at the output
      - serious
-     - R1 + RF = 1.33 MOhm (p-well) and 1.23 MOhm (n-well), at most 1 % of the 45 uA sensors; the fit takes its Vt definition with that load attached.
+     - R1 + RF = 1.33 MOhm (p-well) and 1.23 MOhm (n-well), at most 1 % of the 45 uA (nMOS) and 39 uA (pMOS) sensors; the fit takes its Vt definition with that load attached.
      - eq_nwell 14.6 / 19.0 / 15.2 mV (met); eq_pwell 18.3 / 164.7 / 19.1 mV (ss_cold missed on the squarer, R4).
    * - R4
      - A voltage-input squarer's A2 moves 1.24x to 1.9x with temperature and the resistor corner
@@ -195,10 +196,15 @@ as the schematic with junction areas and estimated wire loads; the rows model_pw
    * - M2
      - The sensor's 4 um units see about 0.6 of the ring devices' Vt shift (found by the Monte Carlo)
      - moderate
-     - No fix in this landing: the narrow sensor units that the architecture names are the lever (doc/notes/mc-sensor-sees-part-of-ring-shift.md).
-     - mc_stretch 1.512 on 40 dies in CI (stretch, missed); make mc (runs/mc.md): 1.507 on 200 dies, 2.533 with ideal wells clipped to the output ranges.
+     - The pMOS sensor's units are now the ring's own pMOS size (U2), and its map from the ring's shift has a slope of 1.00; the nMOS sensor keeps its 4 um units (0.61 of the ring's nMOS shift), as P1 plans (doc/notes/mc-sensor-sees-part-of-ring-shift.md, doc/notes/spread-ring-drawn-junctions.md).
+     - mc_stretch 1.697 on 40 dies (the CI run of commit 6dd76ba; stretch, missed); make mc (runs/mc.md, tree of commit 6b5ae3e): 1.687 on 200 dies (1.507 with the 4 um pMOS units and the plain ring cells), 2.394 with ideal wells clipped to the output ranges.
    * - U1
      - RST_N falling while the wells are released (READY high, ss_cold's own shift, VPW at its forward edge): RST_N clears BIAS_EN and REL at once, the bias lines lose their current in 2 ns while the p-well clamp closes 41 ns after REL, and VPW reaches 0.466 V at the pin
      - serious
      - sw_bias holds its lines' current 131 to 376 ns after BIAS_EN falls (weak pull-up into 0.45 pF on its enable inverter; the lines come on within 4 ns of before), so the amplifiers stay biased until the clamps hold; the sequencer is unchanged (doc/notes/seq-reset-bias-before-clamp.md).
      - range case 5 (reset while released): pwell_fbb 0.383 / 0.392 / 0.384 V, met (the CI run of commit 0a7e03f on 2026-12-24); 0.466 V at ss_cold without the hold (signoff sim of the range bench on the tree of commit ea27262 with case 5 added).
+   * - U2
+     - The ring's kit cells taken as the kit draws them (Magic's extraction of inv_1, nand2_1 and nor2_1 with their junctions and wiring; the benches had used the kit's plain netlists, which carry neither): the spread ratio is 0.681 at tt's supplies, 125 C, against 0.6666; the slow die's n-well sits 72 mV short of its forward edge, as the W = 4 um pMOS units see y = +71 mV where the ring's pMOS moves by +90 mV
+     - serious
+     - The ring of every bench is built of the drawn cells (make ring-cells, flow/ring_cells.py); sw_sense_p is the sensor of P1: 48 separate pfet_01v8_hvt 1.0/0.15 units, each on its own nfet_01v8 1/4 sink of 0.83 uA, averaged through equal 100 kOhm res_high_po legs, and model/fit.py takes the replica's unit current at which one unit reads the sensor (doc/notes/spread-ring-drawn-junctions.md).
+     - spread 0.6484 / 0.6474 / 0.6492 at 125 C, met (the CI run of commit 6dd76ba on 2026-12-24); 0.681 before the sensor change (signoff sim of the spread bench at tt on the tree of commit 0c91d29 with the drawn ring).

@@ -46,7 +46,7 @@ into build/), since the kit's plain netlists carry neither.
 ## Results
 
 Every figure below is from `signoff run signoff/sumwell.toml` of this landing as `.ci/run` ran
-it in a fresh clone with an empty HOME (the CI run of commit 0a7e03f on 2026-12-24: 1998 s for all of CI on 8 cores), at the
+it in a fresh clone with an empty HOME (the CI run of commit 6dd76ba on 2026-12-24: 2640 s for all of CI on 8 cores), at the
 corners tt (tt, 27 C, VDDA 1.8 V, VNEG -0.8 V), ss_cold (ss, -40 C, 1.71 V, -0.76 V, high res
 and cap) and ff_hot (ff, 125 C, 1.89 V, -0.84 V, low res and cap), VDDL 1.4 V. Source: **ext**
 where the p-well core is in the circuit as its extraction (sw_square_n, sw_net_pw, sw_amp_pw
@@ -60,29 +60,29 @@ its attempts.
 | row | limit | tt | ss_cold | ff_hot | bench | source | status |
 |---|---|---|---|---|---|---|---|
 | main_tt: whole circuit, sequencer as kit cells, ring running: worst well error | <= 30 mV | 14.5 | | | channel | ext | met |
-| main_corners: the same at every corner | <= 30 mV | 14.5 | 20.0 | 11.4 | channel | ext | met |
-| eq_pwell: VPW against the equation, references on a 5 mV grid over both ranges | <= 30 mV | 18.3 | 164.7 | 19.1 | eq | ext | missed (pending) |
-| eq_nwell: VNW against the equation, likewise | <= 30 mV | 14.6 | 19.0 | 15.2 | eq | ext | met |
-| pwell_fbb: highest VPW, asked beyond the forward edge, supply ramps, EN, reset, VDDL outage, reset while released | <= 0.4 V | 0.383 | 0.392 | 0.384 | range | ext | met |
+| main_corners: the same at every corner | <= 30 mV | 14.5 | 18.6 | 13.0 | channel | ext | met |
+| eq_pwell: VPW against the equation, references on a 5 mV grid over both ranges | <= 30 mV | 18.3 | 164.7 | 21.7 | eq | ext | missed (pending) |
+| eq_nwell: VNW against the equation, likewise | <= 30 mV | 14.5 | 15.2 | 17.4 | eq | ext | met |
+| pwell_fbb: highest VPW, asked beyond the forward edge, supply ramps, EN, reset, VDDL outage, reset while released | <= 0.4 V | 0.383 | 0.393 | 0.382 | range | ext | met |
 | pwell_rbb: VPW settled in the reverse hold | <= -0.5 V | -0.516 | -0.509 | -0.515 | range | ext | met |
-| nwell_fbb: lowest VNW at either end of the strap, referred to VDDL = 1.4 V, cases as pwell_fbb | >= 1.0 V | 0.931 | 0.928 | 0.962 | range | ext | missed (pending) |
+| nwell_fbb: lowest VNW at either end of the strap, referred to VDDL = 1.4 V, cases as pwell_fbb | >= 1.0 V | 0.931 | 0.917 | 0.973 | range | ext | missed (pending) |
 | nwell_rbb: VNW settled in the reverse hold | >= 1.55 V | 1.562 | 1.561 | 1.562 | range | ext | met |
 | wake_pwell: EN to VPW within 10 mV, 50 pF behind 1 kOhm (slowest of three cases) | <= 2 us | 1.47 | 1.79 | 1.98 | wake | ext | met |
-| wake_nwell: EN to VNW within 10 mV (slowest of three cases) | <= 2 us | 1.27 | 1.34 | 1.28 | wake | ext | met |
+| wake_nwell: EN to VNW within 10 mV (slowest of three cases) | <= 2 us | 1.28 | 1.37 | 1.27 | wake | ext | met |
 | pm_pwell: least phase margin, in range and each limiter engaged, 50 pF | >= 50 deg | 65.7 | 62.5 | 65.2 | loop | ext | met |
-| pm_nwell: likewise | >= 50 deg | 76.2 | 81.2 | 70.9 | loop | ext | met |
+| pm_nwell: likewise | >= 50 deg | 76.4 | 81.4 | 71.0 | loop | ext | met |
 | match_pwell: 3 sigma of the VPW error, 30 seeds | <= 60 mV | 77.3 | | | match | ext | missed (pending) |
-| match_nwell: 3 sigma of the VNW error, 30 seeds | <= 60 mV | 60.5 | | | match | ext | missed (pending) |
-| power: all rails, enabled and settled | <= 1.5 mW | 1.471 | | | power | ext | met |
-| spread: ring-frequency spread ratio at 125 C (each supply corner) | <= 0.6666 | 0.6592 | 0.6573 | 0.6603 | spread | ext | met |
-| spread_stretch (bound of the output ranges: 0.4738, runs/spread_edges.md) | <= 0.4 | 0.6592 | 0.6573 | 0.6603 | spread | ext | stretch, missed |
+| match_nwell: 3 sigma of the VNW error, 30 seeds | <= 60 mV | 74.7 | | | match | ext | missed (pending) |
+| power: all rails, enabled and settled | <= 1.5 mW | 1.464 | | | power | ext | met |
+| spread: ring-frequency spread ratio at 125 C (each supply corner) | <= 0.6666 | 0.6484 | 0.6474 | 0.6492 | spread | ext | met |
+| spread_stretch (bound of the output ranges: 0.4738, runs/spread_edges.md) | <= 0.4 | 0.6484 | 0.6474 | 0.6492 | spread | ext | stretch, missed |
 | logic_bench: failed checks of the sequencer's self-checking bench (RTL and netlist) | 0 | 0 | | | logic | RTL, netlist | met |
 | logic_reset: outputs x or z after reset in Icarus (RTL and netlist) | 0 | 0 | | | logic | RTL, netlist | met |
 | flow_violations: routing, DRC and antenna violations in the stock flow | 0 | 0 | | | flow | routed | met |
 | flow_slack_slow: worst slack at ss, 100 C, 1.40 V, 5 % derate | >= 0 ns | 0.973 | | | flow | routed | met |
 | flow_slack_fast: worst slack at ff, -40 C, 1.56 V, 5 % derate | >= 0 ns | 0.160 | | | flow | routed | met |
 | model_pwell: Verilog-A model against the transistors, VTN0 swept on a 5 mV grid across the range and beyond | <= 15 mV | 5.24 | 10.57 | 6.18 | model | model | met |
-| mc_stretch: ring-frequency sigma at the rails over sigma with sumwell (40 dies in CI; 200 in runs/mc.md: 1.507) | >= 2.5 | 1.512 | | | mc | model | stretch, missed |
+| mc_stretch: ring-frequency sigma at the rails over sigma with sumwell (40 dies in CI; 200 in runs/mc.md: 1.687) | >= 2.5 | 1.697 | | | mc | model | stretch, missed |
 
 The project's own rows (signoff/sumwell.toml), same run:
 
@@ -90,17 +90,17 @@ The project's own rows (signoff/sumwell.toml), same run:
 |---|---|---|---|---|---|---|---|
 | pwell_low: lowest VPW at any instant, any case (L2) | >= -0.55 V | -0.516 | -0.515 | -0.515 | range | ext | met |
 | nwell_high: highest VNW at any instant, any case (L3) | <= 1.6 V | 1.568 | 1.562 | 1.576 | range | ext | met |
-| pwell_hold_drift: VPW's drift over the reverse hold's last 1 us (L4) | <= 2 mV | 0.242 | 1.018 | 0.483 | range | ext | met |
-| nwell_hold_drift: likewise for VNW | <= 2 mV | 0.264 | 0.024 | 0.385 | range | ext | met |
+| pwell_hold_drift: VPW's drift over the reverse hold's last 1 us (L4) | <= 2 mV | 0.242 | 1.018 | 0.484 | range | ext | met |
+| nwell_hold_drift: likewise for VNW | <= 2 mV | 0.264 | 0.142 | 0.384 | range | ext | met |
 | nwx_track: switched well NWX from max(VDDA, VDDL) (L1, V4) | <= 50 mV | 38.6 | 43.0 | 31.8 | range | ext | met |
 | nwx_max: highest NWX (R11) | <= 1.95 V | 1.800 | 1.710 | 1.889 | range | ext | met |
 | pm5_pwell: least phase margin into 1 kOhm + 5 pF | >= 50 deg | 53.1 | 52.6 | 50.8 | loop | ext | met |
-| pm5_nwell: likewise | >= 50 deg | 62.7 | 69.7 | 52.1 | loop | ext | met |
+| pm5_nwell: likewise | >= 50 deg | 62.7 | 69.7 | 52.2 | loop | ext | met |
 | sense_n_shift: mean shift of VSN from its mismatch-free value, 30 seeds (V1) | +-2 mV | -0.25 | | | match | ext | met |
-| sense_p_shift: likewise for VSP | +-2 mV | +0.58 | | | match | ext | met |
+| sense_p_shift: likewise for VSP | +-2 mV | +0.50 | | | match | ext | met |
 | wake_mm_pwell: highest VPW over the wake, 30 seeds (S4, V5) | <= 0.4 V | 0.380 | | | wake_mm | ext | met |
-| wake_mm_nwell: lowest VNW at the pin over the wake, 30 seeds | >= 1.0 V | 0.961 | | | wake_mm | ext | missed (pending) |
-| sq_term_nwell: sw_square_p alone, IOUT against G*(y/RX)^2 at y = -30, -15, +45, +90 mV | <= 10 % | 55.4 | 99.99 | 976.7 | sq_term_p | sch | missed (pending) |
+| wake_mm_nwell: lowest VNW at the pin over the wake, 30 seeds | >= 1.0 V | 0.956 | | | wake_mm | ext | missed (pending) |
+| sq_term_nwell: sw_square_p alone, IOUT against G*(y/RX)^2 at y = -30, -15, +45, +90 mV | <= 10 % | 55.9 | 99.99 | 975.3 | sq_term_p | sch | missed (pending) |
 
 The drawn cells' own configurations (`signoff run signoff/CELL.toml`, same CI run; DRC in the
 kit's KLayout deck and in Magic, LVS by Magic and netgen, extraction of capacitance only, one row
@@ -113,8 +113,8 @@ on the block alone, on its extraction):
 | sw_amp_pw | 92 017 um2 | clean, match | amp_pw_offset: offset at the output | <= 3 mV | 0.81 mV | 0.59 mV | 2.09 mV | PASS |
 
 At tt the whole circuit settles VPW to 0.352 V against the equation's 0.349 V
-(x = +76.3 mV) and VNW to 1.015 V at the 1.0 V edge that the equation (y = +193.0 mV)
-asks beyond; the ring runs at 290.8 MHz on them (channel bench, tt). The squared term is in
+(x = +76.3 mV) and VNW to 1.015 V at the 1.0 V edge that the equation (y = +199.7 mV)
+asks beyond; the ring (its kit cells as drawn) runs at 238.3 MHz on them (channel bench, tt). The squared term is in
 the wells: doc/notes/squarer-term-visible.md. The planted faults (a pMOS sensor whose sink
 mirror has half its diode units, a sequencer that drops the bias with the clamps, the n-well squarer's output mirror with
 a second output unit, which doubles the model's squarer gain nw_g, and in the drawn network an
@@ -161,20 +161,20 @@ one thread each):
 
 | bench | runs | corners | seconds (each run, wall) |
 |---|---|---|---|
-| channel | 3 | ff_hot, ss_cold, tt | 561, 569, 603 |
-| eq | 3 | ff_hot, ss_cold, tt | 109, 228, 158 |
-| flow | 1 | tt | 62 |
-| logic | 1 | tt | 0 |
-| loop | 3 | ff_hot, ss_cold, tt | 44, 60, 40 |
-| match | 30 | tt | 3 to 5 each, 109 in all |
-| mc | 1 | tt (no corner bears: 125 C, its own processes) | 60 |
-| model | 3 | ff_hot, ss_cold, tt | 135, 183, 149 |
-| power | 1 | tt | 130 |
-| range | 3 | ff_hot, ss_cold, tt | 774, 947, 846 |
-| spread | 3 | ff_hot (125 C), ss_cold (125 C), tt (125 C) | 135, 145, 127 |
-| sq_term_p | 3 | ff_hot, ss_cold, tt | 1, 1, 1 |
-| wake | 3 | ff_hot, ss_cold, tt | 679, 713, 693 |
-| wake_mm | 30 | tt | from 102 to 142, 3680 in all |
+| channel | 3 | ff_hot, ss_cold, tt | 799, 794, 839 |
+| eq | 3 | ff_hot, ss_cold, tt | 146, 325, 230 |
+| flow | 1 | tt | 68 |
+| logic | 1 | tt | 1 |
+| loop | 3 | ff_hot, ss_cold, tt | 42, 44, 61 |
+| match | 30 | tt | 3 to 5 each, 115 in all |
+| mc | 1 | tt (no corner bears: 125 C, its own processes) | 76 |
+| model | 3 | ff_hot, ss_cold, tt | 138, 217, 207 |
+| power | 1 | tt | 193 |
+| range | 3 | ff_hot, ss_cold, tt | 1065, 1288, 1169 |
+| spread | 3 | ff_hot (125 C), ss_cold (125 C), tt (125 C) | 212, 171, 198 |
+| sq_term_p | 3 | ff_hot, ss_cold, tt | 1, 2, 1 |
+| wake | 3 | ff_hot, ss_cold, tt | 877, 958, 892 |
+| wake_mm | 30 | tt | from 155 to 190, 5244 in all |
 
 ## Pins
 

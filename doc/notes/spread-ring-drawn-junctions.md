@@ -45,9 +45,9 @@ the spread row's own six frequencies at each supply corner, 125 C):
 
 | corner (125 C) | VNW at ss (V) | ratio |
 |---|---|---|
-| tt | 1.0178 | 0.6485 |
+| tt | 1.0178 | 0.6484 |
 | ss_cold | | 0.6474 |
-| ff_hot | | 0.6493 |
+| ff_hot | | 0.6492 |
 
 The slow die's n-well now sits at its forward edge. The output ranges' own bound (wells at the
 edges, same record) is 0.4738 with the drawn cells.
@@ -70,8 +70,19 @@ edges, same record) is 0.4738 with the drawn cells.
 Against its replica the sensor now reads -0.8 mV (ff_hot) to +3.0 mV (ss_cold) and +1.3 mV at tt
 (`signoff sim benches/design/sense.toml sense_p --corner C`), from the legs' drop (a ratio of
 res_high_po, times |Vtp|) and the sinks' drain voltage. eq_nwell: 14.5 / 15.2 / 17.4 mV at tt /
-ss_cold / ff_hot (`signoff sim signoff/sumwell.toml eq --corner C`; the figures of the CI run are in
-the README).
+ss_cold / ff_hot in the CI run of commit 6dd76ba (14.6 / 19.0 / 15.2 mV before).
+
+**What the drawn ring moves elsewhere** (the CI run of commit 6dd76ba against that of 0a7e03f; each
+checked on a scratch tree with the ring's plain netlists or the old sensor, not kept):
+
+- eq_pwell at ff_hot is 21.7 mV (19.1 mV before; 19.1 mV again with the plain netlists): the
+  cells' drain junctions load the wells at 125 C. eq_nwell at ff_hot is 17.4 mV with the drawn
+  ring and 15.0 mV with the plain netlists.
+- nwell_fbb at ss_cold is 0.917 V, in range case 5 (reset while released), 62 ns after RST_N
+  (0.931 V before). The drawn ring with the old 4 um sensor gives 0.9175 V too, so it comes with
+  the ring's cells, not the sensor. The row was missed and pending before and stays so.
+- The ring runs at 238.3 MHz at tt, 27 C on sumwell's wells (channel bench), 290.8 MHz with the
+  plain netlists.
 
 The sensor's mismatch (`signoff sim signoff/sumwell.toml match --corner tt`, 30 seeds): sigma(VSP)
 1.92 mV (1.55 mV with the 4 um units), sense_p_shift +0.50 mV (met; +0.58 before). match_nwell
