@@ -503,12 +503,14 @@ def fit_all(max_passes: int = 4) -> dict:
             iunits = sens[f"fit_iu{kind}"]
             if not iunits > 0:
                 raise FitError(f"{kind} sensor units carry no current ({iunits})")
-            currents[kind] = (iunits, iunits / sensor_units(kind)["count"])
-            if sensor_units(kind)["separate"]:
+            unit = sensor_units(kind)
+            iunit = iunits / unit["count"]
+            if unit["separate"]:
                 # separate units read through their averaging legs, which carry the network's draw:
                 # the definition's unit current is the one at which one unit reads the sensor's output
                 sensed = sens["fit_vsn"] if kind == "n" else VDDL - sens["fit_vsp"]
-                currents[kind] = (iunits, equivalent_current(kind, currents[kind][1], sensed))
+                iunit = equivalent_current(kind, iunit, sensed)
+            currents[kind] = (iunits, iunit)
         # the two sweeps run side by side (two ngspice processes, one thread each)
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = {kind: pool.submit(simulate_vt_body, kind, currents[kind][1]) for kind in ("n", "p")}
