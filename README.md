@@ -46,7 +46,7 @@ into build/), since the kit's plain netlists carry neither.
 ## Results
 
 Every figure below is from `signoff run signoff/sumwell.toml` of this landing as `.ci/run` ran
-it in a fresh clone with an empty HOME (the CI run of commit 6dd76ba on 2026-12-24: 2640 s for all of CI on 8 cores), at the
+it in a fresh clone with an empty HOME (the CI run of commit 6dd76ba on 2026-12-24: 2640 s for all of CI on 8 cores, with a design deck running beside it for its last minutes; the CI run of commit 60fb178, alone on the machine, gave every figure the same in 2140 s), at the
 corners tt (tt, 27 C, VDDA 1.8 V, VNEG -0.8 V), ss_cold (ss, -40 C, 1.71 V, -0.76 V, high res
 and cap) and ff_hot (ff, 125 C, 1.89 V, -0.84 V, low res and cap), VDDL 1.4 V. Source: **ext**
 where the p-well core is in the circuit as its extraction (sw_square_n, sw_net_pw, sw_amp_pw
