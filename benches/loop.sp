@@ -21,9 +21,7 @@ Irepn VDDAR REPN {iun}
 Vddar VDDAR 0 {vdd}
 Xrepn REPN REPN 0 0 sky130_fd_pr__nfet_01v8 w={wun} l={lun} ad={wun*0.29} as={wun*0.29} pd={2*(wun+0.29)} ps={2*(wun+0.29)}
 Irepp REPP 0 {iup}
-* the pMOS unit's W and L written out (model/fitted.json's wup = 1, lup = 0.15; tests/test_target.py holds them
-* equal): at W = 1, L = 0.15 um four of the kit's bins meet, and w={wup} lands in another bin than the
-* sensor's and the ring's literal w=1 (4 mV of Vt at ff, 125 C; doc/notes/spread-ring-drawn-junctions.md)
+* W and L written out, as in benches/common/channels.spice (the kit's bins meet at W = 1, L = 0.15 um)
 Xrepp REPP REPP VDDL VDDL sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad={wup*0.29} as={wup*0.29} pd={2*(wup+0.29)} ps={2*(wup+0.29)}
 Bvtn0 VTN0S 0 V = v(REPN) - {xt}
 Rtn0 VTN0S VTN0 1k
