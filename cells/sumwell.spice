@@ -7,7 +7,8 @@
 * for the p-well amplifier's clamp. The release that the amplifiers and sw_lvl_neg see is
 * RELQ = REL AND VDDL-good (sw_vddl_ok, VDDA domain): the shifter holds REL while VDDL is off, so
 * a VDDL outage with VDDA up clamps both wells, and they are released again only after VDDL has
-* been valid for about a microsecond (design review V3).
+* been back above 1.2 V for 1.44 / 1.99 / 2.95 us at ff_hot / tt / ss_cold (design deck
+* benches/design/vddl_ok.sp; design review V3).
 .include sw_channel_pw.spice
 .include sw_channel_nw.spice
 .subckt sumwell VDDA VSS VNEG VDDL CLK RST_N EN READY IBIAS VTN0 VTP0 VPW VNW

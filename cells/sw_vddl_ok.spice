@@ -1,12 +1,13 @@
 * sw_vddl_ok: VDDL-good detector in the VDDA domain (a power-on reset for the release), 1.8 V devices
 *
-* OK (0/VDDA) is low until VDDL has stayed above about 2/3 VDDA (1.2 V at VDDA 1.8 V) for about 3 us,
+* OK (0/VDDA) is low until VDDL has stayed above about 2/3 VDDA (1.2 V at VDDA 1.8 V) for the delay below,
 * and falls within a few tens of ns of VDDL falling through that level. RELQ = REL AND OK: the release
 * as both amplifiers (and sw_lvl_neg for the p-well) see it, so that a VDDL outage with VDDA up clamps
 * both wells and resets the release although the kit's isowell level shifter holds REL (design review V3).
 *   comparator: VL = VDDL/2 against VR = VDDA/3, pfet_01v8_lvt pair (inputs near 0.6 V: headroom at
 *     ss -40 C, VDDA 1.71 V), nMOS mirror load, common-source second stage: DO high while VDDL is good;
-*   delay: T charged by ~0.35 uA into 1.0 pF (2 to 4 us to the inverter's threshold), discharged at
+*   delay: T charged by ~0.35 uA into 1.0 pF (1.44 / 1.99 / 2.95 us from VDDL through 1.2 V to RELQ at
+*     ff_hot / tt / ss_cold, design deck benches/design/vddl_ok.sp), discharged at
 *     once by XND while DO is low; two inverters give OK;
 *   NAND2 and inverter: RELQ.
 * Bias from VDDA alone (RQ into a pMOS diode, ~2 uA): no BIAS_EN, no VDDL needed. With VDDA absent

@@ -176,7 +176,7 @@ as the schematic with junction areas and estimated wire loads; the rows model_pw
    * - V3
      - VDDL outage and return with VDDA up and RST_N high: nothing clamps
      - serious
-     - sw_vddl_ok, a VDDL-good detector in the VDDA domain (about 3 us of valid VDDL before OK), gives RELQ = REL AND OK to both amplifiers; the n-well amplifier's VLB clamps at once when VDDL falls.
+     - sw_vddl_ok, a VDDL-good detector in the VDDA domain (1.44 to 2.95 us of valid VDDL before OK: design deck benches/design/vddl_ok.sp), gives RELQ = REL AND OK to both amplifiers; the n-well amplifier's VLB clamps at once when VDDL falls.
      - range case 1 (outage 4.4 to 5.2 us): the VDDL return no longer sets the most forward VNW (doc/notes/amp-nw-reverse-edge-fights-clamp.md); pwell_fbb met.
    * - V4
      - One VDDA-good detector cannot both select the switched well and release
@@ -208,3 +208,8 @@ as the schematic with junction areas and estimated wire loads; the rows model_pw
      - serious
      - The ring of every bench is built of the drawn cells (make ring-cells, flow/ring_cells.py); sw_sense_p is the sensor of P1: 48 separate pfet_01v8_hvt 1.0/0.15 units, each on its own nfet_01v8 1/4 sink of 0.83 uA, averaged through equal 100 kOhm res_high_po legs, and model/fit.py takes the replica's unit current at which one unit reads the sensor (doc/notes/spread-ring-drawn-junctions.md).
      - spread 0.6484 / 0.6474 / 0.6492 at 125 C, met (the CI run of commit 6dd76ba on 2026-12-24); 0.681 before the sensor change (signoff sim of the spread bench at tt on the tree of commit 0c91d29 with the drawn ring).
+   * - U3
+     - RST_N high while the supplies come up or VDDL returns: the flops start in any state, some releasing unbiased wells
+     - serious
+     - Pin tables: RST_N held low until VDDA, VNEG, VDDL are valid; P3's fix pending
+     - rtl/sumwell_seq.sv read

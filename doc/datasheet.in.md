@@ -55,12 +55,12 @@ enables the bias, releases the wells' clamps and raises READY when both wells ha
 | VDDA | supply | in | 1.71 to 1.89 V | analog supply of every block; its absence or a level under about 1.59 V holds both clamps |
 | VSS | supply | in | 0 V | ground |
 | VNEG | supply | in | -0.84 to -0.76 V | negative rail of the p-well amplifier (off-chip for now) |
-| VDDL | supply | in | 1.4 V (0 V in an outage) | the cluster's logic supply, the sequencer's supply and the n-well law's reference; while it is absent, or for about 3 us after it returns, both wells are clamped (sw_vddl_ok) |
-| CLK | digital | in | 0 / VDDL | sequencer clock, 25 MHz nominal |
-| RST_N | digital | in | 0 / VDDL | asynchronous reset, active low: clears BIAS_EN, REL and READY at once, EN high or low, the clock running or not; the wells' clamps close 35 to 41 ns later (design deck benches/design/reset_rel.sp) and sw_bias keeps the bias on 131 to 376 ns after BIAS_EN falls (design deck benches/design/bias_off.sp), so the amplifiers stay biased until the clamps hold; a reset of released wells is the range bench's case 5 (pwell_fbb) |
+| VDDL | supply | in | 1.4 V (0 V in an outage) | the cluster's logic supply, the sequencer's supply and the n-well law's reference; while it is absent, and for 1.44 / 1.99 / 2.95 us at ff_hot / tt / ss_cold after it rises back through 1.2 V, both wells are clamped (sw_vddl_ok; design deck benches/design/vddl_ok.sp) |
+| CLK | digital | in | 0 / VDDL, 25 MHz | sequencer clock: the sequence is counted in its cycles (EN's two-flop synchroniser, N_BIAS = 8, N_SETTLE = 50); the wake rows and READY's meaning hold at 25 MHz, the one frequency that every bench runs (benches/common/top.spice) |
+| RST_N | digital | in | 0 / VDDL | asynchronous reset, active low. Hold it low until VDDA, VNEG and VDDL are valid, at power-up and after a VDDL outage: the sequencer's flops come up in any state, and some of those states release the wells with the bias off (BIAS_EN is set only on leaving S_OFF, so with EN high a start in S_BIAS, S_SETTLE or S_READY with BIAS_EN low never turns the bias on, and from some of those states REL and READY rise or stay high: rtl/sumwell_seq.sv). It clears BIAS_EN, REL and READY at once, EN high or low, the clock running or not; the wells' clamps close 35 to 41 ns later (design deck benches/design/reset_rel.sp) and sw_bias keeps the bias on 131 to 376 ns after BIAS_EN falls (design deck benches/design/bias_off.sp), so the amplifiers stay biased until the clamps hold; a reset of released wells is the range bench's case 5 (pwell_fbb) |
 | EN | digital | in | 0 / VDDL | enable, asynchronous (two-flop synchroniser): bias after 2 cycles, release N_BIAS = 8 cycles later |
 | READY | digital | out | 0 / VDDL | high N_BIAS + N_SETTLE cycles after EN (2.526 us after EN rises at 25 MHz, design deck benches/design/reset_rel.sp): both wells settled; low at once on RST_N, and together with REL when EN falls, at the clock edge on which the synchronised EN falls |
-| IBIAS | analog current | in | 10 uA into the pin (about 0.5 V) | bias reference, from a bench or bandgap current |
+| IBIAS | analog current | in | 10 uA into the pin, at 0.62 to 0.72 V | bias reference, from a bench or bandgap current; the pin is sw_bias's diode-connected nfet_01v8 16/4, {{fig sumwell/spec/model/tt/command.log ribias_kohm}} / {{fig sumwell/spec/model/ss_cold/command.log ribias_kohm}} / {{fig sumwell/spec/model/ff_hot/command.log ribias_kohm}} kOhm at 10 uA at tt / ss_cold / ff_hot (model bench) |
 | VTN0 | analog voltage | in | about 0.52 V from VSS, through <= 1 kOhm | nominal nMOS Vt: the value that the fit writes (model/fitted.json) |
 | VTP0 | analog voltage | in | VDDL - 0.62 V, through <= 1 kOhm | nominal pMOS Vt, referred to VDDL |
 | VPW | analog voltage | out | -0.5 to +0.4 V (0 V while clamped) | the cluster's p-well, through its 1 kOhm strap to 50 pF |
@@ -82,8 +82,12 @@ enables the bias, releases the wells' clamps and raises READY when both wells ha
 ## Absolute limits
 
 The wells' safety bounds, held at every instant in DC with the law asking beyond the range,
-through wake, EN toggling, reset, supply ramps in either order, a VDDL outage and return, and over
-30 mismatch seeds of the wake at tt. Each is a row of this run:
+through wake, EN toggling, reset, supply ramps in either order, a VDDL outage and return in which
+RST_N is held low until VDDL has returned, and over 30 mismatch seeds of the wake at tt. After an
+outage the sequencer's flops come back in any state (RST_N in the pins). The range bench's outage
+(case 1) keeps RST_N high through it, so its figures stand for the one state in which ngspice
+brings the flops back; an outage with RST_N held low is not a case of its own: the flops then
+start from reset, as in the power-up of the same case. Each bound is a row of this run:
 
 | bound | why | row (worst of the run) |
 |---|---|---|
@@ -378,7 +382,11 @@ output ranges reaches 0.4, and the n-well's 0.15 V of reverse range is what limi
 - **Supply rejection**: no bench injects ripple on VDDA, VNEG or VDDL; the wells' response to
   supply noise is not given.
 - **VDDL other than 1.4 V** while enabled: every corner holds VDDL at 1.4 V; only its ramp from
-  0 V and an outage are simulated (range bench). The n-well law is referred to VDDL by design.
+  0 V and an outage are simulated (range bench). The n-well law is referred to VDDL by design;
+  the VDDL range that its edges allow is not given (signoff/pending, vddl-range).
+- **CLK other than 25 MHz**: no bench runs another frequency (CLK in the pins).
+- **The sequencer's start states without RST_N**: the sequencer's fix of design review P3 is not
+  built (signoff/pending, seq-power-up); RST_N in the pins says how it is held.
 - **Temperature and process crossings** beyond the three corners: slow-hot and fast-cold dies
   are not in the sign-off corners; runs/crossings.md (make crossings) runs eq, loop and wake at
   four crossings once, outside the tables above, and lists its misses in signoff/pending.

@@ -15,4 +15,5 @@ gate's overlap capacitance (nodes of a few fF).
 **Fix.** OK on the upper NAND device and REL on the lower (NA stays tied to VSS while OK falls), and
 about 50 fF of MIM capacitance on TQ, OK, RGB and RELQ: the highest difference is 1.9175 V (XND and
 the DO inverter, at the outage), the rest at most 1.90 V; the detector still falls 33 to 49 ns after
-VDDL starts to fall (vddl_ok deck, three corners).
+VDDL starts to fall (vddl_ok deck, three corners), and the power-on delay is 1.44 / 1.99 / 2.95 us
+at ff_hot / tt / ss_cold (1.42 / 1.94 / 2.75 us on the tree before this fix; the vddl_ok deck on each).
