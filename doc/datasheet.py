@@ -23,7 +23,7 @@ The fixed text (the template) holds the prose and these fields, each replaced fr
     {{run}}                  the run's name: LABEL of commit HASH
     {{row NAME}}             a row of signoff/sumwell.toml: its worst figure, corner, limit, status
     {{rebuilt}}              the run's check of the committed fit against a fresh one
-    {{spec_rows}} {{own_rows}}  each row's words (about) from its configuration
+    {{spec_rows}} {{own_rows}}  each row's words (about) from its configuration, then what BASIS adds
     {{fig PATH NAME}}        the figure NAME as a bench printed it ("NAME = number") in the file
                              RUN_FOLDER/PATH (its last such line); 4 significant digits
     {{fig PATH NAME mV}}     the same in milli-units (x 1000), 3 significant digits
@@ -71,6 +71,14 @@ MAKER = {
     "model_pwell": "model", "mc_stretch": "model",
     "logic_bench": "logic", "logic_reset": "logic",
     "flow_violations": "flow", "flow_slack_slow": "flow", "flow_slack_fast": "flow",
+}
+
+# What a row's figure rests on beyond its configuration's words (about), written after them in
+# the row's line under "What each row measures".
+BASIS = {
+    "spread": "the ring is sumwell's own, benches/ring.spice: 15 stages of the kit's cells as drawn, "
+              "9 inv_1, 3 nand2_1 and 3 nor2_1, with three transmission gates; the ratio depends on "
+              "the ring's mix of stages, and this figure is of this ring",
 }
 
 
@@ -375,7 +383,16 @@ def row_corners(spec, corners):
 
 
 def describe(rows, config):
-    return "\n".join(f"- **{name}**: {config['rows'][name].get('about', '')}" for name in rows)
+    """Each row's line: its configuration's words, then what BASIS adds; a BASIS row that the
+    configuration does not have raises SheetError."""
+    for name in BASIS:
+        if name not in config["rows"]:
+            raise SheetError(f"doc/datasheet.py describes row {name}, which {config['path']} does not have")
+    lines = []
+    for name in rows:
+        about = config["rows"][name].get("about", "")
+        lines.append(f"- **{name}**: {about}" + (f"; {BASIS[name]}" if name in BASIS else ""))
+    return "\n".join(lines)
 
 
 # ---- the run -----------------------------------------------------------------------------

@@ -6,8 +6,8 @@ by reading it against the requirements and the kit's model files (R1 to R12); a 
 reading of the plan found four more cases (S1 to S4). The first whole-circuit landing was then
 read as at a design review (L1 to L12), and the plan revised after it was read once more (V1 to
 V5); building the model and its Monte Carlo found two more (M1, M2), and a reset of released
-wells one more (U1, whose figures are from the CI run that its row names), and the ring's kit cells
-taken as drawn one more (U2). Each row names the failing case, its severity, the fix as built in this landing (or the
+wells one more (U1, whose figures are from the CI run that its row names), the ring's kit cells
+taken as drawn one more (U2), and the pin tables two more (U3, U4). Each row names the failing case, its severity, the fix as built in this landing (or the
 reason for none) and the run or test that covers it, with the figure that run gave. Unless a row
 says otherwise, figures are from the ``signoff run signoff/sumwell.toml`` of this landing as
 ``.ci/run`` ran it on a fresh clone (the CI run of commit 3ae8e7a on 2026-12-23), given as tt / ss_cold / ff_hot. In that run the
@@ -213,3 +213,8 @@ as the schematic with junction areas and estimated wire loads; the rows model_pw
      - serious
      - Pin tables: RST_N held low until VDDA, VNEG, VDDL are valid; P3's fix pending
      - rtl/sumwell_seq.sv read
+   * - U4
+     - Pin tables gave VTP0 as VDDL - 0.62 V, 6.4 mV from the fit's 0.6264 V; A1p = 5.2 makes that 33 mV at VNW, against eq_nwell's 30 mV
+     - serious
+     - Pin tables: VDDL - 0.6264 V
+     - model/fitted.json read

@@ -158,6 +158,21 @@ def test_known_run_gives_each_row_its_figures(run):
                 assert f"| {name}" in text
 
 
+def test_row_lines_and_pins_from_the_tree(run):
+    text = generate(run)
+    spread = line_of(text, "- **spread**:")
+    assert "; the ring is sumwell's own, benches/ring.spice:" in spread and "9 inv_1, 3 nand2_1 and 3 nor2_1" in spread
+    assert "benches/ring.spice" not in line_of(text, "- **spread_stretch**:")
+    vtp0 = json.loads((ROOT / "model" / "fitted.json").read_text())["p"]["vtp0_abs_v"]
+    assert f"| VTP0 | analog voltage | in | VDDL - {datasheet.fmt(vtp0)} V," in text
+
+
+def test_a_described_row_that_the_configuration_lacks_fails(run, monkeypatch):
+    monkeypatch.setitem(datasheet.BASIS, "no_row", "a basis")
+    with pytest.raises(datasheet.SheetError, match="no_row"):
+        generate(run)
+
+
 def test_drawn_cells_table(run):
     text = generate(run)
     assert "| sw_net_pw | 1234 um2 | clean | match (9 devices match) | a1_pwell_net:" in text

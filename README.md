@@ -192,7 +192,7 @@ All of CI aims at 30 minutes on 8 cores and is over it: 2640, 2140 and 3568 s in
 | READY | digital | out | 0 / VDDL | high N_BIAS + N_SETTLE cycles after EN (2.526 us after EN rises at 25 MHz, design deck benches/design/reset_rel.sp): both wells settled; low at once on RST_N, and together with REL when EN falls, at the clock edge on which the synchronised EN falls |
 | IBIAS | analog current | in | 10 uA into the pin, at 0.676 / 0.722 / 0.622 V (tt / ss_cold / ff_hot) | bias reference, from a bench or bandgap current; the pin is sw_bias's diode-connected nfet_01v8 16/4, 67.57 / 72.19 / 62.17 kOhm at 10 uA (model bench, ribias_kohm, of the CI run under Results) |
 | VTN0 | analog voltage | in | about 0.52 V from VSS, through <= 1 kOhm | nominal nMOS Vt: the value that the fit writes (model/fitted.json) |
-| VTP0 | analog voltage | in | VDDL - 0.62 V, through <= 1 kOhm | nominal pMOS Vt, referred to VDDL (R7) |
+| VTP0 | analog voltage | in | VDDL - 0.6264 V, through <= 1 kOhm | nominal pMOS Vt referred to VDDL (R7): the value that the fit writes (model/fitted.json) |
 | VPW | analog voltage | out | -0.5 to +0.4 V (0 V while clamped) | the cluster's p-well, through its 1 kOhm strap to 50 pF |
 | VNW | analog voltage | out | 1.0 to 1.55 V (VDDL while clamped) | the cluster's n-well, through its 1 kOhm strap to 50 pF |
 
