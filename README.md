@@ -46,7 +46,7 @@ into build/), since the kit's plain netlists carry neither.
 ## Results
 
 Every figure below is from `signoff run signoff/sumwell.toml` of this landing as `.ci/run` ran
-it in a fresh clone with an empty HOME (the CI run of commit 6dd76ba on 2026-12-24: 2640 s for all of CI on 8 cores, with a design deck running beside it for its last minutes; the CI runs of commits 60fb178 and f2431e8, alone on the machine, gave every figure the same, in 2140 s and 3568 s: in the second every bench's run took about 1.5 times as long as in the first, with the circuits unchanged), at the
+it in a fresh clone with an empty HOME (the CI run of commit 6dd76ba on 2026-12-24: 2640 s for all of CI on 8 cores, with a design deck running beside it for its last minutes; the CI runs of commits 60fb178, f2431e8 and 41cf3c1, alone on the machine, gave every figure the same (the first two each row of values.csv, the third each figure of the datasheet's tables), in 2140 s, 3568 s and 2352 s: in the second every bench's run took about 1.5 times as long as in the first, with the circuits unchanged), at the
 corners tt (tt, 27 C, VDDA 1.8 V, VNEG -0.8 V), ss_cold (ss, -40 C, 1.71 V, -0.76 V, high res
 and cap) and ff_hot (ff, 125 C, 1.89 V, -0.84 V, low res and cap), VDDL 1.4 V. Source: **ext**
 where the p-well core is in the circuit as its extraction (sw_square_n, sw_net_pw, sw_amp_pw
@@ -176,7 +176,7 @@ one thread each):
 | wake | 3 | ff_hot, ss_cold, tt | 877, 958, 892 |
 | wake_mm | 30 | tt | from 155 to 190, 5244 in all |
 
-All of CI aims at 30 minutes on 8 cores and is over it: 2640, 2140 and 3568 s in the three CI runs named under Results; range (its five cases at each corner) is the longest run.
+All of CI aims at 30 minutes on 8 cores and is over it: 2640, 2140, 3568 and 2352 s in the four CI runs named under Results; range (its five cases at each corner) is the longest run.
 
 ## Pins
 
