@@ -383,11 +383,7 @@ def row_corners(spec, corners):
 
 
 def describe(rows, config):
-    """Each row's line: its configuration's words, then what BASIS adds; a BASIS row that the
-    configuration does not have raises SheetError."""
-    for name in BASIS:
-        if name not in config["rows"]:
-            raise SheetError(f"doc/datasheet.py describes row {name}, which {config['path']} does not have")
+    """Each row's line: its configuration's words, then what BASIS adds."""
     lines = []
     for name in rows:
         about = config["rows"][name].get("about", "")
@@ -502,6 +498,9 @@ def build(run, label, template, plots=HERE.parent / "runs" / "plots.md"):
         raise SheetError(f"no signoff/{TOP}.toml in {root}")
     if LIMITS not in main["include"]:
         raise SheetError(f"signoff/{TOP}.toml does not include {LIMITS}")
+    for name in BASIS:
+        if name not in main["rows"]:
+            raise SheetError(f"doc/datasheet.py describes row {name}, which {main['path']} does not have")
     pending = read_pending(root / "signoff" / "pending")
     pending_keys = {key for key, _ in pending}
     tables, verdicts = {}, []
